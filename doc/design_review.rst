@@ -1,0 +1,203 @@
+Design review findings
+======================
+
+The first plan for the compensated memory cell was put through a design review
+before any cell was drawn. Each failing case was worked in ngspice with the
+kit's models at 1.2 V and 27 C, using unit sizes from the plan's own budgets.
+The plan in "lizprim architecture" now carries the fixes, and this page is our
+own record of the ten findings and of what covers each one. So far only the
+primitives are built (the MOS with edge dummies, the sampling switch with its
+optional half-size dummy, and the guard rings), so most rows are still open.
+An open row names the part that will cover it, with its key in
+``signoff/pending`` where it has one.
+
+Findings on the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the half-size dummy in place, the memory gate step was only 0.01
+       to 0.1 mV at tt, which would put the basic cell's feedthrough HD2 near
+       -90 dBc. The plain M0 diode's drain moved from 0.365 V to 0.494 V over
+       the signal while the cascoded copies stood still, and this gave both
+       cells -50 to -55 dBc of HD2 from output conductance. The compensation
+       cancels charge errors only, so the HD2 gain over the basic cell came out
+       at 5.7 to 9.2 dB over the five corners, short of 8 dB.
+     - Blocks a binding row (HD2 against the basic cell).
+     - Every reference and copy is a low-voltage cascode mirror, so each
+       device's drain follows its reference at every signal level. Both cells
+       sample through the same switches without the dummy, as in Fig. 1 of "New
+       Current Memory Cell with Clock-feedthrough Reduction Scheme", which
+       gives a 4.7 mV step and about -57 dBc of feedthrough HD2 in the basic
+       cell. The analysis adds channel-length modulation and the
+       signal-dependent channel charge. The sizing study has to show the basic
+       cell's feedthrough HD2 at least 10 dB above every other term at every
+       corner.
+     - Open: sizing report per corner (``plan:sizing``), and the fft bench at
+       five corners in ``signoff/si_memory.toml``
+       (``plan:si_memory:spec:hd2_below_basic``).
+   * - R2
+     - The kit applies A_VT/sqrt(WL) and absolute dw and dl to every device,
+       and ten to twelve unit-weight ratio errors reach the output at zero
+       input. The first plan's sizes gave an offset sigma of 0.47 to 0.49 uA.
+       A sigma taken from 40 samples scatters by about 11 %, so a quarter to a
+       half of all seed sets would read above 0.5 uA on the fixed-seed row.
+     - Blocks a binding row (offset sigma).
+     - We size for 0.40 uA or less from a simulated pair sigma that includes
+       dw and dl. At gm/Id = 8 this needs about 29 um2 per NMOS unit and 9 um2
+       per PMOS unit, with a PMOS length of at least 1.5 um.
+     - Open: offset bench over 40 samples in ``signoff/si_memory.toml``
+       (``plan:si_memory:spec:offset_sigma``), and ``make mc500``
+       (``plan:bench:mc500``).
+   * - R3
+     - With iout held at 0.6 V, neither Mp2 nor the PMOS inverter's output
+       device could sit at MpR's drain voltage, which is 0.57 V at tt and
+       0.62 V at ss before a cascode is added. The output at zero input then
+       carried +0.53 to +0.76 uA over the five corners, and +1.25 uA at ss,
+       -40 C and 1.08 V.
+     - Blocks a binding row (systematic offset).
+     - The cascoded references hold every mirror device's drain about 0.25 V
+       from its rail, and the source that feeds M0 is cascoded as well. The
+       sizing report tabulates each copy's drain against its reference's,
+       and the output compliance window, for every corner and crossing.
+     - Open: offset bench at five corners
+       (``plan:si_memory:spec:offset``), and the drain table of the sizing
+       report (``plan:sizing``).
+   * - R4
+     - A memory of n units has an error of ``2 dV sqrt(K(I+i)) + K dV^2/n``,
+       so the signal term cancels at a ratio of 1.5 just as it does at 2. Only
+       the gain (0.5) and the offset (-10 uA if Mp2 keeps 2 units) change. A
+       centroid fixed at 1:2 could not draw the 1.5 point at all, so the
+       ratio_1p5 patch only crashed the build, which proves nothing.
+     - Blocks sign-off (faults).
+     - The centroid takes both unit counts, and the cell is drawn in half
+       units (M0:Mn1:Mn2 = 2:2:4), so the patch changes 4 to 3 in
+       ``sizing.toml``, which both views read. The analysis derives the
+       dependence on n and predicts which rows the fault trips. The entry
+       against the HD2 row is kept. If it is not caught, it becomes a listed
+       miss with the analysis as its reason, and a second entry names the row
+       that does fail.
+     - Open: faults check in ``signoff/si_memory.toml``
+       (``plan:fault:ratio_1p5``, ``plan:fault:ratio_1p5_rows``), built on
+       the centroid (``plan:centroid``) and the analysis
+       (``plan:analysis``).
+   * - R5
+     - Both current inverters are 1:1, so swapping a mirror's input and output
+       devices gives the same netlist, and the inverter_reversed patch could
+       not be caught.
+     - Blocks sign-off (faults).
+     - The patch turns the mirror round instead. The diode connection moves
+       to the output device, so the mirror is driven from iout. The analysis
+       predicts the offset this causes (several uA), and the entry names that
+       row.
+     - Open: faults check in ``signoff/si_memory.toml``
+       (``plan:fault:inverter_reversed``).
+   * - R6
+     - One 520 us fft run of both cells took 2.6 to 9.4 min on one core, with
+       about 80 extracted PSP devices at 1 to 5 ns steps. Five corners and two
+       cell faults make 15 runs, or 40 to 140 core-minutes, and mismatch
+       samples on the fft rows would add hours. A 520 us noise record at a
+       0.3 ns step took 38 min, over the 30 min that signoff allows one run.
+     - Blocks sign-off (CI time).
+     - CI runs the short fft form (128 samples of 13 cycles) at five corners,
+       and ``make fft512`` runs the 512-sample form outside CI. Only the
+       offset bench takes mismatch samples. Noise runs at tt on 64 held
+       samples. Every deck sets a maximum time step and puts breakpoints at
+       the clock edges, and the CI time budget is rewritten from measured run
+       times.
+     - Open: measured CI time in the closing note of each bench's issue
+       (``plan:si_memory``), ``make fft512`` (``plan:bench:fft512``), and the
+       noise row (``plan:si_memory:spec:output_noise``).
+   * - R7
+     - The first switch repeated a port name (``a b clk clkb b``). ngspice
+       ties the second b to the first and leaves the bulk open, and the LEF
+       gets two pins named b. With an odd finger count one edge diffusion is
+       a drain, so a dummy whose source was tied to bulk would short a
+       cascode's drain to vss.
+     - Blocks sign-off (lvs, lef).
+     - Switch ports are unique, ``in out clk clkb b``, and
+       ``in out clk clkb b well`` for the transmission gate, whose two halves
+       need separate bulk ties. A single-type switch without its dummy has
+       only the clock that its gate uses. The cell writer refuses a port name
+       given twice. Every dummy is listed in the SPICE subcircuit with the
+       nets its diffusions touch. A MOS edge dummy has both diffusions on the
+       edge net and its gate on b, and a switch dummy has both diffusions on
+       out and its gate on the complementary clock. The sweep holds odd and
+       even finger counts.
+     - Covered now by the primitive sweep in ``signoff/primitives.toml``
+       (lvs and lef), and by pytest (port order and devices read back from
+       the GDS).
+   * - R8
+     - The step bench measured hold settling from the phi2 rising edge, 50 ns
+       after the switches open, so it missed the start of the hold transient.
+       One current source driving both cells' inputs would also have given
+       each cell half the signal.
+     - Degrades a result (wrong figure).
+     - Hold settling is measured from the phi1 falling edge, and each cell has
+       its own identical input source.
+     - Open: step bench (``plan:si_memory:spec:settling``), with tests of
+       step.py on a synthetic record.
+   * - R9
+     - With the dummy in place the gate steps were 2 to 50 uV, below
+       ngspice's tolerance at reltol = 1e-4 (44 uV on 0.44 V), so comparing
+       the analysis with simulation to within 20 % could not work.
+     - Degrades a check (unsound comparison).
+     - Without the dummy the step is about 4.7 mV. The dv bench runs at
+       reltol = 1e-6 and vntol = 1 nV, and the comparison is made there.
+     - Open: dv bench against the analysis (``plan:bench:dv``,
+       ``plan:analysis``).
+   * - R10
+     - At ss, -40 C and 1.08 V the Mn1 cascode had 19 mV left at the +10 uA
+       peak, so one memory reached -46 dBc. The PMOS sampler's switch had
+       0.10 to 0.19 V of overdrive at tt and none at that crossing.
+     - Degrades a result (crossing outside CI).
+     - The sizing report's drain table covers the crossings. The sizing study
+       chooses the PMOS sampler's switch (PMOS, NMOS or transmission gate)
+       and shows its overdrive per corner. Crossing results are kept as rows
+       or listed as pending.
+     - Open: ``make crossings`` (``plan:bench:crossings``), and the sizing
+       report (``plan:sizing``).
+
+Cases from a second reading
+---------------------------
+
+Two more cases came from a second reading of the fixed plan. Nothing was
+simulated for them, and the numbers are hand estimates from the square law and
+the plan's budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 38 22
+
+   * - Case
+     - Change to the plan
+     - Status
+   * - Mismatch can undo the HD2 gain over the basic cell, and no distortion
+       run includes mismatch. By the square law a gate error dV gives a second
+       harmonic of about ``gm*dV/64``. The basic cell's -57 dBc (14 nA)
+       corresponds to about 5.6 mV, and an 8 dB gain leaves about 2.2 mV.
+       Threshold mismatch at the planned sizes (29 and 9 um2) gives about
+       1.8 mV sigma, which the compensation does not cancel, so about one cell
+       in five would miss the row.
+     - Run the fft bench over the mismatch seeds, add the mismatch term to
+       the sizing study's HD2 budget, and size the NMOS group, the PMOS
+       inverter and the switches so that the HD2 row holds over mismatch.
+     - Open, not built (``plan:bench:fft_mismatch``).
+   * - In a delay line, iout drives the next cell's iin, which sits at the
+       next M0's gate voltage rather than at 0.6 V. With the first cell
+       holding +10 uA, the next M0 carries 10 uA and its Vgs falls to about
+       0.34 V in the lowest corner. That is below the lower end of the output
+       window (about 0.35 V), and it happens while Mn2 carries its 60 uA peak
+       and needs the most headroom.
+     - The compliance window must contain the whole iin voltage range at each
+       corner with margin. A bench of two cascaded cells on phi1 and phi2 is
+       held to the same distortion and offset limits as the single cell.
+     - Open, not built (``plan:bench:cascade``).

@@ -1,0 +1,5 @@
+from .mos import Mos
+from .ring import Ring
+from .switch import Switch
+
+KINDS = {"mos": Mos, "switch": Switch, "ring": Ring}

@@ -1,0 +1,284 @@
+"""A single sg13_lv_nmos or sg13_lv_pmos with edge dummies, in one row of fingers."""
+
+import math
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from .. import tech
+from ..cell import Cell, size_word
+from ..geometry import box, bounding, cut_positions, grown
+from .ring import check_ring_width, draw_ring
+
+TYPES = ("nmos", "pmos")
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+CONTACT = tech.rule("Cnt.a")
+OUTER = tech.rule("Cnt.c") + CONTACT + tech.rule("Cnt.f")
+INNER = 2 * tech.rule("Cnt.f") + CONTACT
+STRIP = CONTACT + 2 * tech.rule("M1.c1")
+POLY_PAD = CONTACT + 2 * tech.rule("Cnt.d")
+M1_SPACE = tech.rule("M1.b")
+WIDE_SPACE = tech.rule("M1.e")
+# A contact pad's Metal1 is stretched along x to reach M1.d
+PAD_LENGTH = max(STRIP, tech.snap_up(math.ceil(tech.RULES_UM["M1.d"] / tech.um(STRIP) / tech.DBU_UM)))
+
+
+def least_width_um():
+    """The narrowest finger that holds a contact with Cnt.c enclosure."""
+    return tech.RULES_UM["Cnt.a"] + 2 * tech.RULES_UM["Cnt.c"]
+
+
+def whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def check_size(owner, w, l, type_):
+    if not tech.on_grid(w):
+        raise ValueError(f"{owner}: w={w} um is off the {tech.GRID} nm grid")
+    if not tech.on_grid(l):
+        raise ValueError(f"{owner}: l={l} um is off the {tech.GRID} nm grid")
+    if w < tech.RULES_UM["Act.a"] - 1e-9:
+        raise ValueError(f"{owner}: w={w} um is below Act.a ({tech.RULES_UM['Act.a']} um)")
+    if w < least_width_um() - 1e-9:
+        raise ValueError(
+            f"{owner}: w={w} um is below {least_width_um():.2f} um, the Activ that a source or drain contact needs (Cnt.a + 2 Cnt.c)"
+        )
+    rule = "Gat.a1" if type_ == "nmos" else "Gat.a2"
+    if l < tech.RULES_UM[rule] - 1e-9:
+        raise ValueError(f"{owner}: l={l} um is below {rule} ({tech.RULES_UM[rule]} um)")
+
+
+class Row:
+    """Gates over one Activ strip, with a contact column and a Metal1 stripe in every diffusion."""
+
+    def __init__(self, x0, y0, w, l, gates):
+        self.w, self.l = w, l
+        self.gates = [box(x0 + OUTER + k * (l + INNER), y0, x0 + OUTER + k * (l + INNER) + l, y0 + w) for k in range(gates)]
+        right = self.gates[-1].right + OUTER
+        self.activ = box(x0, y0, right, y0 + w)
+        edges = [x0 + tech.rule("Cnt.c")] + [g.right + tech.rule("Cnt.f") for g in self.gates]
+        rows = cut_positions(y0 + tech.rule("Cnt.c"), y0 + w - tech.rule("Cnt.c"), CONTACT, tech.rule("Cnt.b"))
+        self.contacts = [[box(x, y, x + CONTACT, y + CONTACT) for y in rows] for x in edges]
+        endcap = tech.rule("M1.c1")
+        self.stripes = [box(c[0].left, c[0].bottom - endcap, c[0].right, c[-1].top + endcap) for c in self.contacts]
+
+    @property
+    def stripe_bottom(self):
+        return self.stripes[0].bottom
+
+    @property
+    def stripe_top(self):
+        return self.stripes[0].top
+
+    def draw(self, cell):
+        cell.add("Activ", self.activ)
+        cap = tech.rule("Gat.c")
+        for g in self.gates:
+            cell.add("GatPoly", box(g.left, g.bottom - cap, g.right, g.top + cap))
+        for column in self.contacts:
+            for c in column:
+                cell.add("Cont", c)
+        for s in self.stripes:
+            cell.add("Metal1", s)
+
+
+def levels(stripe_bottom, stripe_top):
+    """Metal1 tracks above and below a row: (bottom, top) of each."""
+    low_bus = (stripe_bottom - M1_SPACE - STRIP, stripe_bottom - M1_SPACE)
+    gate_strip = (low_bus[0] - M1_SPACE - STRIP, low_bus[0] - M1_SPACE)
+    high_bus = (stripe_top + M1_SPACE, stripe_top + M1_SPACE + STRIP)
+    # The dummy straps above the drain bus are wide metal, so they keep M1.e from it
+    top_pads = (high_bus[1] + WIDE_SPACE, high_bus[1] + WIDE_SPACE + STRIP)
+    return {"low_bus": low_bus, "gate_strip": gate_strip, "high_bus": high_bus, "top_pads": top_pads}
+
+
+def gate_pad(cell, centre, level):
+    """A poly pad with one contact and its Metal1, centred at x = centre on a track."""
+    bottom, top = level
+    half = CONTACT // 2
+    contact_bottom = bottom + tech.rule("M1.c1")
+    cell.add("Cont", box(centre - half, contact_bottom, centre + half, contact_bottom + CONTACT))
+    enclosure = tech.rule("Cnt.d")
+    poly = box(centre - half - enclosure, contact_bottom - enclosure, centre + half + enclosure, contact_bottom + CONTACT + enclosure)
+    cell.add("GatPoly", poly)
+    metal = box(centre - PAD_LENGTH // 2, bottom, centre + PAD_LENGTH // 2, top)
+    cell.add("Metal1", metal)
+    return poly, metal
+
+
+def gate_bar(cell, gates, level):
+    """Join gates with a poly bar on a track, contacted along its length."""
+    bottom, top = level
+    enclosure = tech.rule("Cnt.d")
+    left, right = gates[0].left, gates[-1].right
+    if right - left < POLY_PAD:
+        centre = tech.snap_down((left + right) // 2)
+        left, right = centre - POLY_PAD // 2, centre + POLY_PAD // 2
+    contact_bottom = bottom + tech.rule("M1.c1")
+    poly = box(left, contact_bottom - enclosure, right, contact_bottom + CONTACT + enclosure)
+    cell.add("GatPoly", poly)
+    xs = cut_positions(left + enclosure, right - enclosure, CONTACT, tech.rule("Cnt.b"))
+    for x in xs:
+        cell.add("Cont", box(x, contact_bottom, x + CONTACT, contact_bottom + CONTACT))
+    endcap = tech.rule("M1.c1")
+    metal_left, metal_right = xs[0] - endcap, xs[-1] + CONTACT + endcap
+    if metal_right - metal_left < PAD_LENGTH:
+        centre = (metal_left + metal_right) // 2
+        metal_left, metal_right = centre - PAD_LENGTH // 2, centre + PAD_LENGTH // 2
+    metal = box(metal_left, bottom, metal_right, top)
+    cell.add("Metal1", metal)
+    for g in gates:
+        cell.add("GatPoly", box(g.left, poly.bottom, g.right, g.bottom))
+    return poly, metal
+
+
+def bus(cell, stripes, level):
+    """A Metal1 bus on a track, with each stripe stretched to reach it."""
+    bottom, top = level
+    for s in stripes:
+        if bottom > s.top:
+            cell.add("Metal1", box(s.left, s.top, s.right, top))
+        else:
+            cell.add("Metal1", box(s.left, bottom, s.right, s.bottom))
+    metal = box(min(s.left for s in stripes), bottom, max(s.right for s in stripes), top)
+    cell.add("Metal1", metal)
+    return metal
+
+
+def latchup_reach_um(w, l):
+    """An upper bound on the distance from the middle of a finger to the ring's long sides.
+
+    It takes the outermost tracks as foreign metal that the ring keeps M1.e from, which the
+    switches' pads are and the MOS dummy straps are not."""
+    row = Row(0, 0, tech.to_dbu(w), tech.to_dbu(l), 1)
+    track = levels(row.stripe_bottom, row.stripe_top)
+    enclosure = tech.rule("Cnt.d") - tech.rule("M1.c1")
+    top = max(track["top_pads"][1] + enclosure + tech.rule("Gat.d"), track["top_pads"][1] + WIDE_SPACE)
+    bottom = min(track["gate_strip"][0] - enclosure - tech.rule("Gat.d"), track["gate_strip"][0] - WIDE_SPACE)
+    return tech.um(tech.to_dbu(w) // 2 + max(top - row.activ.top, row.activ.bottom - bottom))
+
+
+def check_latchup(owner, type_, w, l):
+    reach = latchup_reach_um(w, l)
+    rule = "LU.b" if type_ == "nmos" else "LU.a"
+    if reach > tech.RULES_UM[rule] + 1e-9:
+        raise ValueError(f"{owner}: w={w} um puts the middle of the finger {reach:.2f} um from the ring, over {rule} ({tech.RULES_UM[rule]} um)")
+
+
+def ring_clearance(type_):
+    """Space from device Activ to the inner edge of its guard ring's Activ."""
+    if type_ == "nmos":
+        return max(tech.rule("pSD.j"), tech.rule("pSD.d")) + tech.rule("pSD.c1")
+    return tech.rule("pSD.i") + tech.rule("pSD.d1")
+
+
+def ring_inner(cell, type_, other_metal):
+    """The hole of a guard ring that clears everything drawn so far."""
+    activ = cell.region("Activ").bbox()
+    poly = cell.region("GatPoly").bbox()
+    parts = [grown(activ, ring_clearance(type_)), grown(poly, tech.rule("Gat.d"))]
+    # A ring wider than 0.3 um is wide metal, so everything keeps M1.e from it
+    parts += [grown(m, WIDE_SPACE) for m in other_metal]
+    return bounding(parts)
+
+
+def wells(cell, type_, activ, ring_outer):
+    """pSD over PMOS Activ, and NWell around PMOS Activ or around its ring."""
+    if type_ != "pmos":
+        return
+    cell.add("pSD", grown(activ, tech.rule("pSD.i")))
+    if ring_outer is None:
+        cell.add("NWell", grown(activ, tech.rule("NW.c")))
+
+
+@dataclass(frozen=True)
+class Mos:
+    type: str = "nmos"
+    w: float = 1.0
+    l: float = 0.13
+    fingers: int = 1
+    dummies: int = 1
+    ring: bool = True
+    ring_width: float = 0.3
+
+    def __post_init__(self):
+        if self.type not in TYPES:
+            raise ValueError(f"mos: type={self.type} is not one of {', '.join(TYPES)}")
+        check_size("mos", self.w, self.l, self.type)
+        if not whole(self.fingers) or self.fingers < 1:
+            raise ValueError(f"mos: fingers={self.fingers} must be a whole number of at least 1")
+        if not whole(self.dummies) or self.dummies < 0:
+            raise ValueError(f"mos: dummies={self.dummies} must be a whole number of at least 0")
+        if not self.ring and self.dummies == 0:
+            raise ValueError("mos: ring=off with dummies=0 leaves no metal for the b pin")
+        check_ring_width("mos", self.ring_width)
+        if self.ring:
+            check_latchup("mos", self.type, self.w, self.l)
+
+    @property
+    def name(self):
+        text = f"{self.type}_w{size_word(self.w)}_l{size_word(self.l)}_f{self.fingers}_d{self.dummies}"
+        if not self.ring:
+            return text + "_noring"
+        if abs(self.ring_width - 0.3) > 1e-9:
+            text += f"_r{size_word(self.ring_width)}"
+        return text
+
+    def latchup_reach_um(self):
+        return latchup_reach_um(self.w, self.l)
+
+    def draw(self):
+        cell = Cell(self.name)
+        w, l = tech.to_dbu(self.w), tech.to_dbu(self.l)
+        count = self.fingers + 2 * self.dummies
+        row = Row(0, 0, w, l, count)
+        row.draw(cell)
+        track = levels(row.stripe_bottom, row.stripe_top)
+
+        first, last = self.dummies, self.dummies + self.fingers
+        nets = []
+        for k in range(count + 1):
+            main = min(max(k, first), last) - first
+            nets.append("s" if main % 2 == 0 else "d")
+        source = bus(cell, [s for s, n in zip(row.stripes, nets) if n == "s"], track["low_bus"])
+        drain = bus(cell, [s for s, n in zip(row.stripes, nets) if n == "d"], track["high_bus"])
+        _, gate = gate_bar(cell, row.gates[first:last], track["gate_strip"])
+
+        pads = []
+        for side in (row.gates[:first], row.gates[last:]):
+            metals = []
+            for g in side:
+                poly, metal = gate_pad(cell, (g.left + g.right) // 2, track["top_pads"])
+                cell.add("GatPoly", box(g.left, g.top, g.right, poly.bottom))
+                metals.append(metal)
+            if metals:
+                strap = bounding(metals)
+                cell.add("Metal1", strap)
+                pads.append(strap)
+
+        ring_outer = None
+        if self.ring:
+            inner = ring_inner(cell, self.type, [source, drain, gate])
+            ring_metal, ring_outer = draw_ring(cell, "ptap" if self.type == "nmos" else "ntap", inner, tech.to_dbu(self.ring_width))
+            for p in pads:
+                cell.add("Metal1", box(p.left, p.top, p.right, inner.top))
+            bulk = box(ring_outer.left, ring_outer.bottom, ring_outer.right, inner.bottom)
+        else:
+            bulk = box(pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)
+            cell.add("Metal1", bulk)
+        wells(cell, self.type, row.activ, ring_outer)
+
+        model = MODELS[self.type]
+        use = "GROUND" if self.type == "nmos" else "POWER"
+        cell.port("d", "Metal1", drain)
+        cell.port("g", "Metal1", gate)
+        cell.port("s", "Metal1", source)
+        cell.port("b", "Metal1", bulk, use)
+        cell.device("M1", model, "d", "g", "s", "b", self.w * self.fingers, self.l, self.fingers)
+        for k in range(self.dummies):
+            cell.device(f"MDL{k + 1}", model, nets[0], "b", nets[0], "b", self.w, self.l, 1)
+        for k in range(self.dummies):
+            cell.device(f"MDR{k + 1}", model, nets[-1], "b", nets[-1], "b", self.w, self.l, 1)
+        cell.move_to_origin()
+        return cell

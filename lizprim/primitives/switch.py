@@ -1,0 +1,219 @@
+"""Sampling switch: nmos, pmos or transmission gate, with an optional half-size dummy."""
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from .. import tech
+from ..cell import Cell, size_word
+from ..geometry import box
+from .mos import MODELS, Row, bus, check_latchup, check_size, gate_pad, least_width_um, levels, ring_inner, wells
+from .ring import check_ring_width, draw_ring
+
+TYPES = ("nmos", "pmos", "tgate")
+
+VIA = tech.rule("V1.a")
+METAL2 = max(tech.rule("Mn.a"), VIA + 2 * tech.rule("Mn.c"))
+# Centre-to-centre pitch of two Metal2 wires
+PITCH2 = METAL2 + tech.rule("Mn.b")
+
+
+class Half:
+    """One device type of a switch: the main device, its dummy island and their ring."""
+
+    def __init__(self, type_, w, l, dummy, mirrored, top_gates, ring_width):
+        self.cell = Cell("half")
+        cell = self.cell
+        island_width = w // 2
+        gap = tech.rule("Act.b")
+        if mirrored:
+            island = Row(0, 0, island_width, l, 1) if dummy else None
+            main = Row(island.activ.right + gap if dummy else 0, 0, w, l, 1)
+            self.in_stripe = main.stripes[1]
+            out_stripes = (island.stripes if dummy else []) + [main.stripes[0]]
+        else:
+            main = Row(0, 0, w, l, 1)
+            island = Row(main.activ.right + gap, 0, island_width, l, 1) if dummy else None
+            self.in_stripe = main.stripes[0]
+            out_stripes = [main.stripes[1]] + (island.stripes if dummy else [])
+        main.draw(cell)
+        if island:
+            island.draw(cell)
+
+        track = levels(main.stripe_bottom, main.stripe_top)
+        self.track = track
+        self.input = bus(cell, [self.in_stripe], track["high_bus"])
+        self.output = bus(cell, out_stripes, track["high_bus"])
+        self.out_edge = out_stripes[-1] if not mirrored else out_stripes[0]
+
+        self.pads = {}
+        for name, row in (("main", main), ("island", island)):
+            if row is None:
+                continue
+            g = row.gates[0]
+            centre = (g.left + g.right) // 2
+            if name in top_gates:
+                poly, metal = gate_pad(cell, centre, track["top_pads"])
+                cell.add("GatPoly", box(g.left, g.top, g.right, poly.bottom))
+            else:
+                poly, metal = gate_pad(cell, centre, track["gate_strip"])
+                cell.add("GatPoly", box(g.left, poly.top, g.right, g.bottom))
+            self.pads[name] = metal
+
+        self.inner = ring_inner(cell, type_, [cell.region("Metal1").bbox()])
+        tap = "ptap" if type_ == "nmos" else "ntap"
+        _, self.outer = draw_ring(cell, tap, self.inner, tech.to_dbu(ring_width))
+        self.bulk = box(self.outer.left, self.outer.bottom, self.outer.right, self.inner.bottom)
+        wells(cell, type_, main.activ, self.outer)
+        if island:
+            wells(cell, type_, island.activ, self.outer)
+
+
+def via_at(cell, x, level):
+    """A Via1 centred at x on a Metal1 track, with its Metal1 patch; returns the via."""
+    bottom, top = level
+    middle = (bottom + top) // 2
+    half = VIA // 2
+    via = box(x - half, middle - half, x + half, middle + half)
+    cell.add("Via1", via)
+    cell.add("Metal1", box(x - half - tech.rule("V1.c1"), bottom, x + half + tech.rule("V1.c1"), top))
+    return via
+
+
+def riser(cell, via, y):
+    """A Metal2 wire from a via up or down to the horizontal wire whose bottom edge is at y."""
+    x = (via.left + via.right) // 2
+    endcap = tech.rule("Mn.c1")
+    if y > via.top:
+        cell.add("Metal2", box(x - METAL2 // 2, via.bottom - endcap, x + METAL2 // 2, y + METAL2))
+    else:
+        cell.add("Metal2", box(x - METAL2 // 2, y, x + METAL2 // 2, via.top + endcap))
+
+
+def runner(cell, vias, y):
+    """A horizontal Metal2 wire at y that joins the risers of some vias."""
+    xs = [(v.left + v.right) // 2 for v in vias]
+    wire = box(min(xs) - METAL2 // 2, y, max(xs) + METAL2 // 2, y + METAL2)
+    cell.add("Metal2", wire)
+    for v in vias:
+        riser(cell, v, y)
+    return wire
+
+
+@dataclass(frozen=True)
+class Switch:
+    type: str = "nmos"
+    w: float = 1.0
+    l: float = 0.13
+    dummy: bool = False
+    ring_width: float = 0.3
+
+    def __post_init__(self):
+        if self.type not in TYPES:
+            raise ValueError(f"switch: type={self.type} is not one of {', '.join(TYPES)}")
+        check_size("switch", self.w, self.l, "nmos" if self.type == "nmos" else "pmos")
+        if self.dummy:
+            half = self.w / 2
+            if not tech.on_grid(half):
+                raise ValueError(f"switch: w={self.w} um gives a dummy of {half} um, off the {tech.GRID} nm grid")
+            if half < least_width_um() - 1e-9:
+                raise ValueError(
+                    f"switch: w={self.w} um gives a dummy of {half} um, below {least_width_um():.2f} um (Cnt.a + 2 Cnt.c)"
+                )
+        for type_ in ("nmos", "pmos") if self.type == "tgate" else (self.type,):
+            check_latchup("switch", type_, self.w, self.l)
+        check_ring_width("switch", self.ring_width)
+
+    @property
+    def name(self):
+        text = f"switch_{self.type}_w{size_word(self.w)}_l{size_word(self.l)}_{'dummy' if self.dummy else 'nodummy'}"
+        if abs(self.ring_width - 0.3) > 1e-9:
+            text += f"_r{size_word(self.ring_width)}"
+        return text
+
+    def draw(self):
+        if self.type == "tgate":
+            return self._draw_tgate()
+        cell = Cell(self.name)
+        w, l = tech.to_dbu(self.w), tech.to_dbu(self.l)
+        half = Half(self.type, w, l, self.dummy, False, (), self.ring_width)
+        cell.merge(half.cell)
+        # The main gate of a pmos switch is on clkb, so that every switch closes while clk is high
+        main, island = ("clk", "clkb") if self.type == "nmos" else ("clkb", "clk")
+        use = "GROUND" if self.type == "nmos" else "POWER"
+        cell.port("in", "Metal1", half.input)
+        cell.port("out", "Metal1", half.output)
+        pads = {main: half.pads["main"]}
+        if self.dummy:
+            pads[island] = half.pads["island"]
+        for name in ("clk", "clkb"):
+            if name in pads:
+                cell.port(name, "Metal1", pads[name])
+        cell.port("b", "Metal1", half.bulk, use)
+
+        model = MODELS[self.type]
+        cell.device("M1", model, "in", main, "out", "b", self.w, self.l, 1)
+        if self.dummy:
+            cell.device("MD1", model, "out", island, "out", "b", self.w / 2, self.l, 1)
+        cell.move_to_origin()
+        return cell
+
+    def _draw_tgate(self):
+        cell = Cell(self.name)
+        w, l = tech.to_dbu(self.w), tech.to_dbu(self.l)
+        n = Half("nmos", w, l, self.dummy, False, ("island",), self.ring_width)
+        p = Half("pmos", w, l, self.dummy, True, ("main",), self.ring_width)
+        well_left = p.outer.left - tech.rule("NW.e")
+        dx = n.outer.right + tech.rule("pSD.c1") + max(tech.rule("NW.d"), tech.rule("NW.f")) - well_left
+        cell.merge(n.cell)
+        cell.merge(p.cell, dx)
+
+        def centre(shape):
+            return (shape.left + shape.right) // 2
+
+        high = n.track["high_bus"]
+        top_pads = n.track["top_pads"]
+        ring_top = max(n.outer.top, p.outer.top)
+        ring_bottom = min(n.outer.bottom, p.outer.bottom)
+
+        in_n = via_at(cell, centre(n.in_stripe), high)
+        in_p = via_at(cell, centre(p.in_stripe) + dx, high)
+        out_n = via_at(cell, centre(n.out_edge), high)
+        out_p = via_at(cell, centre(p.out_edge) + dx, high)
+
+        level = ring_top + tech.rule("Mn.b")
+        wires = {}
+        wires["out"] = runner(cell, [out_n, out_p], level)
+        level += PITCH2
+        if self.dummy:
+            # The clkb vias sit one Metal2 pitch inside the out and in risers
+            clkb_n = via_at(cell, centre(n.out_edge) - PITCH2, top_pads)
+            clkb_p = via_at(cell, centre(p.in_stripe) + dx - PITCH2, top_pads)
+            for via, pad in ((clkb_n, n.pads["island"]), (clkb_p, p.pads["main"].moved(dx, 0))):
+                cell.add("Metal1", box(min(via.left - tech.rule("V1.c1"), pad.left), pad.bottom, max(via.right + tech.rule("V1.c1"), pad.right), pad.top))
+            wires["clkb"] = runner(cell, [clkb_n, clkb_p], level)
+            level += PITCH2
+            gate_strip = n.track["gate_strip"]
+            clk_n = via_at(cell, centre(n.pads["main"]), gate_strip)
+            clk_p = via_at(cell, centre(p.pads["island"]) + dx, gate_strip)
+            wires["clk"] = runner(cell, [clk_n, clk_p], ring_bottom - tech.rule("Mn.b") - METAL2)
+        else:
+            wires["clk"] = n.pads["main"]
+            wires["clkb"] = p.pads["main"].moved(dx, 0)
+        wires["in"] = runner(cell, [in_n, in_p], level)
+
+        layer = "Metal2" if self.dummy else "Metal1"
+        cell.port("in", "Metal2", wires["in"])
+        cell.port("out", "Metal2", wires["out"])
+        cell.port("clk", layer, wires["clk"])
+        cell.port("clkb", layer, wires["clkb"])
+        cell.port("b", "Metal1", n.bulk, "GROUND")
+        cell.port("well", "Metal1", p.bulk.moved(dx, 0), "POWER")
+
+        cell.device("MN", MODELS["nmos"], "in", "clk", "out", "b", self.w, self.l, 1)
+        cell.device("MP", MODELS["pmos"], "in", "clkb", "out", "well", self.w, self.l, 1)
+        if self.dummy:
+            cell.device("MDN", MODELS["nmos"], "out", "clkb", "out", "b", self.w / 2, self.l, 1)
+            cell.device("MDP", MODELS["pmos"], "out", "clk", "out", "well", self.w / 2, self.l, 1)
+        cell.move_to_origin()
+        return cell

@@ -1,0 +1,5 @@
+[[points]]
+kind = "mos"
+type = "nmos"
+w = 1.0
+l = 0.13

@@ -1,0 +1,82 @@
+import tomllib
+
+import pytest
+
+from lizprim.__main__ import main, read_sweep
+from lizprim.primitives import Mos, Switch
+
+BAD_FILES = [
+    ("sweep_missing.toml", "is missing"),
+    ("sweep_garbled.toml", "is not TOML"),
+    ("sweep_no_points.toml", "has no [[point]] entries"),
+    ("sweep_no_kind.toml", "point 2 has no kind"),
+]
+
+
+def test_sweep_covers_the_corners(sweep_primitives):
+    devices = [primitive for primitive in sweep_primitives if isinstance(primitive, Mos)]
+    switches = [primitive for primitive in sweep_primitives if isinstance(primitive, Switch)]
+
+    assert len(sweep_primitives) >= 24
+    assert {device.type for device in devices} == {"nmos", "pmos"}
+    assert {device.fingers % 2 for device in devices} == {0, 1}
+    assert {switch.dummy for switch in switches} == {False, True}
+
+
+def test_every_sweep_point_draws(sweep_primitives):
+    names = [primitive.name for primitive in sweep_primitives]
+    assert len(set(names)) == len(names)
+
+    for primitive in sweep_primitives:
+        cell = primitive.draw()
+        assert cell.name == primitive.name
+        assert cell.ports
+
+
+def test_sweep_writes_every_view_and_the_cell_list(sweep_build, sweep_primitives):
+    listed = tomllib.loads((sweep_build / "sweep" / "cells.toml").read_text())["library"]["cells"]
+    assert listed == [primitive.name for primitive in sweep_primitives]
+
+    for name in listed:
+        for view in ("gds", "spice", "lef"):
+            assert (sweep_build / view / f"{name}.{view}").is_file()
+
+
+@pytest.mark.parametrize("case, words", BAD_FILES)
+def test_bad_sweep_file_refused(case, words, cases, tmp_path, capsys):
+    path = cases / case
+
+    assert main(["sweep", str(path), "-o", str(tmp_path)]) != 0
+    error = capsys.readouterr().err
+    assert str(path) in error
+    assert words in error
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("case, words", BAD_FILES)
+def test_read_sweep_names_the_problem(case, words, cases):
+    with pytest.raises(ValueError) as refusal:
+        read_sweep(cases / case)
+    assert words in str(refusal.value)
+
+
+def test_binary_sweep_file_refused_as_not_toml(tmp_path):
+    path = tmp_path / "cell.gds"
+    Mos().draw().write_gds(path)
+
+    with pytest.raises(ValueError, match="is not TOML"):
+        read_sweep(path)
+
+
+def test_fractional_fingers_in_sweep_refused(cases, tmp_path, capsys):
+    assert main(["sweep", str(cases / "sweep_fractional_fingers.toml"), "-o", str(tmp_path)]) != 0
+    assert "fingers=2.5" in capsys.readouterr().err
+
+
+def test_point_past_a_limit_stops_the_sweep_before_drawing(tmp_path, capsys):
+    path = tmp_path / "sweep.toml"
+    path.write_text('[[point]]\nkind = "mos"\nw = 1.0\n\n[[point]]\nkind = "mos"\nw = 0.29\n')
+
+    assert main(["sweep", str(path), "-o", str(tmp_path / "build")]) != 0
+    assert "w=0.29" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()

@@ -1,0 +1,36 @@
+# lizprim
+
+lizprim is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS process. Each primitive is drawn with klayout.db from our own device code and writes its GDS, its SPICE subcircuit and its LEF from one parameter set. The blocks built from it, a clock-feedthrough-compensated switched-current memory cell with its basic reference cell and a 4:1 analog mux, come in later work. What is not built yet is listed in `signoff/pending`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make signoff` | the main job: draws every point of the sweep into `build/` and signs it off with `signoff run signoff/primitives.toml` |
+| `make test` | the test command of CI: draws the sweep, runs pytest, and runs the sign-off whole |
+| `python -m lizprim draw KIND --param value ... -o DIR` | draws one point into `DIR/gds`, `DIR/spice` and `DIR/lef`, or exits non-zero with the rule that refuses it |
+| `make lock` | copies the locked specification into `signoff/` (never run by CI) |
+
+CI runs `bash .ci/run`, which installs the package with its test extra, checks that every tool it calls is on PATH, runs `make test` and prints `signoff/pending`.
+
+## Tools
+
+The project needs the kit `ihp-sg13g2` under `$PDK_ROOT`, KLayout's Python module, Magic, Netgen, ngspice, xschem and `signoff`. `signoff` is the project's sign-off command. It runs the kit's DRC, Magic and Netgen LVS, extraction, the LEF check and the benches on the extracted netlists at every corner, and compares the project's copy of the locked specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Primitives
+
+| kind | cell | parameters | ports |
+|---|---|---|---|
+| `mos` | one `sg13_lv_nmos` or `sg13_lv_pmos` with edge dummies | type, w (per finger), l, fingers, dummies (per side), ring, ring_width | d g s b |
+| `switch` | sampling switch with an optional half-size dummy | type (nmos, pmos, tgate), w, l, dummy, ring_width | nmos: in out clk [clkb] b, pmos: in out [clk] clkb b, tgate: in out clk clkb b well |
+| `ring` | closed ptap or ntap guard ring around a hole | type, width, height, ring_width | ring |
+
+Lengths are in micrometres and must lie on the 5 nm grid. A constructor refuses a point that the rules cannot draw, before anything is drawn, with a message that names the parameter, the value and the rule of "SG13G2 Layout Rules". The rules and their values are kept in `lizprim/tech.py`.
+
+Every switch closes while clk is high. The main device of a pmos switch therefore takes clkb, and its dummy takes clk. A switch dummy has half the main width and both diffusions on out. A MOS edge dummy has its gate on b and both diffusions on the net of the finger next to it, so it carries no current and never ties a drain to a rail. Every dummy is listed in the subcircuit. The transmission gate has two bulk ports, b for the ptap ring of its nmos half and well for the ntap ring of its pmos half.
+
+Each MOS lies in a closed guard ring of its own type by default. With `ring` off, a MOS needs at least one dummy per side, whose gate strap then carries the b pin. The narrowest finger is 0.30 um, because the source and drain contacts are not widened into a dog-bone.
+
+## Sign-off of the primitives
+
+`tests/cases/sweep.toml` lists the points that must stay clean. `make sweep` draws them and writes `build/sweep/cells.toml`, which `signoff/primitives.toml` includes as its cell list. The configuration also runs two small benches on the extracted netlists at the five corners, the on-resistance of the 1/0.13 um sampling switches and the gate voltage of diode-connected 2/0.5 um devices at 20 uA. Their rows are printed and bind nothing.
