@@ -5,11 +5,11 @@ from lizprim.__main__ import main
 
 
 def test_draw_refuses_narrow_mos(tmp_path, capsys):
-    assert main(["draw", "mos", "--w", "0.29", "-o", str(tmp_path)]) != 0
+    assert main(["draw", "mos", "--w", "0.145", "-o", str(tmp_path)]) != 0
 
     error = capsys.readouterr().err
-    assert "w=0.29" in error
-    assert "Cnt.a + 2 Cnt.c" in error
+    assert "w=0.145" in error
+    assert "Act.a" in error
     assert not any(tmp_path.iterdir())
 
 

@@ -15,11 +15,14 @@ POINTS = [
     Mos(type="pmos", w=4.0, l=1.0, fingers=5, dummies=2),
     Mos(type="nmos", w=20.0, fingers=1, dummies=1),
     Mos(type="pmos", w=0.3, fingers=2, dummies=1, ring=False),
+    Mos(type="nmos", w=0.15, fingers=3, dummies=1),
+    Mos(type="pmos", w=0.155, fingers=2, dummies=2),
     Switch(type="nmos", w=1.0, dummy=True),
     Switch(type="pmos", w=0.6, dummy=True),
     Switch(type="tgate", w=10.0, l=1.0, dummy=True),
     Switch(type="tgate", w=0.61, dummy=True),
     Switch(type="tgate", w=1.0, dummy=False),
+    Switch(type="tgate", w=0.3, dummy=True),
 ]
 
 

@@ -75,8 +75,8 @@ def test_fractional_fingers_in_sweep_refused(cases, tmp_path, capsys):
 
 def test_point_past_a_limit_stops_the_sweep_before_drawing(tmp_path, capsys):
     path = tmp_path / "sweep.toml"
-    path.write_text('[[point]]\nkind = "mos"\nw = 1.0\n\n[[point]]\nkind = "mos"\nw = 0.29\n')
+    path.write_text('[[point]]\nkind = "mos"\nw = 1.0\n\n[[point]]\nkind = "mos"\nw = 0.145\n')
 
     assert main(["sweep", str(path), "-o", str(tmp_path / "build")]) != 0
-    assert "w=0.29" in capsys.readouterr().err
+    assert "w=0.145" in capsys.readouterr().err
     assert not (tmp_path / "build").exists()

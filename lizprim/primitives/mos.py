@@ -14,19 +14,14 @@ TYPES = ("nmos", "pmos")
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 CONTACT = tech.rule("Cnt.a")
-OUTER = tech.rule("Cnt.c") + CONTACT + tech.rule("Cnt.f")
-INNER = 2 * tech.rule("Cnt.f") + CONTACT
 STRIP = CONTACT + 2 * tech.rule("M1.c1")
 POLY_PAD = CONTACT + 2 * tech.rule("Cnt.d")
 M1_SPACE = tech.rule("M1.b")
 WIDE_SPACE = tech.rule("M1.e")
 # A contact pad's Metal1 is stretched along x to reach M1.d
 PAD_LENGTH = max(STRIP, tech.snap_up(math.ceil(tech.RULES_UM["M1.d"] / tech.um(STRIP) / tech.DBU_UM)))
-
-
-def least_width_um():
-    """The narrowest finger that holds a contact with Cnt.c enclosure."""
-    return tech.RULES_UM["Cnt.a"] + 2 * tech.RULES_UM["Cnt.c"]
+# A finger narrower than this gets its source and drain widened around the contact
+BONE = CONTACT + 2 * tech.rule("Cnt.c")
 
 
 def whole(value):
@@ -40,28 +35,42 @@ def check_size(owner, w, l, type_):
         raise ValueError(f"{owner}: l={l} um is off the {tech.GRID} nm grid")
     if w < tech.RULES_UM["Act.a"] - 1e-9:
         raise ValueError(f"{owner}: w={w} um is below Act.a ({tech.RULES_UM['Act.a']} um)")
-    if w < least_width_um() - 1e-9:
-        raise ValueError(
-            f"{owner}: w={w} um is below {least_width_um():.2f} um, the Activ that a source or drain contact needs (Cnt.a + 2 Cnt.c)"
-        )
     rule = "Gat.a1" if type_ == "nmos" else "Gat.a2"
     if l < tech.RULES_UM[rule] - 1e-9:
         raise ValueError(f"{owner}: l={l} um is below {rule} ({tech.RULES_UM[rule]} um)")
 
 
 class Row:
-    """Gates over one Activ strip, with a contact column and a Metal1 stripe in every diffusion."""
+    """Gates over one Activ strip, with a contact column and a Metal1 stripe in every diffusion.
+
+    A finger too narrow for a contact gets a dog-bone: the Activ is widened around each contact,
+    and the widening keeps Gat.d from the gate's end caps, which moves the contact further out."""
 
     def __init__(self, x0, y0, w, l, gates):
         self.w, self.l = w, l
-        self.gates = [box(x0 + OUTER + k * (l + INNER), y0, x0 + OUTER + k * (l + INNER) + l, y0 + w) for k in range(gates)]
-        right = self.gates[-1].right + OUTER
-        self.activ = box(x0, y0, right, y0 + w)
-        edges = [x0 + tech.rule("Cnt.c")] + [g.right + tech.rule("Cnt.f") for g in self.gates]
-        rows = cut_positions(y0 + tech.rule("Cnt.c"), y0 + w - tech.rule("Cnt.c"), CONTACT, tech.rule("Cnt.b"))
+        enclosure = tech.rule("Cnt.c")
+        narrow = w < BONE
+        to_gate = tech.rule("Gat.d") + enclosure if narrow else tech.rule("Cnt.f")
+        outer = enclosure + CONTACT + to_gate
+        pitch = l + 2 * to_gate + CONTACT
+        self.gates = [box(x0 + outer + k * pitch, y0, x0 + outer + k * pitch + l, y0 + w) for k in range(gates)]
+        self.activ = box(x0, y0, self.gates[-1].right + outer, y0 + w)
+        edges = [x0 + enclosure] + [g.right + to_gate for g in self.gates]
+
+        self.bones = []
+        if narrow:
+            bottom = y0 - tech.snap_down((BONE - w) // 2)
+            rows = [bottom + enclosure]
+            self.bones = [box(x - enclosure, bottom, x + CONTACT + enclosure, bottom + BONE) for x in edges]
+        else:
+            rows = cut_positions(y0 + enclosure, y0 + w - enclosure, CONTACT, tech.rule("Cnt.b"))
         self.contacts = [[box(x, y, x + CONTACT, y + CONTACT) for y in rows] for x in edges]
         endcap = tech.rule("M1.c1")
         self.stripes = [box(c[0].left, c[0].bottom - endcap, c[0].right, c[-1].top + endcap) for c in self.contacts]
+
+    @property
+    def outline(self):
+        return bounding([self.activ] + self.bones)
 
     @property
     def stripe_bottom(self):
@@ -73,6 +82,8 @@ class Row:
 
     def draw(self, cell):
         cell.add("Activ", self.activ)
+        for b in self.bones:
+            cell.add("Activ", b)
         cap = tech.rule("Gat.c")
         for g in self.gates:
             cell.add("GatPoly", box(g.left, g.bottom - cap, g.right, g.top + cap))
@@ -267,7 +278,7 @@ class Mos:
         else:
             bulk = box(pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)
             cell.add("Metal1", bulk)
-        wells(cell, self.type, row.activ, ring_outer)
+        wells(cell, self.type, row.outline, ring_outer)
 
         model = MODELS[self.type]
         use = "GROUND" if self.type == "nmos" else "POWER"

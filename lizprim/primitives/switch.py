@@ -7,7 +7,7 @@ import klayout.db as kdb
 from .. import tech
 from ..cell import Cell, size_word
 from ..geometry import box
-from .mos import MODELS, Row, bus, check_latchup, check_size, gate_pad, least_width_um, levels, ring_inner, wells
+from .mos import MODELS, Row, bus, check_latchup, check_size, gate_pad, levels, ring_inner, wells
 from .ring import check_ring_width, draw_ring
 
 TYPES = ("nmos", "pmos", "tgate")
@@ -64,9 +64,9 @@ class Half:
         tap = "ptap" if type_ == "nmos" else "ntap"
         _, self.outer = draw_ring(cell, tap, self.inner, tech.to_dbu(ring_width))
         self.bulk = box(self.outer.left, self.outer.bottom, self.outer.right, self.inner.bottom)
-        wells(cell, type_, main.activ, self.outer)
+        wells(cell, type_, main.outline, self.outer)
         if island:
-            wells(cell, type_, island.activ, self.outer)
+            wells(cell, type_, island.outline, self.outer)
 
 
 def via_at(cell, x, level):
@@ -116,10 +116,8 @@ class Switch:
             half = self.w / 2
             if not tech.on_grid(half):
                 raise ValueError(f"switch: w={self.w} um gives a dummy of {half} um, off the {tech.GRID} nm grid")
-            if half < least_width_um() - 1e-9:
-                raise ValueError(
-                    f"switch: w={self.w} um gives a dummy of {half} um, below {least_width_um():.2f} um (Cnt.a + 2 Cnt.c)"
-                )
+            if half < tech.RULES_UM["Act.a"] - 1e-9:
+                raise ValueError(f"switch: w={self.w} um gives a dummy of {half} um, below Act.a ({tech.RULES_UM['Act.a']} um)")
         for type_ in ("nmos", "pmos") if self.type == "tgate" else (self.type,):
             check_latchup("switch", type_, self.w, self.l)
         check_ring_width("switch", self.ring_width)

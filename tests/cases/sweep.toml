@@ -1,14 +1,23 @@
 # Sweep points that signoff keeps clean: the smallest legal values, typical and large
 # values, odd and even finger counts, both device types, and the switch with and without
-# its dummy. Every MOS point is drawn inside its guard ring.
+# its dummy. Fingers under 0.30 um are drawn with dog-bone contacts. Every MOS point is
+# drawn inside its guard ring.
 
 [[point]]
 kind = "mos"
 type = "nmos"
-w = 0.3
+w = 0.15
 l = 0.13
 fingers = 1
 dummies = 0
+
+[[point]]
+kind = "mos"
+type = "nmos"
+w = 0.155
+l = 0.13
+fingers = 2
+dummies = 1
 
 [[point]]
 kind = "mos"
@@ -94,10 +103,18 @@ ring_width = 1.0
 [[point]]
 kind = "mos"
 type = "pmos"
-w = 0.3
+w = 0.15
 l = 0.13
 fingers = 1
 dummies = 0
+
+[[point]]
+kind = "mos"
+type = "pmos"
+w = 0.155
+l = 0.13
+fingers = 2
+dummies = 1
 
 [[point]]
 kind = "mos"
@@ -183,9 +200,16 @@ ring_width = 1.0
 [[point]]
 kind = "switch"
 type = "nmos"
-w = 0.3
+w = 0.15
 l = 0.13
 dummy = false
+
+[[point]]
+kind = "switch"
+type = "nmos"
+w = 0.3
+l = 0.13
+dummy = true
 
 [[point]]
 kind = "switch"
@@ -218,9 +242,16 @@ dummy = true
 [[point]]
 kind = "switch"
 type = "pmos"
-w = 0.3
+w = 0.15
 l = 0.13
 dummy = false
+
+[[point]]
+kind = "switch"
+type = "pmos"
+w = 0.3
+l = 0.13
+dummy = true
 
 [[point]]
 kind = "switch"
@@ -253,9 +284,16 @@ dummy = true
 [[point]]
 kind = "switch"
 type = "tgate"
-w = 0.3
+w = 0.15
 l = 0.13
 dummy = false
+
+[[point]]
+kind = "switch"
+type = "tgate"
+w = 0.3
+l = 0.13
+dummy = true
 
 [[point]]
 kind = "switch"
