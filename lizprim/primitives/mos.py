@@ -3,8 +3,6 @@
 import math
 from dataclasses import dataclass
 
-import klayout.db as kdb
-
 from .. import tech
 from ..cell import Cell, size_word
 from ..geometry import box, bounding, cut_positions, grown
@@ -236,9 +234,6 @@ class Mos:
             text += f"_r{size_word(self.ring_width)}"
         return text
 
-    def latchup_reach_um(self):
-        return latchup_reach_um(self.w, self.l)
-
     def draw(self):
         cell = Cell(self.name)
         w, l = tech.to_dbu(self.w), tech.to_dbu(self.l)
@@ -271,7 +266,7 @@ class Mos:
         ring_outer = None
         if self.ring:
             inner = ring_inner(cell, self.type, [source, drain, gate])
-            ring_metal, ring_outer = draw_ring(cell, "ptap" if self.type == "nmos" else "ntap", inner, tech.to_dbu(self.ring_width))
+            _, ring_outer = draw_ring(cell, "ptap" if self.type == "nmos" else "ntap", inner, tech.to_dbu(self.ring_width))
             for p in pads:
                 cell.add("Metal1", box(p.left, p.top, p.right, inner.top))
             bulk = box(ring_outer.left, ring_outer.bottom, ring_outer.right, inner.bottom)

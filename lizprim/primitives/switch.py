@@ -2,8 +2,6 @@
 
 from dataclasses import dataclass
 
-import klayout.db as kdb
-
 from .. import tech
 from ..cell import Cell, size_word
 from ..geometry import box
