@@ -11,7 +11,8 @@ from lizprim.primitives import Mos
 KIT = "ihp-sg13g2"
 
 # Diode-connected 2/0.5 um devices at 20 uA, tt, 27 C, from the kit facts of the architecture.
-# Doubling the width moves the nmos by about 60 mV, so 3 % catches a factor of 2.
+# Those are single-finger figures, and the two-finger cell reads 6 mV higher (nmos) and 9 mV
+# lower (pmos). Doubling the width moves the nmos by about 60 mV, so 3 % still catches a factor of 2.
 EXPECTED_MV = {"nmos": 456, "pmos": 707}
 TOLERANCE = 0.03
 
