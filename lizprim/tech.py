@@ -80,9 +80,6 @@ RULES_UM = {
     "LU.d": 6.0,
 }
 
-# Width above which M1.e and Mn.e ask for the wider space
-WIDE_METAL_UM = 0.30
-
 
 def to_dbu(value_um):
     """Snap a length in um to the 5 nm grid, in database units."""

@@ -29,7 +29,7 @@ Lengths are in micrometres and must lie on the 5 nm grid. A constructor refuses 
 
 Every switch closes while clk is high. The main device of a pmos switch therefore takes clkb, and its dummy takes clk. A switch dummy has half the main width and both diffusions on out. A MOS edge dummy has its gate on b and both diffusions on the net of the finger next to it, so it carries no current and never ties a drain to a rail. Every dummy is listed in the subcircuit. The transmission gate has two bulk ports, b for the ptap ring of its nmos half and well for the ntap ring of its pmos half.
 
-Each MOS lies in a closed guard ring of its own type by default. With `ring` off, a MOS needs at least one dummy per side, whose gate strap then carries the b pin, and the body is tied by the ring that the block draws around it. A finger narrower than 0.30 um cannot hold a contact, so its source and drain are widened around the contacts into a dog-bone, down to the 0.15 um of Act.a. The widening keeps Gat.d from the gate's end caps, which adds 60 nm to each diffusion.
+Each MOS lies in a closed guard ring of its own type by default. With `ring` off, a MOS needs at least one dummy per side, whose gate strap then carries the b pin, and the body is tied by the ring that the block draws around it. A finger narrower than 0.30 um cannot hold a contact, so its source and drain are widened around the contacts into a dog-bone, down to the 0.15 um of Act.a. The widening keeps Gat.d from the gate's end caps, which moves each contact 30 nm further from its gate.
 
 ## Sign-off of the primitives
 
