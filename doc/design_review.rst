@@ -2,17 +2,22 @@ Design review findings
 ======================
 
 The first plan for the compensated memory cell was put through a design review
-before any cell was drawn. Each failing case was worked in ngspice with the
-kit's models at 1.2 V and 27 C, using unit sizes from the plan's own budgets.
-The plan in "lizprim architecture" now carries the fixes, and this page is our
-own record of the ten findings and of what covers each one. So far only the
-primitives are built (the MOS with edge dummies, the sampling switch with its
-optional half-size dummy, and the guard rings), so most rows are still open.
-An open row names the part that will cover it, with its key in
-``signoff/pending`` where it has one.
+before any cell was drawn, and two later readings added cases. The plan in
+"lizprim architecture" now carries the fixes, and this page is our own record
+of every finding in "Design review of the first plan" and of what covers each
+one. So far only the primitives are built (the MOS with edge dummies, the
+sampling switch with its optional half-size dummy, and the guard rings), so
+most rows are still open. An open row names the part that will cover it, with
+its key in ``signoff/pending`` where it has one.
 
 Findings on the first plan
 --------------------------
+
+The review worked the circuit cases R1 to R5 and R8 to R10 in ngspice with the
+kit's models at 1.2 V and 27 C, using unit sizes from the plan's own budgets.
+Two findings are of another kind. R6 is a measurement of how long the fft and
+noise runs take on one core, and R7 came from reading the switch's port list
+and the nets of the dummies in the netlist, with no simulation.
 
 .. list-table::
    :header-rows: 1
@@ -166,38 +171,93 @@ Findings on the first plan
      - Open: ``make crossings`` (``plan:bench:crossings``), and the sizing
        report (``plan:sizing``).
 
-Cases from a second reading
----------------------------
+Cases from the second review
+----------------------------
 
-Two more cases came from a second reading of the fixed plan. Nothing was
-simulated for them, and the numbers are hand estimates from the square law and
-the plan's budgets.
+Two more cases came from a second reading of the plan and the specification.
+S1 was simulated with the kit's models (a DC core of the cells at tt, gate
+steps applied as sources, 40 fixed seeds of the kit's mismatch library). S2
+was worked by hand from the plan's voltages.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 38 22
+   :widths: 5 37 36 22
 
-   * - Case
+   * - Id
+     - Failing case
      - Change to the plan
      - Status
-   * - Mismatch can undo the HD2 gain over the basic cell, and no distortion
-       run includes mismatch. By the square law a gate error dV gives a second
-       harmonic of about ``gm*dV/64``. The basic cell's -57 dBc (14 nA)
-       corresponds to about 5.6 mV, and an 8 dB gain leaves about 2.2 mV.
-       Threshold mismatch at the planned sizes (29 and 9 um2) gives about
-       1.8 mV sigma, which the compensation does not cancel, so about one cell
-       in five would miss the row.
-     - Run the fft bench over the mismatch seeds, add the mismatch term to
-       the sizing study's HD2 budget, and size the NMOS group, the PMOS
-       inverter and the switches so that the HD2 row holds over mismatch.
-     - Open, not built (``plan:bench:fft_mismatch``).
-   * - In a delay line, iout drives the next cell's iin, which sits at the
-       next M0's gate voltage rather than at 0.6 V. With the first cell
-       holding +10 uA, the next M0 carries 10 uA and its Vgs falls to about
-       0.34 V in the lowest corner. That is below the lower end of the output
-       window (about 0.35 V), and it happens while Mn2 carries its 60 uA peak
-       and needs the most headroom.
-     - The compliance window must contain the whole iin voltage range at each
-       corner with margin. A bench of two cascaded cells on phi1 and phi2 is
-       held to the same distortion and offset limits as the single cell.
-     - Open, not built (``plan:bench:cascade``).
+   * - S1
+     - Threshold mismatch between M0, Mn1 and Mn2 and in the PMOS inverter
+       gives a second harmonic of the same form as the feedthrough term, about
+       ``gm dVt / 64`` at 10 uA amplitude, and the compensation does not cancel
+       it. With 8/3 um NMOS units the equivalent sigma was 1.08 mV in the
+       basic cell and 1.67 mV in the compensated cell, and with the paper's
+       step of about 4.7 mV many of 40 samples missed the 8 dB improvement
+       while every nominal corner passed. The smallest constant step that kept
+       all 40 samples at 8 dB or more was 11.5 mV.
+     - The HD2 improvement must hold in every one of the 40 samples. The
+       sizing study carries the mismatch term in its HD2 budget and chooses
+       the memory gate step through the switch width, with margin over that
+       bound.
+     - Open (``plan:bench:fft_mismatch``, ``plan:sizing``).
+   * - S2
+     - In a delay line iout drives the next cell's iin, which sits at the next
+       M0's gate voltage (about 0.34 V at the lowest corner with 10 uA in M0).
+       That is below the output window's lower end of about 0.35 V, while Mn2
+       carries its 60 uA peak and needs the most headroom. Every bench holds
+       iout at 0.6 V, so no row sees it.
+     - The output must drive the next cell's input at every corner, and a
+       bench of two cascaded cells on phi1 and phi2 is held to the limits
+       that T2 names.
+     - Open (``plan:bench:cascade``, ``plan:sizing``).
+
+Cases from the review of the changed plan
+-----------------------------------------
+
+The changed plan went to one more reviewer, which worked short ngspice cores
+at nominal devices (8/3 um units, 2.8/0.13 um switches) and hand budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 36 22
+
+   * - Id
+     - Failing case
+     - Change to the plan
+     - Status
+   * - T1
+     - The fft over 40 mismatch samples brings back the time that R6 removed.
+       A short-form run took 0.7 to 2.5 min on one core after extraction,
+       which puts the whole memory sign-off at 27 to 92 min on 2 cores.
+     - Each sample's HD2 is taken from the static transfer of the pattern
+       bench (16 written levels and a cubic fit), which is compared once with
+       the fft at tt. ``make fft-mc`` runs the fft over the 40 samples outside
+       CI.
+     - Open (``plan:bench:pattern``, ``plan:bench:fft_mismatch``).
+   * - T2
+     - In a cascade the next cell's iin sits at 0.337 V at tt and 0.301 V at
+       ff, Mn2's cascoded drain falls below the knee, and cell 1's error
+       reaches -367 nA at +10 uA. A chain of two cells is also inverting, so
+       its second harmonic cancels to second order.
+     - The output drives the next input through a window that holds the whole
+       iin range, or through a common-gate input device. The cascade bench
+       reads cell 2 in its hold phase and is held to the THD and offset
+       limits only.
+     - Open (``plan:bench:cascade``, ``plan:sizing``).
+   * - T3
+     - The basic cell with a step sized for S1 holds an error of -1.5 to
+       -2.5 uA at every corner, so a pattern figure printed for both cells
+       under one name would fail the 0.5 uA row on a cell that is only a
+       reference.
+     - The pattern bench prints max_error_ua for the compensated cell and
+       basic_max_error_ua for the basic cell, which binds nothing.
+     - Open (``plan:si_memory:spec:pattern``, ``plan:bench:pattern``).
+   * - T4
+     - At ff the input's low-voltage cascode keeps only 41 mV above a 0.25 V
+       drain at the -10 uA peak. With 8 um cascodes the basic cell's
+       feedthrough term leads the conductance term by only 6.8 dB at ff,
+       where R1 asks for 10 dB, and 32 um cascodes gave 11.3 dB.
+     - The sizing study sizes the cascodes and shows the lead at every corner
+       and crossing.
+     - Open (``plan:sizing``).

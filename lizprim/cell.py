@@ -87,7 +87,7 @@ class Cell:
             pin = layout.layer(*tech.LAYERS[p.layer + ".pin"])
             text = layout.layer(*tech.LAYERS[p.layer + ".text"])
             top.shapes(pin).insert(p.box)
-            top.shapes(text).insert(kdb.Text(p.name, kdb.Trans(p.box.center())))
+            top.shapes(text).insert(kdb.Text(p.name, kdb.Trans(tech.middle(p.box.left, p.box.right), tech.middle(p.box.bottom, p.box.top))))
         return layout
 
     def write_gds(self, path):

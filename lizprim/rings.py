@@ -5,21 +5,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import tech
-
-
-def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such layout")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ValueError(f"{path}: unreadable layout ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ValueError(f"{path}: {len(tops)} top cells, expected one")
-    return layout, tops[0]
+from .gds import read
 
 
 def layer(layout, cell, name):

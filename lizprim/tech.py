@@ -98,6 +98,11 @@ def snap_up(value_dbu):
     return int(math.ceil(value_dbu / GRID)) * GRID
 
 
+def middle(low, high):
+    """The grid point at or just below the middle of two coordinates."""
+    return snap_down((low + high) // 2)
+
+
 def um(value_dbu):
     return value_dbu * DBU_UM
 

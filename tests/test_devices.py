@@ -23,6 +23,9 @@ POINTS = [
     Switch(type="tgate", w=0.61, dummy=True),
     Switch(type="tgate", w=1.0, dummy=False),
     Switch(type="tgate", w=0.3, dummy=True),
+    Switch(type="nmos", w=2.695, l=0.785, dummy=True),
+    Switch(type="tgate", w=0.305, l=0.135, dummy=True),
+    Mos(type="pmos", w=2.695, l=2.715, fingers=2, dummies=1),
 ]
 
 
@@ -87,3 +90,12 @@ def test_gds_gates_match_spice(primitive, tmp_path):
     declared = gates_in_spice(tmp_path / "spice" / f"{cell.name}.spice")
     assert declared
     assert drawn == declared
+
+
+@pytest.mark.parametrize("w, dummy_w", [(0.6, 0.3), (0.605, 0.3), (2.695, 1.345), (0.305, 0.15)])
+def test_switch_dummy_is_half_width_rounded_down(w, dummy_w):
+    switch = Switch(type="nmos", w=w, dummy=True)
+    assert switch.dummy_w == pytest.approx(dummy_w)
+
+    dummy = [device for device in switch.draw().devices if device.name == "MD1"]
+    assert dummy[0].w_um == pytest.approx(dummy_w)

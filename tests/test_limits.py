@@ -3,7 +3,7 @@ import pytest
 
 from lizprim import tech
 from lizprim.primitives import Mos, Ring, Switch
-from lizprim.primitives.mos import latchup_reach_um
+from lizprim.primitives.rows import latchup_reach_um
 
 REFUSED = [
     pytest.param(Mos, {"type": "cmos"}, ["type=cmos", "nmos, pmos"], id="mos-type"),
@@ -24,12 +24,11 @@ REFUSED = [
     pytest.param(Switch, {"type": "pass"}, ["type=pass", "nmos, pmos, tgate"], id="switch-type"),
     pytest.param(Switch, {"w": 1.002}, ["w=1.002", "5 nm grid"], id="switch-w-grid"),
     pytest.param(Switch, {"w": 0.145}, ["w=0.145", "Act.a"], id="switch-w-Act.a"),
-    pytest.param(Switch, {"w": 0.145}, ["w=0.145", "Act.a"], id="switch-w-Act.a"),
     pytest.param(Switch, {"type": "nmos", "l": 0.125}, ["l=0.125", "Gat.a1"], id="switch-l-Gat.a1"),
     pytest.param(Switch, {"type": "pmos", "l": 0.125}, ["l=0.125", "Gat.a2"], id="switch-l-Gat.a2"),
     pytest.param(Switch, {"type": "tgate", "l": 0.125}, ["l=0.125", "Gat.a"], id="switch-tgate-l"),
-    pytest.param(Switch, {"w": 0.605, "dummy": True}, ["w=0.605", "dummy of 0.3025", "5 nm grid"], id="switch-dummy-grid"),
     pytest.param(Switch, {"w": 0.29, "dummy": True}, ["w=0.29", "dummy of 0.145", "Act.a"], id="switch-dummy-Act.a"),
+    pytest.param(Switch, {"w": 0.295, "dummy": True}, ["w=0.295", "dummy of 0.145", "Act.a"], id="switch-odd-dummy-Act.a"),
     pytest.param(Switch, {"ring_width": 0.295}, ["ring_width=0.295", "Cnt.a + 2 Cnt.c"], id="switch-ring-width"),
     pytest.param(Switch, {"ring_width": 0.302}, ["ring_width=0.302", "5 nm grid"], id="switch-ring-width-grid"),
     pytest.param(Ring, {"type": "psub"}, ["type=psub", "ptap, ntap"], id="ring-type"),
@@ -56,6 +55,7 @@ ON_LIMIT = [
     pytest.param(Mos, {"ring": False, "dummies": 1}, id="mos-no-ring"),
     pytest.param(Mos, {"ring_width": 0.30}, id="mos-ring-width"),
     pytest.param(Switch, {"w": 0.15}, id="switch-w"),
+    pytest.param(Switch, {"w": 0.305, "dummy": True}, id="switch-odd-dummy"),
     pytest.param(Switch, {"type": "nmos", "l": 0.13}, id="switch-l-Gat.a1"),
     pytest.param(Switch, {"type": "pmos", "l": 0.13}, id="switch-l-Gat.a2"),
     pytest.param(Switch, {"type": "tgate", "l": 0.13}, id="switch-tgate-l"),

@@ -2,8 +2,9 @@ import tomllib
 
 import pytest
 
+from lizprim import tech
 from lizprim.__main__ import main, read_sweep
-from lizprim.primitives import Mos, Switch
+from lizprim.primitives import Mos, Ring, Switch
 
 BAD_FILES = [
     ("sweep_missing.toml", "is missing"),
@@ -21,6 +22,25 @@ def test_sweep_covers_the_corners(sweep_primitives):
     assert {device.type for device in devices} == {"nmos", "pmos"}
     assert {device.fingers % 2 for device in devices} == {0, 1}
     assert {switch.dummy for switch in switches} == {False, True}
+
+
+def odd_multiple(value_um):
+    return tech.to_dbu(value_um) // tech.GRID % 2 == 1
+
+
+@pytest.mark.parametrize("kind, type_", [(Mos, "nmos"), (Mos, "pmos"), (Switch, "nmos"), (Switch, "pmos"), (Switch, "tgate")])
+def test_sweep_holds_odd_multiples_of_the_grid(kind, type_, sweep_primitives):
+    points = [primitive for primitive in sweep_primitives if isinstance(primitive, kind) and primitive.type == type_]
+    assert any(odd_multiple(primitive.l) for primitive in points)
+    assert any(odd_multiple(primitive.w) for primitive in points)
+    assert any(odd_multiple(primitive.ring_width) for primitive in points)
+
+
+@pytest.mark.parametrize("type_", ["ptap", "ntap"])
+def test_sweep_holds_odd_ring_sizes(type_, sweep_primitives):
+    points = [primitive for primitive in sweep_primitives if isinstance(primitive, Ring) and primitive.type == type_]
+    assert any(odd_multiple(primitive.width) or odd_multiple(primitive.height) for primitive in points)
+    assert any(odd_multiple(primitive.ring_width) for primitive in points)
 
 
 def test_every_sweep_point_draws(sweep_primitives):

@@ -5,15 +5,16 @@ from dataclasses import dataclass
 from .. import tech
 from ..cell import Cell, size_word
 from ..geometry import box
-from .mos import MODELS, Row, bus, check_latchup, check_size, gate_pad, levels, ring_inner, wells
 from .ring import check_ring_width, draw_ring
+from .rows import MODELS, Row, bus, check_latchup, check_size, gate_pad, levels, ring_inner, wells
+from .wires import METAL2, PITCH2, runner, via_at
 
 TYPES = ("nmos", "pmos", "tgate")
 
-VIA = tech.rule("V1.a")
-METAL2 = max(tech.rule("Mn.a"), VIA + 2 * tech.rule("Mn.c"))
-# Centre-to-centre pitch of two Metal2 wires
-PITCH2 = METAL2 + tech.rule("Mn.b")
+
+def island_width(w):
+    """The dummy's width in dbu: half the main width, on the grid at or below it."""
+    return tech.snap_down(w // 2)
 
 
 class Half:
@@ -22,16 +23,16 @@ class Half:
     def __init__(self, type_, w, l, dummy, mirrored, top_gates, ring_width):
         self.cell = Cell("half")
         cell = self.cell
-        island_width = w // 2
+        narrow = island_width(w)
         gap = tech.rule("Act.b")
         if mirrored:
-            island = Row(0, 0, island_width, l, 1) if dummy else None
+            island = Row(0, 0, narrow, l, 1) if dummy else None
             main = Row(island.activ.right + gap if dummy else 0, 0, w, l, 1)
             self.in_stripe = main.stripes[1]
             out_stripes = (island.stripes if dummy else []) + [main.stripes[0]]
         else:
             main = Row(0, 0, w, l, 1)
-            island = Row(main.activ.right + gap, 0, island_width, l, 1) if dummy else None
+            island = Row(main.activ.right + gap, 0, narrow, l, 1) if dummy else None
             self.in_stripe = main.stripes[0]
             out_stripes = [main.stripes[1]] + (island.stripes if dummy else [])
         main.draw(cell)
@@ -49,7 +50,7 @@ class Half:
             if row is None:
                 continue
             g = row.gates[0]
-            centre = (g.left + g.right) // 2
+            centre = tech.middle(g.left, g.right)
             if name in top_gates:
                 poly, metal = gate_pad(cell, centre, track["top_pads"])
                 cell.add("GatPoly", box(g.left, g.top, g.right, poly.bottom))
@@ -67,37 +68,6 @@ class Half:
             wells(cell, type_, island.outline, self.outer)
 
 
-def via_at(cell, x, level):
-    """A Via1 centred at x on a Metal1 track, with its Metal1 patch; returns the via."""
-    bottom, top = level
-    middle = (bottom + top) // 2
-    half = VIA // 2
-    via = box(x - half, middle - half, x + half, middle + half)
-    cell.add("Via1", via)
-    cell.add("Metal1", box(x - half - tech.rule("V1.c1"), bottom, x + half + tech.rule("V1.c1"), top))
-    return via
-
-
-def riser(cell, via, y):
-    """A Metal2 wire from a via up or down to the horizontal wire whose bottom edge is at y."""
-    x = (via.left + via.right) // 2
-    endcap = tech.rule("Mn.c1")
-    if y > via.top:
-        cell.add("Metal2", box(x - METAL2 // 2, via.bottom - endcap, x + METAL2 // 2, y + METAL2))
-    else:
-        cell.add("Metal2", box(x - METAL2 // 2, y, x + METAL2 // 2, via.top + endcap))
-
-
-def runner(cell, vias, y):
-    """A horizontal Metal2 wire at y that joins the risers of some vias."""
-    xs = [(v.left + v.right) // 2 for v in vias]
-    wire = box(min(xs) - METAL2 // 2, y, max(xs) + METAL2 // 2, y + METAL2)
-    cell.add("Metal2", wire)
-    for v in vias:
-        riser(cell, v, y)
-    return wire
-
-
 @dataclass(frozen=True)
 class Switch:
     type: str = "nmos"
@@ -110,15 +80,16 @@ class Switch:
         if self.type not in TYPES:
             raise ValueError(f"switch: type={self.type} is not one of {', '.join(TYPES)}")
         check_size("switch", self.w, self.l, "nmos" if self.type == "nmos" else "pmos")
-        if self.dummy:
-            half = self.w / 2
-            if not tech.on_grid(half):
-                raise ValueError(f"switch: w={self.w} um gives a dummy of {half} um, off the {tech.GRID} nm grid")
-            if half < tech.RULES_UM["Act.a"] - 1e-9:
-                raise ValueError(f"switch: w={self.w} um gives a dummy of {half} um, below Act.a ({tech.RULES_UM['Act.a']} um)")
+        if self.dummy and self.dummy_w < tech.RULES_UM["Act.a"] - 1e-9:
+            raise ValueError(f"switch: w={self.w} um gives a dummy of {self.dummy_w} um, below Act.a ({tech.RULES_UM['Act.a']} um)")
         for type_ in ("nmos", "pmos") if self.type == "tgate" else (self.type,):
             check_latchup("switch", type_, self.w, self.l)
         check_ring_width("switch", self.ring_width)
+
+    @property
+    def dummy_w(self):
+        """The dummy's width in um, which is w / 2 rounded down to the grid where w / 2 is off it."""
+        return tech.um(island_width(tech.to_dbu(self.w)))
 
     @property
     def name(self):
@@ -150,7 +121,7 @@ class Switch:
         model = MODELS[self.type]
         cell.device("M1", model, "in", main, "out", "b", self.w, self.l, 1)
         if self.dummy:
-            cell.device("MD1", model, "out", island, "out", "b", self.w / 2, self.l, 1)
+            cell.device("MD1", model, "out", island, "out", "b", self.dummy_w, self.l, 1)
         cell.move_to_origin()
         return cell
 
@@ -165,7 +136,7 @@ class Switch:
         cell.merge(p.cell, dx)
 
         def centre(shape):
-            return (shape.left + shape.right) // 2
+            return tech.middle(shape.left, shape.right)
 
         high = n.track["high_bus"]
         top_pads = n.track["top_pads"]
@@ -209,7 +180,7 @@ class Switch:
         cell.device("MN", MODELS["nmos"], "in", "clk", "out", "b", self.w, self.l, 1)
         cell.device("MP", MODELS["pmos"], "in", "clkb", "out", "well", self.w, self.l, 1)
         if self.dummy:
-            cell.device("MDN", MODELS["nmos"], "out", "clkb", "out", "b", self.w / 2, self.l, 1)
-            cell.device("MDP", MODELS["pmos"], "out", "clk", "out", "well", self.w / 2, self.l, 1)
+            cell.device("MDN", MODELS["nmos"], "out", "clkb", "out", "b", self.dummy_w, self.l, 1)
+            cell.device("MDP", MODELS["pmos"], "out", "clk", "out", "well", self.dummy_w, self.l, 1)
         cell.move_to_origin()
         return cell

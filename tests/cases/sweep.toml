@@ -1,7 +1,8 @@
 # Sweep points that signoff keeps clean: the smallest legal values, typical and large
 # values, odd and even finger counts, both device types, and the switch with and without
 # its dummy. Fingers under 0.30 um are drawn with dog-bone contacts. Every MOS point is
-# drawn inside its guard ring.
+# drawn inside its guard ring. Lengths and widths that are odd multiples of the 5 nm grid
+# put the middle of a gate or a strip between two grid points, so every primitive has some.
 
 [[point]]
 kind = "mos"
@@ -360,3 +361,237 @@ type = "ntap"
 width = 40.0
 height = 40.0
 ring_width = 1.0
+
+# Odd multiples of the grid in every primitive and switch type
+
+[[point]]
+kind = "mos"
+type = "nmos"
+w = 0.155
+l = 0.135
+fingers = 1
+dummies = 1
+
+[[point]]
+kind = "mos"
+type = "pmos"
+w = 0.165
+l = 0.135
+fingers = 2
+dummies = 1
+
+[[point]]
+kind = "mos"
+type = "nmos"
+w = 2.695
+l = 0.785
+fingers = 3
+dummies = 1
+ring_width = 0.305
+
+[[point]]
+kind = "mos"
+type = "pmos"
+w = 2.695
+l = 2.715
+fingers = 2
+dummies = 2
+
+[[point]]
+kind = "mos"
+type = "pmos"
+w = 1.005
+l = 0.785
+fingers = 1
+dummies = 0
+ring_width = 0.335
+
+[[point]]
+kind = "switch"
+type = "nmos"
+w = 0.155
+l = 0.135
+dummy = false
+
+[[point]]
+kind = "switch"
+type = "nmos"
+w = 2.695
+l = 0.785
+dummy = true
+
+[[point]]
+kind = "switch"
+type = "pmos"
+w = 0.305
+l = 0.785
+dummy = true
+
+[[point]]
+kind = "switch"
+type = "pmos"
+w = 2.695
+l = 0.135
+dummy = false
+ring_width = 0.305
+
+[[point]]
+kind = "switch"
+type = "tgate"
+w = 2.695
+l = 2.715
+dummy = true
+
+[[point]]
+kind = "switch"
+type = "tgate"
+w = 1.005
+l = 0.135
+dummy = false
+
+[[point]]
+kind = "ring"
+type = "ptap"
+width = 2.695
+height = 0.785
+ring_width = 0.305
+
+[[point]]
+kind = "ring"
+type = "ntap"
+width = 0.785
+height = 2.715
+ring_width = 0.335
+
+# A random draw of 40 legal points that left shapes off the grid at odd-multiple lengths
+
+[[point]]
+kind = "mos"
+type = "nmos"
+w = 11.1
+l = 3.675
+fingers = 17
+dummies = 1
+
+[[point]]
+kind = "mos"
+type = "nmos"
+w = 2.695
+l = 0.785
+fingers = 2
+dummies = 3
+
+[[point]]
+kind = "mos"
+type = "nmos"
+w = 4.395
+l = 1.205
+fingers = 18
+dummies = 2
+ring_width = 0.995
+
+[[point]]
+kind = "mos"
+type = "nmos"
+w = 4.9
+l = 5.125
+fingers = 7
+dummies = 3
+
+[[point]]
+kind = "mos"
+type = "nmos"
+w = 8.045
+l = 5.335
+fingers = 17
+dummies = 3
+
+[[point]]
+kind = "mos"
+type = "nmos"
+w = 8.95
+l = 2.035
+fingers = 19
+dummies = 3
+ring_width = 0.97
+
+[[point]]
+kind = "mos"
+type = "pmos"
+w = 0.37
+l = 4.385
+fingers = 18
+dummies = 2
+
+[[point]]
+kind = "mos"
+type = "pmos"
+w = 0.53
+l = 4.145
+fingers = 17
+dummies = 2
+ring_width = 0.535
+
+[[point]]
+kind = "mos"
+type = "pmos"
+w = 0.58
+l = 3.635
+fingers = 14
+dummies = 2
+ring_width = 0.36
+
+[[point]]
+kind = "mos"
+type = "pmos"
+w = 11.305
+l = 5.915
+fingers = 17
+dummies = 3
+ring_width = 1.025
+
+[[point]]
+kind = "mos"
+type = "pmos"
+w = 4.32
+l = 4.565
+fingers = 5
+dummies = 1
+
+[[point]]
+kind = "switch"
+type = "nmos"
+w = 4.715
+l = 0.405
+dummy = false
+ring_width = 0.605
+
+[[point]]
+kind = "switch"
+type = "pmos"
+w = 2.41
+l = 2.715
+dummy = true
+
+[[point]]
+kind = "switch"
+type = "tgate"
+w = 10.48
+l = 0.555
+dummy = true
+ring_width = 0.53
+
+[[point]]
+kind = "switch"
+type = "tgate"
+w = 6.23
+l = 1.755
+dummy = true
+
+[[point]]
+kind = "switch"
+type = "tgate"
+w = 9.965
+l = 0.825
+dummy = false
+ring_width = 0.775

@@ -25,9 +25,9 @@ The project needs the kit `ihp-sg13g2` under `$PDK_ROOT`, KLayout's Python modul
 | `switch` | sampling switch with an optional half-size dummy | type (nmos, pmos, tgate), w, l, dummy, ring_width | nmos: in out clk [clkb] b, pmos: in out [clk] clkb b, tgate: in out clk clkb b well |
 | `ring` | closed ptap or ntap guard ring around a hole | type, width, height, ring_width | ring |
 
-Lengths are in micrometres and must lie on the 5 nm grid. A constructor refuses a point that the rules cannot draw, before anything is drawn, with a message that names the parameter, the value and the rule of "SG13G2 Layout Rules". The rules and their values are kept in `lizprim/tech.py`.
+Lengths are in micrometres and must lie on the 5 nm grid, and every vertex that a primitive draws lies on it too, odd multiples of the grid included. A constructor refuses a point that the rules cannot draw, before anything is drawn, with a message that names the parameter, the value and the rule of "SG13G2 Layout Rules". The rules and their values are kept in `lizprim/tech.py`. The rows of fingers with their Metal1 tracks, gate pads and buses are drawn by `lizprim/primitives/rows.py`, and the vias and Metal2 wires that join rows by `lizprim/primitives/wires.py`.
 
-Every switch closes while clk is high. The main device of a pmos switch therefore takes clkb, and its dummy takes clk. A switch dummy has half the main width and both diffusions on out. A MOS edge dummy has its gate on b and both diffusions on the net of the finger next to it, so it carries no current and never ties a drain to a rail. Every dummy is listed in the subcircuit. The transmission gate has two bulk ports, b for the ptap ring of its nmos half and well for the ntap ring of its pmos half.
+Every switch closes while clk is high. The main device of a pmos switch therefore takes clkb, and its dummy takes clk. A switch dummy has half the main width, rounded down to the 5 nm grid where the half falls between two grid points, and both diffusions on out. A MOS edge dummy has its gate on b and both diffusions on the net of the finger next to it, so it carries no current and never ties a drain to a rail. Every dummy is listed in the subcircuit. The transmission gate has two bulk ports, b for the ptap ring of its nmos half and well for the ntap ring of its pmos half.
 
 Each MOS lies in a closed guard ring of its own type by default. With `ring` off, a MOS needs at least one dummy per side, whose gate strap then carries the b pin, and the body is tied by the ring that the block draws around it. A finger narrower than 0.30 um cannot hold a contact, so its source and drain are widened around the contacts into a dog-bone, down to the 0.15 um of Act.a. The widening keeps Gat.d from the gate's end caps, which moves each contact 30 nm further from its gate.
 
