@@ -20,13 +20,16 @@ class Port:
 class Device:
     name: str
     model: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
+    nets: tuple
     w_um: float
     l_um: float
     fingers: int = 1
+    # Element letter of the kit's KLayout LVS reader: M for a MOS, C for a MIM capacitor
+    letter: str = "M"
+
+    def parameters(self):
+        text = f"w={number(self.w_um)}u l={number(self.l_um)}u"
+        return text + (f" ng={self.fingers}" if self.letter == "M" else "")
 
 
 @dataclass
@@ -50,8 +53,11 @@ class Cell:
         self.add(layer, shape)
         self.ports.append(Port(name, layer, shape, use))
 
-    def device(self, *args, **kwargs):
-        self.devices.append(Device(*args, **kwargs))
+    def device(self, name, model, drain, gate, source, bulk, w_um, l_um, fingers=1):
+        self.devices.append(Device(name, model, (drain, gate, source, bulk), w_um, l_um, fingers))
+
+    def capacitor(self, name, model, plus, minus, w_um, l_um):
+        self.devices.append(Device(name, model, (plus, minus), w_um, l_um, letter="C"))
 
     def merge(self, other, dx=0, dy=0):
         """Copy another cell's shapes into this one, moved by (dx, dy); its ports are not copied."""
@@ -96,20 +102,25 @@ class Cell:
 
     # SPICE
 
-    def spice(self):
+    def spice(self, kit_form=False):
+        """The subcircuit with subcircuit calls (X lines), which ngspice, Magic and Netgen read.
+
+        The kit's KLayout LVS deck reads a MOS only as an M line and a MIM capacitor only
+        as a C line, so kit_form writes those instead."""
         ports = " ".join(p.name for p in self.ports)
         lines = [f"* {self.name}, written by lizprim", f".subckt {self.name} {ports}"]
         for d in self.devices:
-            lines.append(
-                f"X{d.name} {d.drain} {d.gate} {d.source} {d.bulk} {d.model} "
-                f"w={number(d.w_um)}u l={number(d.l_um)}u ng={d.fingers}"
-            )
+            if kit_form:
+                name = d.name if d.name.startswith(d.letter) else d.letter + d.name
+            else:
+                name = "X" + d.name
+            lines.append(f"{name} {' '.join(d.nets)} {d.model} {d.parameters()}")
         lines += [f".ends {self.name}", ""]
         return "\n".join(lines)
 
-    def write_spice(self, path):
+    def write_spice(self, path, kit_form=False):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
-        Path(path).write_text(self.spice())
+        Path(path).write_text(self.spice(kit_form))
 
     # LEF
 
@@ -163,6 +174,7 @@ class Cell:
         directory = Path(directory)
         self.write_gds(directory / "gds" / f"{self.name}.gds")
         self.write_spice(directory / "spice" / f"{self.name}.spice")
+        self.write_spice(directory / "cdl" / f"{self.name}.cdl", kit_form=True)
         self.write_lef(directory / "lef" / f"{self.name}.lef")
 
 

@@ -17,10 +17,26 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "MIM": (36, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
+    "Vmim": (129, 0),
 }
 
-LEF_LAYERS = {"Metal1": "Metal1", "Metal2": "Metal2"}
+LEF_LAYERS = {name: name for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")}
 
 # Values in um, named and valued as in "SG13G2 Layout Rules"
 RULES_UM = {
@@ -69,6 +85,10 @@ RULES_UM = {
     "V1.b": 0.22,
     "V1.c": 0.01,
     "V1.c1": 0.05,
+    "Vn.a": 0.19,
+    "Vn.b": 0.22,
+    "Vn.c": 0.005,
+    "Vn.c1": 0.05,
     "Mn.a": 0.20,
     "Mn.b": 0.21,
     "Mn.c": 0.005,
