@@ -3,7 +3,7 @@ BUILD := build
 SWEEP := tests/cases/sweep.toml
 SOURCES := $(shell find lizprim -name '*.py')
 
-.PHONY: all sweep pytest signoff test lock clean
+.PHONY: all sweep pytest check-rings lvs-klayout signoff sweep-random test lock clean
 
 all: sweep
 
@@ -15,10 +15,21 @@ $(BUILD)/sweep/cells.toml: $(SWEEP) $(SOURCES)
 pytest:
 	$(PYTHON) -m pytest -q
 
+check-rings: sweep
+	$(PYTHON) -m lizprim.rings $(BUILD)/sweep/cells.toml $(BUILD)/gds
+
+lvs-klayout: sweep
+	$(PYTHON) -m lizprim.lvs_klayout $(BUILD)/sweep/cells.toml --views $(BUILD) -o $(BUILD)/lvs-klayout --pending signoff/pending
+
 signoff: sweep
 	signoff run signoff/primitives.toml
 
-test: sweep pytest signoff
+# A score outside CI, never a gate
+sweep-random:
+	$(if $(SEED),,$(error give the draw a seed: make sweep-random SEED=n))
+	$(PYTHON) -m lizprim.random_sweep --seed $(SEED) -o $(BUILD)/random/$(SEED)
+
+test: sweep pytest check-rings lvs-klayout signoff
 
 # Copies the locked specification into the repository; never called from CI
 lock:

@@ -6,8 +6,9 @@ before any cell was drawn, and two later readings added cases. The plan in
 "lizprim architecture" now carries the fixes, and this page is our own record
 of every finding in "Design review of the first plan" and of what covers each
 one. So far only the primitives are built (the MOS with edge dummies, the
-sampling switch with its optional half-size dummy, and the guard rings), so
-most rows are still open. An open row names the part that will cover it, with
+sampling switch with its optional half-size dummy, the guard rings, the
+interdigitated mirror, the common-centroid array and the MIM unit), so most
+rows are still open. An open row names the part that will cover it, with
 its key in ``signoff/pending`` where it has one.
 
 Findings on the first plan
@@ -90,9 +91,12 @@ and the nets of the dummies in the netlist, with no simulation.
        against the HD2 row is kept. If it is not caught, it becomes a listed
        miss with the analysis as its reason, and a second entry names the row
        that does fail.
-     - Open: faults check in ``signoff/si_memory.toml``
-       (``plan:fault:ratio_1p5``, ``plan:fault:ratio_1p5_rows``), built on
-       the centroid (``plan:centroid``) and the analysis
+     - The centroid part is covered. The array takes a unit count for each
+       device, and both 2:2:4 and 2:2:3 are sweep points of
+       ``signoff/primitives.toml``, where drc and lvs pass on them, and pytest
+       holds every device's centroid to the array's centre. Open: the faults
+       check in ``signoff/si_memory.toml`` (``plan:fault:ratio_1p5``,
+       ``plan:fault:ratio_1p5_rows``) and the analysis
        (``plan:analysis``).
    * - R5
      - Both current inverters are 1:1, so swapping a mirror's input and output

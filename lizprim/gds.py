@@ -1,8 +1,12 @@
 """Reading a drawn GDS back for the checks."""
 
+import re
+import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
+
+CELL_NAME = re.compile(r"[A-Za-z0-9_$]+")
 
 
 def read(path):
@@ -19,3 +23,25 @@ def read(path):
     if len(tops) != 1:
         raise ValueError(f"{path}: {len(tops)} top cells, expected one")
     return layout, tops[0]
+
+
+def read_cells(path):
+    """The cell names of a cell list. A missing, garbled or empty list is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"cell list {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ValueError(f"cell list {path} is not TOML: {error}") from None
+    library = data.get("library")
+    cells = library.get("cells") if isinstance(library, dict) else None
+    if not isinstance(cells, list) or not cells:
+        raise ValueError(f"cell list {path} holds no cells under [library] cells")
+    for name in cells:
+        if not isinstance(name, str) or not CELL_NAME.fullmatch(name):
+            raise ValueError(f"cell list {path}: {name!r} is not a cell name")
+    doubles = sorted({name for name in cells if cells.count(name) > 1})
+    if doubles:
+        raise ValueError(f"cell list {path}: {', '.join(doubles)} listed twice")
+    return cells

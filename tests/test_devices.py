@@ -4,7 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from lizprim import tech
-from lizprim.primitives import Mos, Switch
+from lizprim.primitives import Centroid, Mirror, Mos, Switch
 
 POINTS = [
     Mos(type="nmos", w=1.0, fingers=1, dummies=0),
@@ -26,6 +26,10 @@ POINTS = [
     Switch(type="nmos", w=2.695, l=0.785, dummy=True),
     Switch(type="tgate", w=0.305, l=0.135, dummy=True),
     Mos(type="pmos", w=2.695, l=2.715, fingers=2, dummies=1),
+    Mirror(ratio="1:3"),
+    Mirror(type="pmos", w=0.2, l=0.135, ratio="2:3", dummies=2),
+    Centroid(counts="2:2:4", rows=2),
+    Centroid(type="pmos", w=2.695, l=0.785, counts="2:2:3"),
 ]
 
 

@@ -4,7 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from lizprim import grid, tech
-from lizprim.primitives import Mos, Ring, Switch
+from lizprim.primitives import Centroid, Mirror, Mos, Ring, Switch
 
 # Lengths and widths around odd and even multiples of the grid
 LENGTHS = [0.13, 0.135, 0.785, 1.0, 2.715]
@@ -16,6 +16,9 @@ def odd_points():
         yield Mos(type=type_, w=w, l=l, fingers=3, dummies=1)
     for type_, w, l in itertools.product(("nmos", "pmos", "tgate"), WIDTHS[2:], LENGTHS[1::2]):
         yield Switch(type=type_, w=w, l=l, dummy=True)
+    for type_, w, l in itertools.product(("nmos", "pmos"), WIDTHS[::2], LENGTHS[1::2]):
+        yield Mirror(type=type_, w=w, l=l, ratio="1:3")
+        yield Centroid(type=type_, w=w, l=l, counts="2:2:3", ring_width=0.335)
     for type_, width in itertools.product(("ptap", "ntap"), (0.785, 2.695)):
         yield Ring(type=type_, width=width, height=0.785, ring_width=0.335)
 

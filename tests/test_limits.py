@@ -2,7 +2,7 @@ import klayout.db as kdb
 import pytest
 
 from lizprim import tech
-from lizprim.primitives import Mos, Ring, Switch
+from lizprim.primitives import Centroid, Mirror, Mos, Ring, Switch
 from lizprim.primitives.rows import latchup_reach_um
 
 REFUSED = [
@@ -42,6 +42,31 @@ REFUSED = [
     pytest.param(Ring, {"type": "ptap", "width": 0.555, "height": 0.555}, ["width x height", "pSD.l"], id="ring-area-pSD.l"),
     pytest.param(Ring, {"type": "ptap", "width": 0.37, "height": 0.865}, ["width x height", "pSD.l"], id="ring-narrow-pSD.l"),
     pytest.param(Ring, {"ring_width": 0.295}, ["ring_width=0.295", "Cnt.a + 2 Cnt.c"], id="ring-ring-width"),
+    pytest.param(Mirror, {"type": "cmos"}, ["type=cmos", "nmos, pmos"], id="mirror-type"),
+    pytest.param(Mirror, {"w": 0.145}, ["w=0.145", "Act.a"], id="mirror-w-Act.a"),
+    pytest.param(Mirror, {"l": 0.132}, ["l=0.132", "5 nm grid"], id="mirror-l-grid"),
+    pytest.param(Mirror, {"type": "pmos", "l": 0.125}, ["l=0.125", "Gat.a2"], id="mirror-l-Gat.a2"),
+    pytest.param(Mirror, {"ratio": "2"}, ["ratio=2", "1 devices, expected 2"], id="mirror-one-side"),
+    pytest.param(Mirror, {"ratio": "1:2:3"}, ["ratio=1:2:3", "3 devices"], id="mirror-three-sides"),
+    pytest.param(Mirror, {"ratio": "0:1"}, ["ratio=0:1", "below 1"], id="mirror-no-input"),
+    pytest.param(Mirror, {"ratio": "1:x"}, ["ratio=1:x", "whole numbers"], id="mirror-garbled"),
+    pytest.param(Mirror, {"ratio": "1.5:2"}, ["ratio=1.5:2", "whole numbers"], id="mirror-fraction"),
+    pytest.param(Mirror, {"dummies": -1}, ["dummies=-1", "at least 0"], id="mirror-dummies"),
+    pytest.param(Mirror, {"ring_width": 0.295}, ["ring_width=0.295", "Cnt.a + 2 Cnt.c"], id="mirror-ring-width"),
+    pytest.param(Centroid, {"type": "cmos"}, ["type=cmos", "nmos, pmos"], id="centroid-type"),
+    pytest.param(Centroid, {"w": 0.145}, ["w=0.145", "Act.a"], id="centroid-w-Act.a"),
+    pytest.param(Centroid, {"type": "nmos", "l": 0.125}, ["l=0.125", "Gat.a1"], id="centroid-l-Gat.a1"),
+    pytest.param(Centroid, {"counts": "3"}, ["counts=3", "1 devices, expected 2 to 3"], id="centroid-one-device"),
+    pytest.param(Centroid, {"counts": "1:1:2:2"}, ["counts=1:1:2:2", "4 devices"], id="centroid-four-devices"),
+    pytest.param(Centroid, {"counts": "0:2"}, ["counts=0:2", "below 1"], id="centroid-zero"),
+    pytest.param(Centroid, {"rows": 0}, ["rows=0", "at least 1"], id="centroid-rows-zero"),
+    pytest.param(Centroid, {"rows": True}, ["rows=True", "whole number"], id="centroid-rows-bool"),
+    pytest.param(Centroid, {"counts": "1:2", "rows": 2}, ["counts=1:2 with rows=2", "do not fill 2 rows"], id="centroid-uneven-rows"),
+    pytest.param(Centroid, {"counts": "1:3", "rows": 2}, ["counts=1:3 with rows=2", "centre slot"], id="centroid-odd-even-slots"),
+    pytest.param(Centroid, {"counts": "1:1"}, ["counts=1:1", "centre slot"], id="centroid-two-odd-even-slots"),
+    pytest.param(Centroid, {"counts": "1:1:1"}, ["counts=1:1:1", "more than one odd count"], id="centroid-three-odd"),
+    pytest.param(Centroid, {"counts": "2:2:3", "rows": 2}, ["counts=2:2:3 with rows=2"], id="centroid-2-2-3-two-rows"),
+    pytest.param(Centroid, {"ring_width": 0.295}, ["ring_width=0.295", "Cnt.a + 2 Cnt.c"], id="centroid-ring-width"),
 ]
 
 ON_LIMIT = [
@@ -67,6 +92,13 @@ ON_LIMIT = [
     pytest.param(Ring, {"type": "ptap", "width": 0.37, "height": 0.87}, id="ring-width-pSD.b"),
     pytest.param(Ring, {"type": "ptap", "width": 0.56, "height": 0.56}, id="ring-area-pSD.l"),
     pytest.param(Ring, {"ring_width": 0.30}, id="ring-ring-width"),
+    pytest.param(Mirror, {"w": 0.15, "l": 0.13, "dummies": 0}, id="mirror-smallest"),
+    pytest.param(Mirror, {"ratio": "1:8"}, id="mirror-1-to-8"),
+    pytest.param(Mirror, {"ratio": "8:1"}, id="mirror-8-to-1"),
+    pytest.param(Centroid, {"w": 0.15, "l": 0.13, "dummies": 0}, id="centroid-smallest"),
+    pytest.param(Centroid, {"counts": "2:2:3"}, id="centroid-2-2-3"),
+    pytest.param(Centroid, {"counts": "2:4", "rows": 3}, id="centroid-2-4-three-rows"),
+    pytest.param(Centroid, {"counts": "2:2:3", "rows": 7}, id="centroid-2-2-3-one-column"),
 ]
 
 LATCHUP = [
@@ -111,6 +143,39 @@ def test_latchup_sets_largest_width(kind, type_, rule, widest_nm):
         kind(type=type_, w=(widest_nm + tech.GRID) / 1000, l=0.13)
     assert f"w={(widest_nm + tech.GRID) / 1000}" in str(refusal.value)
     assert rule in str(refusal.value)
+
+
+# An array is refused only when it is long and tall, since the ring's short sides count too
+ARRAYS = [
+    (Mirror, "nmos", "LU.b", {"ratio": "1:8", "l": 3.0}),
+    (Mirror, "pmos", "LU.a", {"ratio": "1:8", "l": 3.0}),
+    (Centroid, "nmos", "LU.b", {"counts": "2:2:4", "l": 3.0}),
+    (Centroid, "pmos", "LU.a", {"counts": "2:2:4", "rows": 2, "l": 6.0}),
+]
+
+
+@pytest.mark.parametrize("kind, type_, rule, params", ARRAYS, ids=lambda value: getattr(value, "__name__", str(value)))
+def test_latchup_sets_largest_array_width(kind, type_, rule, params):
+    def legal(width_nm):
+        try:
+            kind(type=type_, w=width_nm / 1000, **params)
+        except ValueError as error:
+            assert rule in str(error)
+            return False
+        return True
+
+    # Bisect on the grid between a legal and a refused width
+    low, high = 1000, 60000
+    assert legal(low) and not legal(high)
+    while high - low > tech.GRID:
+        middle = tech.middle(low, high)
+        if legal(middle):
+            low = middle
+        else:
+            high = middle
+    assert high - low == tech.GRID
+    array = kind(type=type_, w=low / 1000, **params)
+    assert tech.um(array.array().reach) <= tech.RULES_UM[rule]
 
 
 def test_latchup_not_checked_without_ring(widest_nm):

@@ -4,7 +4,7 @@ import pytest
 
 from lizprim import tech
 from lizprim.__main__ import main, read_sweep
-from lizprim.primitives import Mos, Ring, Switch
+from lizprim.primitives import Centroid, Mirror, Mos, Ring, Switch
 
 BAD_FILES = [
     ("sweep_missing.toml", "is missing"),
@@ -28,7 +28,13 @@ def odd_multiple(value_um):
     return tech.to_dbu(value_um) // tech.GRID % 2 == 1
 
 
-@pytest.mark.parametrize("kind, type_", [(Mos, "nmos"), (Mos, "pmos"), (Switch, "nmos"), (Switch, "pmos"), (Switch, "tgate")])
+KINDS_AND_TYPES = [
+    (Mos, "nmos"), (Mos, "pmos"), (Switch, "nmos"), (Switch, "pmos"), (Switch, "tgate"),
+    (Mirror, "nmos"), (Mirror, "pmos"), (Centroid, "nmos"), (Centroid, "pmos"),
+]
+
+
+@pytest.mark.parametrize("kind, type_", KINDS_AND_TYPES)
 def test_sweep_holds_odd_multiples_of_the_grid(kind, type_, sweep_primitives):
     points = [primitive for primitive in sweep_primitives if isinstance(primitive, kind) and primitive.type == type_]
     assert any(odd_multiple(primitive.l) for primitive in points)
@@ -41,6 +47,14 @@ def test_sweep_holds_odd_ring_sizes(type_, sweep_primitives):
     points = [primitive for primitive in sweep_primitives if isinstance(primitive, Ring) and primitive.type == type_]
     assert any(odd_multiple(primitive.width) or odd_multiple(primitive.height) for primitive in points)
     assert any(odd_multiple(primitive.ring_width) for primitive in points)
+
+
+def test_sweep_holds_every_mirror_ratio_and_centroid_count(sweep_primitives):
+    ratios = {primitive.ratio for primitive in sweep_primitives if isinstance(primitive, Mirror)}
+    counts = {primitive.counts for primitive in sweep_primitives if isinstance(primitive, Centroid)}
+
+    assert {"1:1", "1:2", "1:3", "1:4", "1:8"} <= ratios
+    assert {"1:2", "2:4", "2:2:4", "2:2:3"} <= counts
 
 
 def test_every_sweep_point_draws(sweep_primitives):

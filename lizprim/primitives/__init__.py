@@ -1,5 +1,8 @@
+from .centroid import Centroid
+from .mim import Mim
+from .mirror import Mirror
 from .mos import Mos
 from .ring import Ring
 from .switch import Switch
 
-KINDS = {"mos": Mos, "switch": Switch, "ring": Ring}
+KINDS = {"mos": Mos, "switch": Switch, "ring": Ring, "mirror": Mirror, "centroid": Centroid, "mim": Mim}

@@ -595,3 +595,251 @@ w = 9.965
 l = 0.825
 dummy = false
 ring_width = 0.775
+
+# Interdigitated mirrors: every ratio from 1:1 to 1:4 and 1:8, at the smallest, typical and large sizes
+
+[[point]]
+kind = "mirror"
+type = "nmos"
+w = 0.15
+l = 0.13
+ratio = "1:1"
+dummies = 0
+
+[[point]]
+kind = "mirror"
+type = "pmos"
+w = 0.15
+l = 0.13
+ratio = "1:1"
+dummies = 1
+
+[[point]]
+kind = "mirror"
+type = "nmos"
+w = 1.0
+l = 0.5
+ratio = "1:1"
+
+[[point]]
+kind = "mirror"
+type = "nmos"
+w = 1.0
+l = 0.5
+ratio = "1:2"
+
+[[point]]
+kind = "mirror"
+type = "nmos"
+w = 2.0
+l = 1.0
+ratio = "1:3"
+
+[[point]]
+kind = "mirror"
+type = "nmos"
+w = 2.0
+l = 1.0
+ratio = "1:4"
+dummies = 2
+
+[[point]]
+kind = "mirror"
+type = "nmos"
+w = 4.0
+l = 2.0
+ratio = "1:8"
+
+[[point]]
+kind = "mirror"
+type = "pmos"
+w = 2.0
+l = 1.0
+ratio = "1:1"
+
+[[point]]
+kind = "mirror"
+type = "pmos"
+w = 2.0
+l = 1.0
+ratio = "1:2"
+
+[[point]]
+kind = "mirror"
+type = "pmos"
+w = 8.0
+l = 0.85
+ratio = "1:3"
+dummies = 2
+
+[[point]]
+kind = "mirror"
+type = "pmos"
+w = 1.0
+l = 1.5
+ratio = "1:4"
+
+[[point]]
+kind = "mirror"
+type = "pmos"
+w = 2.695
+l = 0.785
+ratio = "1:8"
+ring_width = 0.305
+
+[[point]]
+kind = "mirror"
+type = "nmos"
+w = 0.295
+l = 2.715
+ratio = "2:3"
+dummies = 1
+ring_width = 0.335
+
+# Common-centroid arrays: 1:2, 2:4, the cell's 2:2:4 and the 2:2:3 point of the ratio_1p5 fault
+
+[[point]]
+kind = "centroid"
+type = "nmos"
+w = 0.15
+l = 0.13
+counts = "1:2"
+dummies = 0
+
+[[point]]
+kind = "centroid"
+type = "nmos"
+w = 1.0
+l = 0.5
+counts = "1:2"
+
+[[point]]
+kind = "centroid"
+type = "pmos"
+w = 1.0
+l = 0.5
+counts = "1:2"
+
+[[point]]
+kind = "centroid"
+type = "nmos"
+w = 2.0
+l = 1.0
+counts = "2:4"
+
+[[point]]
+kind = "centroid"
+type = "pmos"
+w = 2.0
+l = 1.0
+counts = "2:4"
+rows = 2
+
+[[point]]
+kind = "centroid"
+type = "nmos"
+w = 8.0
+l = 3.0
+counts = "2:2:4"
+rows = 2
+
+[[point]]
+kind = "centroid"
+type = "nmos"
+w = 1.0
+l = 0.5
+counts = "2:2:4"
+
+[[point]]
+kind = "centroid"
+type = "nmos"
+w = 8.0
+l = 3.0
+counts = "2:2:3"
+
+[[point]]
+kind = "centroid"
+type = "pmos"
+w = 2.0
+l = 1.5
+counts = "2:2:4"
+rows = 2
+dummies = 2
+
+[[point]]
+kind = "centroid"
+type = "pmos"
+w = 1.0
+l = 0.5
+counts = "2:2:3"
+ring_width = 0.5
+
+[[point]]
+kind = "centroid"
+type = "nmos"
+w = 2.695
+l = 0.785
+counts = "2:2:4"
+rows = 2
+ring_width = 0.335
+
+[[point]]
+kind = "centroid"
+type = "pmos"
+w = 0.165
+l = 0.135
+counts = "2:4"
+rows = 2
+ring_width = 0.305
+
+[[point]]
+kind = "centroid"
+type = "nmos"
+w = 4.0
+l = 2.0
+counts = "2:2:3"
+rows = 1
+dummies = 2
+
+# MIM capacitors: at MIM.a with the least area above MIM.f in both orders, a long one at
+# MIM.a, the typical 5 x 5, odd multiples of the grid, a non-square one and two at MIM.g
+
+[[point]]
+kind = "mim"
+w = 1.14
+l = 1.145
+
+[[point]]
+kind = "mim"
+w = 1.145
+l = 1.14
+
+[[point]]
+kind = "mim"
+w = 1.14
+l = 10.0
+
+[[point]]
+kind = "mim"
+w = 5.0
+l = 5.0
+
+[[point]]
+kind = "mim"
+w = 2.695
+l = 3.005
+
+[[point]]
+kind = "mim"
+w = 20.0
+l = 4.0
+
+[[point]]
+kind = "mim"
+w = 75.0
+l = 75.0
+
+[[point]]
+kind = "mim"
+w = 150.0
+l = 37.5

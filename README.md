@@ -7,7 +7,10 @@ lizprim is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS p
 | command | what it does |
 |---|---|
 | `make signoff` | the main job: draws every point of the sweep into `build/` and signs it off with `signoff run signoff/primitives.toml` |
-| `make test` | the test command of CI: draws the sweep, runs pytest, and runs the sign-off whole |
+| `make test` | the test command of CI: draws the sweep, runs pytest, `make check-rings`, `make lvs-klayout` and the sign-off whole |
+| `make check-rings` | checks every swept layout for the closed-guard-ring rule, that each MOS gate lies inside a closed ring of its own type and every tap is a closed ring |
+| `make lvs-klayout` | compares every swept layout with its kit-form netlist using the kit's own KLayout LVS runner |
+| `make sweep-random SEED=n` | draws a random set of legal points into `build/random/n`, checks them and prints a score for each check, outside CI and never as a gate |
 | `python -m lizprim draw KIND --param value ... -o DIR` | draws one point into `DIR/gds`, `DIR/spice` and `DIR/lef`, or exits non-zero with the rule that refuses it |
 | `make lock` | copies the locked specification into `signoff/` (never run by CI) |
 
@@ -24,10 +27,17 @@ The project needs the kit `ihp-sg13g2` under `$PDK_ROOT`, KLayout's Python modul
 | `mos` | one `sg13_lv_nmos` or `sg13_lv_pmos` with edge dummies | type, w (per finger), l, fingers, dummies (per side), ring, ring_width | d g s b |
 | `switch` | sampling switch with an optional half-size dummy | type (nmos, pmos, tgate), w, l, dummy, ring_width | nmos: in out clk [clkb] b, pmos: in out [clk] clkb b, tgate: in out clk clkb b well |
 | `ring` | closed ptap or ntap guard ring around a hole | type, width, height, ring_width | ring |
+| `mirror` | interdigitated current mirror in one row | type, w, l, ratio (input units:output units), dummies (per side), ring_width | in out s b |
+| `mim` | one `cap_cmim` MIM capacitor over a Metal5 bottom plate, its top plate joined to TopMetal1 by Vmim | w, l (of the MIM plate) | plus minus |
+| `centroid` | common-centroid array of two or three devices | type, w, l, counts (units per device, as 2:2:4), rows, dummies (per side and row), ring_width | d1 d2 [d3] g1 g2 [g3] s b |
 
 Lengths are in micrometres and must lie on the 5 nm grid, and every vertex that a primitive draws lies on it too, odd multiples of the grid included. A constructor refuses a point that the rules cannot draw, before anything is drawn, with a message that names the parameter, the value and the rule of "SG13G2 Layout Rules". The rules and their values are kept in `lizprim/tech.py`. The rows of fingers with their Metal1 tracks, gate pads and buses are drawn by `lizprim/primitives/rows.py`, and the vias and Metal2 wires that join rows by `lizprim/primitives/wires.py`.
 
 Every switch closes while clk is high. The main device of a pmos switch therefore takes clkb, and its dummy takes clk. A switch dummy has half the main width, rounded down to the 5 nm grid where the half falls between two grid points, and both diffusions on out. A MOS edge dummy has its gate on b and both diffusions on the net of the finger next to it, so it carries no current and never ties a drain to a rail. Every dummy is listed in the subcircuit. The transmission gate has two bulk ports, b for the ptap ring of its nmos half and well for the ntap ring of its pmos half.
+
+A MIM capacitor's w runs along x and its l along y, as both LVS decks read them. Its plus pin is the TopMetal1 plate over the whole MIM, and its minus pin is the Metal5 strip below the MIM. Neither LVS deck tells w from l, so pytest reads the plate back from the GDS.
+
+A unit of the mirror and the centroid array is two fingers around one drain, so neighbouring units share a source and a device of n units has 2n fingers. The mirror places its units mirror-symmetrically along the row where the counts allow it, and spreads them evenly otherwise. The centroid array places every unit opposite a unit of the same device through the array's centre, so all devices share one centroid in x and in y. That needs a centre slot for a device with an odd count, so at most one count may be odd, and only with an odd number of slots (2:2:3 is drawn in one row of seven). Drains run up to Metal2 tracks above each row and gates down to tracks below it, and a net on more than one track is joined by a Metal3 column on the right, which carries its pin. The arrays are always drawn in their own ring.
 
 Each MOS lies in a closed guard ring of its own type by default. With `ring` off, a MOS needs at least one dummy per side, whose gate strap then carries the b pin, and the body is tied by the ring that the block draws around it. A finger narrower than 0.30 um cannot hold a contact, so its source and drain are widened around the contacts into a dog-bone, down to the 0.15 um of Act.a. The widening keeps Gat.d from the gate's end caps, which moves each contact 30 nm further from its gate.
 
