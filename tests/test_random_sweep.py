@@ -1,12 +1,15 @@
 import json
 import sys
 from dataclasses import fields
+from pathlib import Path
 
 import pytest
 
 from lizprim import random_sweep, tech
 from lizprim.__main__ import build, main, read_sweep
 from lizprim.primitives import KINDS, Mos
+
+FIXTURES = Path(__file__).parent / "fixtures"
 
 SEEDS = [1, 7, 2024]
 PASSING = "nmos_w1u00_l0u13_f2_d1"
@@ -119,8 +122,8 @@ def test_written_sweep_draws(tmp_path):
 # The score
 
 # The recorded report is a real run of two cells, with two lef items of the ring cell turned to fail
-def test_report_of_a_passing_and_a_failing_cell(cases):
-    verdicts, strays = random_sweep.read_report(cases / "random_report.json", CELLS)
+def test_report_of_a_passing_and_a_failing_cell():
+    verdicts, strays = random_sweep.read_report(FIXTURES / "random_report.json", CELLS)
 
     assert strays == []
     assert all(verdicts[check][PASSING] is None for check in random_sweep.SIGNOFF_CHECKS)
@@ -129,8 +132,8 @@ def test_report_of_a_passing_and_a_failing_cell(cases):
     assert verdicts["lef"][FAILING] == "pins: pin ring is on no metal of its net"
 
 
-def test_score_gives_the_first_failing_check(cases, capsys):
-    verdicts, _ = random_sweep.read_report(cases / "random_report.json", CELLS)
+def test_score_gives_the_first_failing_check(capsys):
+    verdicts, _ = random_sweep.read_report(FIXTURES / "random_report.json", CELLS)
     verdicts["grid"] = {PASSING: None, FAILING: None}
     verdicts["rings"] = {PASSING: None, FAILING: None}
     random_sweep.print_score(CELLS, verdicts)
@@ -141,47 +144,47 @@ def test_score_gives_the_first_failing_check(cases, capsys):
     assert out[-2:] == ["1 failing cells:", f"  {FAILING}  lvs: the schematic holds no device"]
 
 
-def edited(cases, tmp_path, change):
-    report = json.loads((cases / "random_report.json").read_text())
+def edited(tmp_path, change):
+    report = json.loads((FIXTURES / "random_report.json").read_text())
     change(report)
     path = tmp_path / "report.json"
     path.write_text(json.dumps(report))
     return path
 
 
-def test_first_reason_follows_the_report_order(cases, tmp_path):
+def test_first_reason_follows_the_report_order(tmp_path):
     def swap(report):
         items = report["checks"]["lef"]["items"]
         size = next(k for k, item in enumerate(items) if item["name"] == f"{FAILING}/size")
         pins = next(k for k, item in enumerate(items) if item["name"] == f"{FAILING}/pins")
         items[size], items[pins] = items[pins], items[size]
 
-    verdicts, _ = random_sweep.read_report(edited(cases, tmp_path, swap), CELLS)
+    verdicts, _ = random_sweep.read_report(edited(tmp_path, swap), CELLS)
     assert verdicts["lef"][FAILING].startswith("size: ")
 
 
-def test_cell_without_an_item_fails(cases):
-    verdicts, _ = random_sweep.read_report(cases / "random_report.json", CELLS + ["nmos_absent"])
+def test_cell_without_an_item_fails():
+    verdicts, _ = random_sweep.read_report(FIXTURES / "random_report.json", CELLS + ["nmos_absent"])
     assert all(verdicts[check]["nmos_absent"] == "no item in the report" for check in random_sweep.SIGNOFF_CHECKS)
 
 
-def test_item_of_no_drawn_cell_is_kept(cases):
-    verdicts, strays = random_sweep.read_report(cases / "random_report.json", [PASSING])
+def test_item_of_no_drawn_cell_is_kept():
+    verdicts, strays = random_sweep.read_report(FIXTURES / "random_report.json", [PASSING])
     assert {item["name"].split("/")[0] for _, item in strays} == {FAILING}
 
 
-def test_item_in_error_names_its_status(cases, tmp_path):
+def test_item_in_error_names_its_status(tmp_path):
     def error(report):
         report["checks"]["drc"]["items"][0]["status"] = "error"
         report["checks"]["drc"]["items"][0]["text"] = "KLayout timed out"
 
-    verdicts, _ = random_sweep.read_report(edited(cases, tmp_path, error), CELLS)
+    verdicts, _ = random_sweep.read_report(edited(tmp_path, error), CELLS)
     assert verdicts["drc"][PASSING] == "error: KLayout timed out"
 
 
-def test_garbled_report_fails(cases):
+def test_garbled_report_fails():
     with pytest.raises(ValueError, match="is not JSON"):
-        random_sweep.read_report(cases / "random_report_garbled.json", CELLS)
+        random_sweep.read_report(FIXTURES / "random_report_garbled.json", CELLS)
 
 
 def test_missing_report_fails(tmp_path):
@@ -196,9 +199,9 @@ def test_missing_report_fails(tmp_path):
     (lambda report: report["checks"]["drc"]["items"][0].pop("status"), "has no name or status"),
     (lambda report: report.update(verdict="ERROR"), "could not be read"),
 ], ids=["no check", "no items", "no checks", "no status", "error"])
-def test_incomplete_report_fails(change, says, cases, tmp_path):
+def test_incomplete_report_fails(change, says, tmp_path):
     with pytest.raises(ValueError, match=says):
-        random_sweep.read_report(edited(cases, tmp_path, change), CELLS)
+        random_sweep.read_report(edited(tmp_path, change), CELLS)
 
 
 # The sign-off run
@@ -242,11 +245,11 @@ def test_missing_limits_fail(tmp_path):
         random_sweep.run_signoff(tmp_path / "out", tmp_path / "absent.toml", "true")
 
 
-def test_stale_report_is_not_read(cases, limits, tmp_path):
+def test_stale_report_is_not_read(limits, tmp_path):
     out = tmp_path / "out"
     stale = out / "build" / "signoff" / "primitives" / "report.json"
     stale.parent.mkdir(parents=True)
-    stale.write_text((cases / "random_report.json").read_text())
+    stale.write_text((FIXTURES / "random_report.json").read_text())
     program = fake_signoff(tmp_path, 'echo "SIGNOFF FAIL primitives"\nexit 1\n')
 
     report = random_sweep.run_signoff(out, limits, program)
