@@ -284,7 +284,7 @@ def parse_arguments(argv):
     parser.add_argument("cells", help="cell list: [library] cells = [...]")
     parser.add_argument("--views", default="build", help="folder holding gds/CELL.gds and cdl/CELL.cdl")
     parser.add_argument("-o", "--output", default="build/lvs-klayout", help="one folder per cell is made here")
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="runner processes at once (default: cores)")
+    parser.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)), help="runner processes at once (default: the cores this process may use)")
     parser.add_argument("--timeout", type=float, default=DEFAULT_TIMEOUT_S, help="seconds per cell")
     parser.add_argument("--runner", default=None, help="the kit's run_lvs.py (default: under $PDK_ROOT)")
     parser.add_argument("--pending", default=None, help="pending list whose lvs-klayout:CELL rows are known misses")
