@@ -94,10 +94,12 @@ and the nets of the dummies in the netlist, with no simulation.
      - The centroid part is covered. The array takes a unit count for each
        device, and both 2:2:4 and 2:2:3 are sweep points of
        ``signoff/primitives.toml``, where drc and lvs pass on them, and pytest
-       holds every device's centroid to the array's centre. Open: the faults
-       check in ``signoff/si_memory.toml`` (``plan:fault:ratio_1p5``,
-       ``plan:fault:ratio_1p5_rows``) and the analysis
-       (``plan:analysis``).
+       holds every device's centroid to the array's centre. The analysis
+       derives the dependence on n, and ``tests/test_cft.py`` checks that the
+       signal term cancels for any n and that n = 1.5 gives a gain of 0.5 and
+       an offset of -10 uA. Open: the faults check in
+       ``signoff/si_memory.toml`` (``plan:fault:ratio_1p5``,
+       ``plan:fault:ratio_1p5_rows``).
    * - R5
      - Both current inverters are 1:1, so swapping a mirror's input and output
        devices gives the same netlist, and the inverter_reversed patch could
@@ -107,7 +109,11 @@ and the nets of the dummies in the netlist, with no simulation.
        to the output device, so the mirror is driven from iout. The analysis
        predicts the offset this causes (several uA), and the entry names that
        row.
-     - Open: faults check in ``signoff/si_memory.toml``
+     - The analysis predicts the fault's effect on estimated inputs. It trips
+       the pattern row at every corner, but the offset row only at tt, ss and
+       fs, because the turned inverter's gate sits at the 0.6 V load, close to
+       its own source-gate voltage. The entry will therefore name the pattern
+       row. Open: faults check in ``signoff/si_memory.toml``
        (``plan:fault:inverter_reversed``).
    * - R6
      - One 520 us fft run of both cells took 2.6 to 9.4 min on one core, with
@@ -161,8 +167,12 @@ and the nets of the dummies in the netlist, with no simulation.
      - Degrades a check (unsound comparison).
      - Without the dummy the step is about 4.7 mV. The dv bench runs at
        reltol = 1e-6 and vntol = 1 nV, and the comparison is made there.
-     - Open: dv bench against the analysis (``plan:bench:dv``,
-       ``plan:analysis``).
+     - Covered. ``benches/dv.sp`` runs at reltol = 1e-6 and vntol = 1 nV.
+       On the plan's starting sizes (``tests/cases/sicell_sizes.toml``) at
+       tt it gives NMOS steps of -9.3 to -11.4 mV over the input range and a
+       PMOS sampler step of -23.8 mV, and ``tests/test_dv.py`` holds the
+       analysis's zero-input error of the basic cell (-1.885 uA) to the
+       simulated one (-1.879 uA) within 20 %.
    * - R10
      - At ss, -40 C and 1.08 V the Mn1 cascode had 19 mV left at the +10 uA
        peak, so one memory reached -46 dBc. The PMOS sampler's switch had

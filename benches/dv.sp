@@ -1,0 +1,122 @@
+Memory gate steps at switch opening, with the basic cell's held error
+* Both cells come from blocks/sicell/netlist.py, written into the run folder. The switches
+* open at 450 ns. Each gate voltage is read 10 ns before the edge and 200 ns after it.
+
+.lib cornerMOSlv.lib mos_tt
+.include sicell.spice
+.include sicell_basic.spice
+
+Vdd vdd 0 1.2
+Vphi phi1 0 PULSE(1.2 0 450n 100p 100p 1u 2u)
+Vphib phi1b 0 PULSE(0 1.2 450n 100p 100p 1u 2u)
+Ib1 ib1 0 20u
+Ib2 ib2 0 20u
+Iin1 0 in1 0
+Iin2 0 in2 0
+Vo1 o1 0 0.6
+Vo2 o2 0 0.6
+X1 in1 o1 ib1 phi1 phi1b vdd 0 sicell
+X2 in2 o2 ib2 phi1 phi1b vdd 0 sicell_basic
+
+* The steps are a few mV, so the tolerances sit far below them (design review R9)
+.options reltol=1e-6 vntol=1n abstol=1f method=gear
+
+.control
+* transconductance of the basic cell's memory at zero input, switches closed
+alter iin2 dc = -1u
+op
+let v_low = v(in2)
+let i_low = i(vo2)
+set v_low = "$&v_low"
+set i_low = "$&i_low"
+alter iin2 dc = 1u
+op
+let gm_n = ($i_low - i(vo2)) / (v(in2) - $v_low) * 1e6
+echo "gm_n_us = $&gm_n"
+
+* input -10uA
+alter iin1 dc = -10u
+alter iin2 dc = -10u
+tran 0.1n 700n 0 1n
+meas tran vn_track find v(x2.gmn1) at=440n
+meas tran vn_hold find v(x2.gmn1) at=650n
+meas tran vp_track find v(x1.gmp1) at=440n
+meas tran vp_hold find v(x1.gmp1) at=650n
+meas tran io_track find i(vo2) at=440n
+meas tran io_hold find i(vo2) at=650n
+let dv_n = (vn_hold - vn_track) * 1000
+let dv_p = (vp_hold - vp_track) * 1000
+let basic_error = (io_track - io_hold) * 1e6
+echo "dv_n_mv_m10 = $&dv_n"
+echo "dv_p_mv_m10 = $&dv_p"
+echo "basic_error_ua_m10 = $&basic_error"
+
+* input -5uA
+alter iin1 dc = -5u
+alter iin2 dc = -5u
+tran 0.1n 700n 0 1n
+meas tran vn_track find v(x2.gmn1) at=440n
+meas tran vn_hold find v(x2.gmn1) at=650n
+meas tran vp_track find v(x1.gmp1) at=440n
+meas tran vp_hold find v(x1.gmp1) at=650n
+meas tran io_track find i(vo2) at=440n
+meas tran io_hold find i(vo2) at=650n
+let dv_n = (vn_hold - vn_track) * 1000
+let dv_p = (vp_hold - vp_track) * 1000
+let basic_error = (io_track - io_hold) * 1e6
+echo "dv_n_mv_m5 = $&dv_n"
+echo "dv_p_mv_m5 = $&dv_p"
+echo "basic_error_ua_m5 = $&basic_error"
+
+* input 0A
+alter iin1 dc = 0
+alter iin2 dc = 0
+tran 0.1n 700n 0 1n
+meas tran vn_track find v(x2.gmn1) at=440n
+meas tran vn_hold find v(x2.gmn1) at=650n
+meas tran vp_track find v(x1.gmp1) at=440n
+meas tran vp_hold find v(x1.gmp1) at=650n
+meas tran io_track find i(vo2) at=440n
+meas tran io_hold find i(vo2) at=650n
+let dv_n = (vn_hold - vn_track) * 1000
+let dv_p = (vp_hold - vp_track) * 1000
+let basic_error = (io_track - io_hold) * 1e6
+echo "dv_n_mv = $&dv_n"
+echo "dv_p_mv = $&dv_p"
+echo "basic_error_ua = $&basic_error"
+
+* input 5uA
+alter iin1 dc = 5u
+alter iin2 dc = 5u
+tran 0.1n 700n 0 1n
+meas tran vn_track find v(x2.gmn1) at=440n
+meas tran vn_hold find v(x2.gmn1) at=650n
+meas tran vp_track find v(x1.gmp1) at=440n
+meas tran vp_hold find v(x1.gmp1) at=650n
+meas tran io_track find i(vo2) at=440n
+meas tran io_hold find i(vo2) at=650n
+let dv_n = (vn_hold - vn_track) * 1000
+let dv_p = (vp_hold - vp_track) * 1000
+let basic_error = (io_track - io_hold) * 1e6
+echo "dv_n_mv_p5 = $&dv_n"
+echo "dv_p_mv_p5 = $&dv_p"
+echo "basic_error_ua_p5 = $&basic_error"
+
+* input 10uA
+alter iin1 dc = 10u
+alter iin2 dc = 10u
+tran 0.1n 700n 0 1n
+meas tran vn_track find v(x2.gmn1) at=440n
+meas tran vn_hold find v(x2.gmn1) at=650n
+meas tran vp_track find v(x1.gmp1) at=440n
+meas tran vp_hold find v(x1.gmp1) at=650n
+meas tran io_track find i(vo2) at=440n
+meas tran io_hold find i(vo2) at=650n
+let dv_n = (vn_hold - vn_track) * 1000
+let dv_p = (vp_hold - vp_track) * 1000
+let basic_error = (io_track - io_hold) * 1e6
+echo "dv_n_mv_p10 = $&dv_n"
+echo "dv_p_mv_p10 = $&dv_p"
+echo "basic_error_ua_p10 = $&basic_error"
+.endc
+.end

@@ -1,0 +1,105 @@
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+sys.path.insert(0, str(ROOT / "blocks" / "sicell"))
+
+import netlist  # noqa: E402
+
+specification = importlib.util.spec_from_file_location("cft", ROOT / "analysis" / "cft.py")
+cft = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(cft)
+
+KIT = "ihp-sg13g2"
+BIAS = 20e-6
+LEVELS = ["_m10", "_m5", "", "_p5", "_p10"]
+NAMES = ["gm_n_us"] + [f"{figure}{level}" for level in LEVELS for figure in ("dv_n_mv", "dv_p_mv", "basic_error_ua")]
+
+
+def read_figures(text, names):
+    """The `name = value` lines of a bench's output; a missing, repeated or garbled figure is an error."""
+    found = {}
+    for name, value in re.findall(r"^(\w+) = (\S*)\s*$", text, re.M):
+        if name in found:
+            raise ValueError(f"{name} is printed twice")
+        found[name] = value
+    figures = {}
+    for name in names:
+        if name not in found:
+            raise ValueError(f"{name} is missing")
+        try:
+            figures[name] = float(found[name])
+        except ValueError:
+            raise ValueError(f"{name} = {found[name]!r} is not a number") from None
+    return figures
+
+
+@pytest.fixture(scope="module")
+def dv(tmp_path_factory, cases):
+    folder = tmp_path_factory.mktemp("dv")
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    shutil.copy(Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    assert netlist.main([str(cases / "sicell_sizes.toml"), "-o", str(folder)]) == 0
+    shutil.copy(ROOT / "benches" / "dv.sp", folder)
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", "dv.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    return read_figures(run.stdout, NAMES)
+
+
+def predicted_error_ua(figures):
+    """The analysis's DC error of the basic cell at zero input, from the bench's step and gm."""
+    gm = figures["gm_n_us"] * 1e-6
+    corner = cft.Corner(
+        name="tt", bias=BIAS, amplitude=10e-6, k_n=gm * gm / (4 * BIAS), k_p=1e-4,
+        step_n=figures["dv_n_mv"] * 1e-3, step_p=0.0, slope_n=0.0, slope_p=0.0,
+        lambda_n=0.0, lambda_p=0.0, drain={}, vdd=1.2, load=0.6, vgs_n=0.4, vsg_p=0.7,
+    )
+    return cft.predict(corner, "basic")["dc_error_ua"]
+
+
+def test_steps_stand_far_above_the_tolerance(dv):
+    # vntol is 1 nV and reltol 1e-6 of about 0.4 V, so a step of a millivolt is a thousand times either
+    for level in LEVELS:
+        assert abs(dv[f"dv_n_mv{level}"]) > 1.0
+        assert abs(dv[f"dv_p_mv{level}"]) > 1.0
+
+
+def test_analysis_predicts_the_zero_input_error_within_20_percent(dv):
+    simulated = dv["basic_error_ua"]
+    predicted = predicted_error_ua(dv)
+
+    assert simulated < 0 and predicted < 0
+    assert abs(predicted - simulated) <= 0.2 * abs(simulated), f"{predicted:.3f} uA predicted, {simulated:.3f} uA simulated"
+
+
+def test_halved_step_is_caught(dv):
+    halved = dict(dv, dv_n_mv=dv["dv_n_mv"] / 2)
+    assert abs(predicted_error_ua(halved) - dv["basic_error_ua"]) > 0.2 * abs(dv["basic_error_ua"])
+
+
+def test_step_shrinks_as_the_input_rises(dv):
+    # A higher gate voltage leaves the switch less overdrive, so less channel charge
+    steps = [abs(dv[f"dv_n_mv{level}"]) for level in LEVELS]
+    assert steps == sorted(steps, reverse=True)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("gm_n_us = 191\n", "dv_n_mv_m10 is missing"),
+    ("gm_n_us = 1x9\n", "is not a number"),
+    ("gm_n_us = \n", "is not a number"),
+    ("gm_n_us = 1\ngm_n_us = 2\n", "printed twice"),
+    ("", "gm_n_us is missing"),
+], ids=["missing", "garbled", "empty-value", "twice", "empty"])
+def test_bad_bench_output_refused(text, words):
+    with pytest.raises(ValueError, match=words):
+        read_figures(text, NAMES)

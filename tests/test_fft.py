@@ -1,0 +1,277 @@
+import cmath
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "fft.py"
+LIMITS = ROOT / "signoff" / "si_memory.limits.toml"
+
+PERIOD = 1e-6
+LEAD = 8
+CYCLES = 13
+AMPLITUDE = 10e-6
+BIAS = 20e-6
+TRACK = -5e-6
+
+# Harmonic levels in dBc, with phases, for the two cells. Harmonics 5 and 10 fold
+# past Nyquist in the short form (to bins 63 and 2), so THD also checks the folding.
+CELL = {2: (-60.0, 0.7), 3: (-70.0, 2.1), 5: (-80.0, 1.3), 10: (-85.0, 0.2)}
+BASIC = {2: (-50.0, 1.9), 3: (-65.0, 0.4), 4: (-75.0, 2.8)}
+
+
+def held_values(harmonics, periods, samples, cycles=CYCLES, amplitude=AMPLITUDE, bias=BIAS):
+    values = []
+    for period in range(periods):
+        angle = 2 * math.pi * cycles * period / samples
+        value = bias + amplitude * math.sin(angle + 0.3)
+        for order, (dbc, phase) in harmonics.items():
+            value += amplitude * 10 ** (dbc / 20) * math.sin(order * angle + phase)
+        values.append(value)
+    return values
+
+
+def write_record(path, cells, samples=128, periods=None):
+    """A wrdata record of outputs that sit at TRACK until 450 ns of each period and hold their value from 500 ns."""
+    periods = LEAD + samples if periods is None else periods
+    lines = []
+    for period in range(periods):
+        start = period * PERIOD
+        for offset, pick in ((1e-9 if period else 0.0, False), (450e-9, False), (500e-9, True), (PERIOD, True)):
+            columns = []
+            for values in cells:
+                columns += [start + offset, values[period] if pick else TRACK]
+            lines.append("".join(f"{value: .8e} " for value in columns))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def record(tmp_path, cell=CELL, basic=BASIC, samples=128, **values):
+    periods = LEAD + samples
+    return write_record(tmp_path / "record.txt", [held_values(cell, periods, samples, **values), held_values(basic, periods, samples, **values)], samples)
+
+
+def run(path, *options):
+    return subprocess.run([sys.executable, str(SCRIPT), str(path), *options], capture_output=True, text=True, timeout=60)
+
+
+def figures(path, *options):
+    result = run(path, *options)
+    assert result.returncode == 0, result.stderr
+    found = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    assert list(found) == ["thd_db", "hd2_dbc", "hd3_dbc", "basic_thd_db", "basic_hd2_dbc", "basic_hd3_dbc", "hd2_below_basic_db"]
+    return {name: float(value) for name, value in found.items()}
+
+
+def refused(path, *options, says):
+    result = run(path, *options)
+    assert result.returncode != 0, result.stdout
+    assert result.stdout == ""
+    assert says in result.stderr, result.stderr
+
+
+def thd(harmonics):
+    return 10 * math.log10(sum(10 ** (dbc / 10) for dbc, _ in harmonics.values()))
+
+
+def limit(name, bound):
+    specs = tomllib.loads(LIMITS.read_text())["spec"]
+    return next(spec[bound] for spec in specs if spec["name"] == name)
+
+
+@pytest.mark.parametrize("samples", [128, 512])
+def test_known_harmonics_are_recovered(tmp_path, samples):
+    measured = figures(record(tmp_path, samples=samples), "--samples", str(samples))
+    expected = {
+        "thd_db": thd(CELL), "hd2_dbc": -60.0, "hd3_dbc": -70.0,
+        "basic_thd_db": thd(BASIC), "basic_hd2_dbc": -50.0, "basic_hd3_dbc": -65.0,
+        "hd2_below_basic_db": 10.0,
+    }
+    for name, value in expected.items():
+        assert measured[name] == pytest.approx(value, abs=0.1), name
+
+
+def test_swapped_cells_swap_the_figures(tmp_path):
+    periods = LEAD + 128
+    cell, basic = held_values(CELL, periods, 128), held_values(BASIC, periods, 128)
+    swapped = write_record(tmp_path / "swapped.txt", [basic, cell])
+
+    measured = figures(swapped)
+    assert measured["hd2_dbc"] == pytest.approx(-50.0, abs=0.1)
+    assert measured["basic_hd2_dbc"] == pytest.approx(-60.0, abs=0.1)
+    assert measured["hd2_below_basic_db"] == pytest.approx(-10.0, abs=0.1)
+
+    measured = figures(swapped, "--cell-column", "4", "--basic-column", "2")
+    assert measured["hd2_dbc"] == pytest.approx(-60.0, abs=0.1)
+    assert measured["hd2_below_basic_db"] == pytest.approx(10.0, abs=0.1)
+
+
+@pytest.mark.parametrize("margin", [0.05, -0.05])
+def test_hd2_improvement_either_side_of_the_limit(tmp_path, margin):
+    minimum = limit("hd2_below_basic", "min")
+    cell = {2: (BASIC[2][0] - minimum - margin, 0.7), 3: (-70.0, 2.1)}
+    measured = figures(record(tmp_path, cell=cell))
+    assert measured["hd2_below_basic_db"] == pytest.approx(minimum + margin, abs=0.01)
+    assert (measured["hd2_below_basic_db"] >= minimum) == (margin > 0)
+
+
+@pytest.mark.parametrize("margin", [0.05, -0.05])
+def test_thd_either_side_of_the_limit(tmp_path, margin):
+    maximum = limit("thd", "max")
+    level = maximum + margin
+    cell = {2: (level + 10 * math.log10(0.8), 0.7), 3: (level + 10 * math.log10(0.2), 2.1)}
+    measured = figures(record(tmp_path, cell=cell))
+    assert measured["thd_db"] == pytest.approx(level, abs=0.01)
+    assert (measured["thd_db"] <= maximum) == (margin < 0)
+
+
+def test_hd2_matches_a_direct_dft(tmp_path):
+    periods = LEAD + 128
+    cell, basic = held_values(CELL, periods, 128), held_values(BASIC, periods, 128)
+    measured = figures(write_record(tmp_path / "record.txt", [cell, basic]))
+
+    # Single bins summed by hand over the held samples
+    held = cell[LEAD:]
+
+    def magnitude(index):
+        return abs(sum(value * cmath.exp(-2j * math.pi * index * k / 128) for k, value in enumerate(held)))
+
+    direct = 20 * math.log10(magnitude(2 * CYCLES) / magnitude(CYCLES))
+    assert direct == pytest.approx(-60.0, abs=0.01)
+    assert measured["hd2_dbc"] == pytest.approx(direct, abs=0.01)
+
+
+@pytest.mark.parametrize("samples, says", [(127, "too short"), (129, "wrong length")])
+def test_wrong_length_fails(tmp_path, samples, says):
+    periods = LEAD + samples
+    cells = [held_values(CELL, periods, 128), held_values(BASIC, periods, 128)]
+    refused(write_record(tmp_path / "record.txt", cells, periods=periods), says=says)
+
+
+def test_long_record_read_as_short_form_fails(tmp_path):
+    refused(record(tmp_path, samples=512), says="wrong length")
+
+
+def test_empty_file_fails(tmp_path):
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    refused(empty, says="is empty")
+
+
+def test_missing_file_fails(tmp_path):
+    refused(tmp_path / "missing.txt", says="cannot read")
+
+
+@pytest.mark.parametrize("garble, says", [
+    ("1.0e-06 2.0e-05 garbled 2.0e-05", "not a line of numbers"),
+    ("1.0e-06 2.0e-05 1.0e-06 2_0", "not a line of numbers"),
+    ("1.0e-06 2.0e-05 1.0e-06", "3 columns where line 1 has 4"),
+    ("1.0e-06 nan 1.0e-06 2.0e-05", "not finite"),
+    ("1.0e-06 2.0e-05 1.0e-06 -inf", "not finite"),
+])
+def test_garbled_line_fails(tmp_path, garble, says):
+    path = record(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[200] = garble
+    path.write_text("\n".join(lines) + "\n")
+    refused(path, says=says)
+
+
+def test_header_line_fails(tmp_path):
+    path = record(tmp_path)
+    path.write_text(" time i(vout) time i(vout_basic)\n" + path.read_text())
+    refused(path, says="no header")
+
+
+def test_single_scale_record_fails(tmp_path):
+    path = record(tmp_path)
+    lines = [" ".join(line.split()[:2] + line.split()[3:]) for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    refused(path, says="3 columns")
+
+
+def test_complex_vector_fails(tmp_path):
+    path = record(tmp_path)
+    lines = [" ".join(line.split()[:2] + ["0.0"] + line.split()[2:] + ["0.0"]) for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    refused(path, says="not the time of column 1")
+
+
+@pytest.mark.parametrize("options, says", [
+    (["--cell-column", "3"], "no value column"),
+    (["--basic-column", "6"], "no value column"),
+])
+def test_column_outside_the_record_fails(tmp_path, options, says):
+    refused(record(tmp_path), *options, says=says)
+
+
+def test_time_not_increasing_fails(tmp_path):
+    path = record(tmp_path)
+    lines = path.read_text().splitlines()
+    time = lines[300].split()[0]
+    lines[301] = " ".join(time if index % 2 == 0 else field for index, field in enumerate(lines[301].split()))
+    path.write_text("\n".join(lines) + "\n")
+    refused(path, says="time does not increase at line 302")
+
+
+def test_record_starting_late_fails(tmp_path):
+    path = record(tmp_path)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[4 * LEAD + 3:]) + "\n")
+    refused(path, says="after the first sampling instant")
+
+
+@pytest.mark.parametrize("options, says", [
+    (["--instant-ns", "300"], "no signal"),
+    (["--lead-periods", "7"], "holds 129 samples after 7 lead-in periods"),
+    (["--lead-periods", "9"], "holds 127 samples after 9 lead-in periods"),
+])
+def test_sampling_options_are_honoured(tmp_path, options, says):
+    refused(record(tmp_path), *options, says=says)
+
+
+def test_no_signal_fails(tmp_path):
+    refused(record(tmp_path, amplitude=0.0), says="no signal")
+
+
+@pytest.mark.parametrize("amplitude, passes", [(1.1e-9, True), (0.9e-9, False)])
+def test_signal_either_side_of_the_floor(tmp_path, amplitude, passes):
+    path = record(tmp_path, amplitude=amplitude)
+    if passes:
+        assert figures(path)["hd2_dbc"] == pytest.approx(-60.0, abs=0.1)
+    else:
+        refused(path, says="no signal")
+
+
+@pytest.mark.parametrize("level, passes", [(-0.1, True), (0.1, False)])
+def test_harmonic_either_side_of_the_fundamental(tmp_path, level, passes):
+    path = record(tmp_path, cell={2: (level, 0.7)})
+    if passes:
+        assert figures(path)["hd2_dbc"] == pytest.approx(level, abs=0.01)
+    else:
+        refused(path, says="stronger than the fundamental")
+
+
+def test_record_of_other_cycles_fails(tmp_path):
+    refused(record(tmp_path, cycles=12.4), says="bin 12 is stronger than the fundamental in bin 13")
+    refused(record(tmp_path, cycles=12), says="no signal")
+
+
+@pytest.mark.parametrize("cycles, samples, says", [
+    (2, 15, "harmonics 7 and 8 of 2 cycles in 15 samples share bin 1"),
+    (16, 128, "harmonic 4 of 16 cycles in 128 samples falls on the Nyquist bin"),
+    (128, 128, "harmonic 1 of 128 cycles in 128 samples falls on the DC bin"),
+])
+def test_harmonics_sharing_a_bin_fail(tmp_path, cycles, samples, says):
+    refused(record(tmp_path), "--cycles", str(cycles), "--samples", str(samples), says=says)
+
+
+def test_same_column_for_both_cells_fails(tmp_path):
+    result = run(record(tmp_path), "--basic-column", "2")
+    assert result.returncode != 0 and result.stdout == ""
+    assert "same column" in result.stderr

@@ -12,6 +12,10 @@ lizprim is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS p
 | `make lvs-klayout` | compares every swept layout with its kit-form netlist using the kit's own KLayout LVS runner |
 | `make sweep-random SEED=n` | draws a random set of legal points into `build/random/n`, checks them and prints a score for each check, outside CI and never as a gate |
 | `python -m lizprim draw KIND --param value ... -o DIR` | draws one point into `DIR/gds`, `DIR/spice` and `DIR/lef`, or exits non-zero with the rule that refuses it |
+| `python3 analysis/cft.py tests/cases/cft_inputs.toml` | prints the hand analysis of both memory cells per corner (DC error, HD2 and HD3 split into the feedthrough and the conductance terms) and what each planted fault of the cell does to the thd, hd2_below_basic, offset and pattern rows |
+| `python3 blocks/sicell/devices.py --work DIR` | regenerates `blocks/sicell/devices.toml`, the device data of the sizing study, from ngspice runs of the kit models at every corner and crossing, with 100 mismatch seeds per pair (about 40 s at 3 runs); `--quick` runs tt only |
+| `python3 blocks/sicell/netlist.py SIZES.toml -o DIR` | writes plain ngspice netlists of the compensated cell and the basic cell from a file of sizes |
+| `python3 benches/fft.py RECORD --samples 128` | the fft bench's post script: THD, HD2 and HD3 of both cells and the HD2 improvement from a wrdata record |
 | `make lock` | copies the locked specification into `signoff/` (never run by CI) |
 
 CI runs `bash .ci/run`, which installs the package with its test extra, checks that every tool it calls is on PATH, runs `make test` and prints `signoff/pending`.
@@ -40,6 +44,10 @@ A MIM capacitor's w runs along x and its l along y, as both LVS decks read them.
 A unit of the mirror and the centroid array is two fingers around one drain, so neighbouring units share a source and a device of n units has 2n fingers. The mirror places its units mirror-symmetrically along the row where the counts allow it, and spreads them evenly otherwise. The centroid array places every unit opposite a unit of the same device through the array's centre, so all devices share one centroid in x and in y. That needs a centre slot for a device with an odd count, so at most one count may be odd, and only with an odd number of slots (2:2:3 is drawn in one row of seven). Drains run up to Metal2 tracks above each row and gates down to tracks below it, and a net on more than one track is joined by a Metal3 column on the right, which carries its pin. The arrays are always drawn in their own ring.
 
 Each MOS lies in a closed guard ring of its own type by default. With `ring` off, a MOS needs at least one dummy per side, whose gate strap then carries the b pin, and the body is tied by the ring that the block draws around it. A finger narrower than 0.30 um cannot hold a contact, so its source and drain are widened around the contacts into a dog-bone, down to the 0.15 um of Act.a. The widening keeps Gat.d from the gate's end caps, which moves each contact 30 nm further from its gate.
+
+## Memory cells
+
+The memory cells are being sized. `analysis/cft.py` holds the hand analysis of "New Current Memory Cell with Clock-feedthrough Reduction Scheme" (sections II and III) and its extensions to n units, a signal-dependent step and channel-length modulation. `benches/dv.sp` measures the memory gate steps at switch opening with reltol = 1e-6 and vntol = 1 nV, and pytest holds the analysis's zero-input error of the basic cell to the bench's within 20 %. The cells' netlists come from `blocks/sicell/netlist.py`, and the sizes that the tests use are the plan's starting point in `tests/cases/sicell_sizes.toml`, not a sizing result.
 
 ## Sign-off of the primitives
 
