@@ -3,7 +3,7 @@ BUILD := build
 SWEEP := tests/cases/sweep.toml
 SOURCES := $(shell find lizprim -name '*.py')
 
-.PHONY: all sweep pytest check-rings lvs-klayout signoff sweep-random test lock clean
+.PHONY: all sweep pytest check-rings lvs-klayout signoff sweep-random sizing test lock clean
 
 all: sweep
 
@@ -28,6 +28,10 @@ signoff: sweep
 sweep-random:
 	$(if $(SEED),,$(error give the draw a seed: make sweep-random SEED=n))
 	$(PYTHON) -m lizprim.random_sweep --seed $(SEED) -o $(BUILD)/random/$(SEED)
+
+# Rewrites blocks/sicell/sizing.toml and doc/sizing.rst, about a quarter of an hour at 3 runs
+sizing:
+	$(PYTHON) blocks/sicell/sizing.py --work $(BUILD)/sizing
 
 test: sweep pytest check-rings lvs-klayout signoff
 

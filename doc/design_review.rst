@@ -47,8 +47,12 @@ and the nets of the dummies in the netlist, with no simulation.
        signal-dependent channel charge. The sizing study has to show the basic
        cell's feedthrough HD2 at least 10 dB above every other term at every
        corner.
-     - Open: sizing report per corner (``plan:sizing``), and the fft bench at
-       five corners in ``signoff/si_memory.toml``
+     - Partly covered by ``doc/sizing.rst``. With every reference and copy
+       cascoded, the schematic-level fft short form puts the compensated
+       cell's HD2 12.9 to 15.6 dB below the basic cell's at the five corners.
+       The split of the basic cell's HD2 into its feedthrough and conductance
+       terms is not in the report yet (``plan:sizing:lead``), and the fft
+       bench on the extracted cell is open
        (``plan:si_memory:spec:hd2_below_basic``).
    * - R2
      - The kit applies A_VT/sqrt(WL) and absolute dw and dl to every device,
@@ -60,8 +64,12 @@ and the nets of the dummies in the netlist, with no simulation.
      - We size for 0.40 uA or less from a simulated pair sigma that includes
        dw and dl. At gm/Id = 8 this needs about 29 um2 per NMOS unit and 9 um2
        per PMOS unit, with a PMOS length of at least 1.5 um.
-     - Open: offset bench over 40 samples in ``signoff/si_memory.toml``
-       (``plan:si_memory:spec:offset_sigma``), and ``make mc500``
+     - Partly covered by ``doc/sizing.rst``. The sizing rule takes the pair
+       sigmas of ``blocks/sicell/devices.toml`` and predicts 0.395 uA for a
+       9/3 um NMOS unit, and 40 schematic-level samples gave 0.465 uA, which
+       meets the 0.5 uA row with a thin margin (``plan:sizing:margins``). Open:
+       the offset bench on the extracted cell
+       (``plan:si_memory:spec:offset_sigma``) and ``make mc500``
        (``plan:bench:mc500``).
    * - R3
      - With iout held at 0.6 V, neither Mp2 nor the PMOS inverter's output
@@ -74,9 +82,11 @@ and the nets of the dummies in the netlist, with no simulation.
        from its rail, and the source that feeds M0 is cascoded as well. The
        sizing report tabulates each copy's drain against its reference's,
        and the output compliance window, for every corner and crossing.
-     - Open: offset bench at five corners
-       (``plan:si_memory:spec:offset``), and the drain table of the sizing
-       report (``plan:sizing``).
+     - Partly covered by ``doc/sizing.rst``. Its drain table puts every copy
+       within 9 mV of its reference at the five corners, and the held output
+       at zero signal reads -0.13 to -0.21 uA. Open: the crossings
+       (``plan:sizing:crossings``) and the offset bench on the extracted cell
+       (``plan:si_memory:spec:offset``).
    * - R4
      - A memory of n units has an error of ``2 dV sqrt(K(I+i)) + K dV^2/n``,
        so the signal term cancels at a ratio of 1.5 just as it does at 2. Only
@@ -182,8 +192,10 @@ and the nets of the dummies in the netlist, with no simulation.
        chooses the PMOS sampler's switch (PMOS, NMOS or transmission gate)
        and shows its overdrive per corner. Crossing results are kept as rows
        or listed as pending.
-     - Open: ``make crossings`` (``plan:bench:crossings``), and the sizing
-       report (``plan:sizing``).
+     - The sizing study samples MpR's gate through an NMOS switch on phi1.
+       Open: the overdrives and the crossings in the report
+       (``plan:sizing:crossings``) and ``make crossings``
+       (``plan:bench:crossings``).
 
 Cases from the second review
 ----------------------------
@@ -214,7 +226,11 @@ was worked by hand from the plan's voltages.
        sizing study carries the mismatch term in its HD2 budget and chooses
        the memory gate step through the switch width, with margin over that
        bound.
-     - Open (``plan:bench:fft_mismatch``, ``plan:sizing``).
+     - Partly covered by ``doc/sizing.rst``. The switch is chosen for a gate
+       step of at least 12.5 mV at every corner and input level (4.5/0.13 um
+       on 9/3 um units, least step 15.6 mV), and the worst of 40 schematic
+       samples keeps 9.2 dB. Open: the fft bench over the samples on the
+       extracted cell (``plan:bench:fft_mismatch``).
    * - S2
      - In a delay line iout drives the next cell's iin, which sits at the next
        M0's gate voltage (about 0.34 V at the lowest corner with 10 uA in M0).
@@ -224,7 +240,7 @@ was worked by hand from the plan's voltages.
      - The output must drive the next cell's input at every corner, and a
        bench of two cascaded cells on phi1 and phi2 is held to the limits
        that T2 names.
-     - Open (``plan:bench:cascade``, ``plan:sizing``).
+     - Open (``plan:bench:cascade``, ``plan:sizing:window``).
 
 Cases from the review of the changed plan
 -----------------------------------------
@@ -258,7 +274,7 @@ at nominal devices (8/3 um units, 2.8/0.13 um switches) and hand budgets.
        iin range, or through a common-gate input device. The cascade bench
        reads cell 2 in its hold phase and is held to the THD and offset
        limits only.
-     - Open (``plan:bench:cascade``, ``plan:sizing``).
+     - Open (``plan:bench:cascade``, ``plan:sizing:window``).
    * - T3
      - The basic cell with a step sized for S1 holds an error of -1.5 to
        -2.5 uA at every corner, so a pattern figure printed for both cells
@@ -274,4 +290,5 @@ at nominal devices (8/3 um units, 2.8/0.13 um switches) and hand budgets.
        where R1 asks for 10 dB, and 32 um cascodes gave 11.3 dB.
      - The sizing study sizes the cascodes and shows the lead at every corner
        and crossing.
-     - Open (``plan:sizing``).
+     - The cascodes are four memories wide at L = 1 um. Open: the lead per
+       corner in the report (``plan:sizing:lead``).

@@ -1,6 +1,5 @@
 import importlib.util
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -12,6 +11,7 @@ ROOT = Path(__file__).parent.parent
 sys.path.insert(0, str(ROOT / "blocks" / "sicell"))
 
 import netlist  # noqa: E402
+from sizing import read_figures  # noqa: E402
 
 specification = importlib.util.spec_from_file_location("cft", ROOT / "analysis" / "cft.py")
 cft = importlib.util.module_from_spec(specification)
@@ -21,24 +21,6 @@ KIT = "ihp-sg13g2"
 BIAS = 20e-6
 LEVELS = ["_m10", "_m5", "", "_p5", "_p10"]
 NAMES = ["gm_n_us"] + [f"{figure}{level}" for level in LEVELS for figure in ("dv_n_mv", "dv_p_mv", "basic_error_ua")]
-
-
-def read_figures(text, names):
-    """The `name = value` lines of a bench's output; a missing, repeated or garbled figure is an error."""
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S*)\s*$", text, re.M):
-        if name in found:
-            raise ValueError(f"{name} is printed twice")
-        found[name] = value
-    figures = {}
-    for name in names:
-        if name not in found:
-            raise ValueError(f"{name} is missing")
-        try:
-            figures[name] = float(found[name])
-        except ValueError:
-            raise ValueError(f"{name} = {found[name]!r} is not a number") from None
-    return figures
 
 
 @pytest.fixture(scope="module")
@@ -91,15 +73,3 @@ def test_step_shrinks_as_the_input_rises(dv):
     # A higher gate voltage leaves the switch less overdrive, so less channel charge
     steps = [abs(dv[f"dv_n_mv{level}"]) for level in LEVELS]
     assert steps == sorted(steps, reverse=True)
-
-
-@pytest.mark.parametrize("text, words", [
-    ("gm_n_us = 191\n", "dv_n_mv_m10 is missing"),
-    ("gm_n_us = 1x9\n", "is not a number"),
-    ("gm_n_us = \n", "is not a number"),
-    ("gm_n_us = 1\ngm_n_us = 2\n", "printed twice"),
-    ("", "gm_n_us is missing"),
-], ids=["missing", "garbled", "empty-value", "twice", "empty"])
-def test_bad_bench_output_refused(text, words):
-    with pytest.raises(ValueError, match=words):
-        read_figures(text, NAMES)

@@ -16,6 +16,7 @@ lizprim is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS p
 | `python3 blocks/sicell/devices.py --work DIR` | regenerates `blocks/sicell/devices.toml`, the device data of the sizing study, from ngspice runs of the kit models at every corner and crossing, with 100 mismatch seeds per pair (about 40 s at 3 runs); `--quick` runs tt only |
 | `python3 blocks/sicell/netlist.py SIZES.toml -o DIR` | writes plain ngspice netlists of the compensated cell and the basic cell from a file of sizes |
 | `python3 benches/fft.py RECORD --samples 128` | the fft bench's post script: THD, HD2 and HD3 of both cells and the HD2 improvement from a wrdata record |
+| `make sizing` | rewrites `blocks/sicell/sizing.toml` and `doc/sizing.rst` from the device data and schematic-level runs of both memory cells, outside CI |
 | `make lock` | copies the locked specification into `signoff/` (never run by CI) |
 
 CI runs `bash .ci/run`, which installs the package with its test extra, checks that every tool it calls is on PATH, runs `make test` and prints `signoff/pending`.
@@ -47,7 +48,9 @@ Each MOS lies in a closed guard ring of its own type by default. With `ring` off
 
 ## Memory cells
 
-The memory cells are being sized. `analysis/cft.py` holds the hand analysis of "New Current Memory Cell with Clock-feedthrough Reduction Scheme" (sections II and III) and its extensions to n units, a signal-dependent step and channel-length modulation. `benches/dv.sp` measures the memory gate steps at switch opening with reltol = 1e-6 and vntol = 1 nV, and pytest holds the analysis's zero-input error of the basic cell to the bench's within 20 %. The cells' netlists come from `blocks/sicell/netlist.py`, and the sizes that the tests use are the plan's starting point in `tests/cases/sicell_sizes.toml`, not a sizing result.
+The memory cells are being sized. `make sizing` runs `blocks/sicell/sizing.py`, which chooses every width, length and unit count from the kit's device data in `blocks/sicell/devices.toml`, writes them to `blocks/sicell/sizing.toml`, simulates plain ngspice netlists of both cells from `blocks/sicell/netlist.py` at the five corners and over 40 mismatch samples, and writes the results to `doc/sizing.rst`. It takes about a quarter of an hour and is not part of CI.
+
+`analysis/cft.py` holds the hand analysis of "New Current Memory Cell with Clock-feedthrough Reduction Scheme" (sections II and III) and its extensions to n units, a signal-dependent step and channel-length modulation. `benches/dv.sp` measures the memory gate steps at switch opening with reltol = 1e-6 and vntol = 1 nV, and pytest holds the analysis's zero-input error of the basic cell to the bench's within 20 %. The tests run on the plan's starting sizes in `tests/cases/sicell_sizes.toml`, so that a new sizing run does not move them.
 
 ## Sign-off of the primitives
 
