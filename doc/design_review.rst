@@ -49,11 +49,11 @@ and the nets of the dummies in the netlist, with no simulation.
        corner.
      - Partly covered by ``doc/sizing.rst``. With every reference and copy
        cascoded, the schematic-level fft short form puts the compensated
-       cell's HD2 12.9 to 15.6 dB below the basic cell's at the five corners.
-       The split of the basic cell's HD2 into its feedthrough and conductance
-       terms is not in the report yet (``plan:sizing:lead``), and the fft
-       bench on the extracted cell is open
-       (``plan:si_memory:spec:hd2_below_basic``).
+       cell's HD2 12.9 to 15.6 dB below the basic cell's at the five corners,
+       and the basic cell's feedthrough HD2 leads its conductance HD2 (the
+       same cell with its switches held closed) by 17.7 dB or more there and
+       by 10.7 dB at ff, 125 C and 1.08 V. Open: the fft bench on the
+       extracted cell (``plan:si_memory:spec:hd2_below_basic``).
    * - R2
      - The kit applies A_VT/sqrt(WL) and absolute dw and dl to every device,
        and ten to twelve unit-weight ratio errors reach the output at zero
@@ -192,10 +192,11 @@ and the nets of the dummies in the netlist, with no simulation.
        chooses the PMOS sampler's switch (PMOS, NMOS or transmission gate)
        and shows its overdrive per corner. Crossing results are kept as rows
        or listed as pending.
-     - The sizing study samples MpR's gate through an NMOS switch on phi1.
-       Open: the overdrives and the crossings in the report
-       (``plan:sizing:crossings``) and ``make crossings``
-       (``plan:bench:crossings``).
+     - The sizing study samples MpR's gate through an NMOS switch on phi1,
+       which keeps 0.16 to 0.27 V of overdrive at every corner and crossing
+       in ``doc/sizing.rst``. The NMOS memories' own switches keep only
+       0.075 V at ss, -40 C and 1.08 V, where the cell fails. Open
+       (``plan:sizing:crossings``, ``plan:bench:crossings``).
 
 Cases from the second review
 ----------------------------
@@ -290,5 +291,7 @@ at nominal devices (8/3 um units, 2.8/0.13 um switches) and hand budgets.
        where R1 asks for 10 dB, and 32 um cascodes gave 11.3 dB.
      - The sizing study sizes the cascodes and shows the lead at every corner
        and crossing.
-     - The cascodes are four memories wide at L = 1 um. Open: the lead per
-       corner in the report (``plan:sizing:lead``).
+     - Covered at schematic level by ``doc/sizing.rst``. The cascodes are
+       four memories wide at L = 1 um, and the basic cell's feedthrough HD2
+       leads its conductance HD2 by 17.7 dB at ff and by 10.7 dB at ff,
+       125 C and 1.08 V.
