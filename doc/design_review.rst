@@ -204,7 +204,7 @@ Cases from the second review
 Two more cases came from a second reading of the plan and the specification.
 S1 was simulated with the kit's models (a DC core of the cells at tt, gate
 steps applied as sources, 40 fixed seeds of the kit's mismatch library). S2
-was worked by hand from the plan's voltages.
+was checked with hand calculations from the plan's voltages.
 
 .. list-table::
    :header-rows: 1

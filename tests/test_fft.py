@@ -135,7 +135,7 @@ def test_hd2_matches_a_direct_dft(tmp_path):
     cell, basic = held_values(CELL, periods, 128), held_values(BASIC, periods, 128)
     measured = figures(write_record(tmp_path / "record.txt", [cell, basic]))
 
-    # Single bins summed by hand over the held samples
+    # Single bins summed directly over the held samples
     held = cell[LEAD:]
 
     def magnitude(index):

@@ -177,7 +177,7 @@ def test_empty_report_fails(tmp_path):
     assert "is empty" in result.reason
 
 
-@pytest.mark.parametrize("report", [CASES / "lvs_klayout_garbled.lvsdb", CASES / "lvs_klayout_foreign.lvsdb"],
+@pytest.mark.parametrize("report", [CASES / "lvs_klayout_garbled_report.txt", CASES / "lvs_klayout_foreign_report.txt"],
                          ids=["garbled", "foreign"])
 def test_garbled_report_fails(report, tmp_path):
     folder = place(tmp_path, report, fixture("lvs_klayout_match_log.txt"))
@@ -254,7 +254,7 @@ def test_bad_cell_list_refused(text, words, tmp_path, capsys):
     [
         (["--jobs", "0"], "--jobs 0 is not a positive count"),
         (["--timeout", "0"], "--timeout 0 is not a positive time"),
-        (["--runner", "/nonexistent/run_lvs.py"], "runner /nonexistent/run_lvs.py is missing"),
+        (["--runner", "nowhere/run_lvs.py"], "runner nowhere/run_lvs.py is missing"),
     ],
     ids=["jobs", "timeout", "runner"],
 )
