@@ -9,9 +9,9 @@ lizprim is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS p
 | `make signoff` | the main job: draws every point of the sweep into `build/` and signs it off with `signoff run signoff/primitives.toml` |
 | `make test` | the test command of CI: draws the sweep, runs pytest, `make check-rings`, `make lvs-klayout` and the sign-off whole |
 | `make check-rings` | checks every swept layout for the closed-guard-ring rule, that each MOS gate lies inside a closed ring of its own type and every tap is a closed ring |
-| `make lvs-klayout` | compares every swept layout with its kit-form netlist using the kit's own KLayout LVS runner |
+| `make lvs-klayout` | compares every swept layout with its kit-form netlist (`build/cdl`, with M and C lines, which the kit's deck needs) using the kit's own KLayout LVS runner, and fails on any cell that neither passes nor has an `lvs-klayout:` row in `signoff/pending` |
 | `make sweep-random SEED=n` | draws a random set of legal points into `build/random/n`, checks them and prints a score for each check, outside CI and never as a gate |
-| `python -m lizprim draw KIND --param value ... -o DIR` | draws one point into `DIR/gds`, `DIR/spice` and `DIR/lef`, or exits non-zero with the rule that refuses it |
+| `python -m lizprim draw KIND --param value ... -o DIR` | draws one point into `DIR/gds`, `DIR/spice`, `DIR/cdl` and `DIR/lef`, or exits non-zero with the rule that refuses it |
 | `python3 analysis/cft.py tests/cases/cft_inputs.toml` | prints the hand analysis of both memory cells per corner (DC error, HD2 and HD3 split into the feedthrough and the conductance terms) and what each planted fault of the cell does to the thd, hd2_below_basic, offset and pattern rows |
 | `python3 blocks/sicell/devices.py --work DIR` | regenerates `blocks/sicell/devices.toml`, the device data of the sizing study, from ngspice runs of the kit models at every corner and crossing, with 100 mismatch seeds per pair (about 40 s at 3 runs); `--quick` runs tt only |
 | `python3 blocks/sicell/netlist.py SIZES.toml -o DIR` | writes plain ngspice netlists of the compensated cell and the basic cell from a file of sizes |
