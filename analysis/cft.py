@@ -3,7 +3,6 @@
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from fractions import Fraction
 from functools import lru_cache
@@ -11,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 import sympy as sp
+
+from lizprim.files import read_toml
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "si_memory.limits.toml"
@@ -479,16 +480,6 @@ POSITIVE = {"bias_ua", "amplitude_ua", "vdd_v", "load_v", "vgs_n_v", "vsg_p_v",
             "k_n_ua_per_v2", "k_p_ua_per_v2", "gm_id_n", "gm_id_p"}
 NOT_NEGATIVE = {"lambda_n", "lambda_p"}
 DEVICES = DRAINS["basic"] + DRAINS["compensated"]
-
-
-def read_toml(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{what} {path} is missing")
-    try:
-        return tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ValueError(f"{what} {path} is not TOML: {error}") from None
 
 
 def read_limits(path=LIMITS):

@@ -1,9 +1,9 @@
 import argparse
 import sys
-import tomllib
 from dataclasses import fields
 from pathlib import Path
 
+from .files import read_toml
 from .primitives import KINDS
 
 TRUE_WORDS = {"1", "true", "on", "yes"}
@@ -48,12 +48,7 @@ def build(kind, params):
 def read_sweep(path):
     """The points of a sweep file, as (kind, parameters) pairs."""
     path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"sweep file {path} is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ValueError(f"sweep file {path} is not TOML: {error}") from None
+    data = read_toml(path, "sweep file")
     points = data.get("point")
     if not isinstance(points, list) or not points:
         raise ValueError(f"sweep file {path} has no [[point]] entries")

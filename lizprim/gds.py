@@ -1,10 +1,11 @@
 """Reading a drawn GDS back for the checks."""
 
 import re
-import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
+
+from .files import read_toml
 
 CELL_NAME = re.compile(r"[A-Za-z0-9_$]+")
 
@@ -28,12 +29,7 @@ def read(path):
 def read_cells(path):
     """The cell names of a cell list. A missing, garbled or empty list is an error."""
     path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"cell list {path} is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ValueError(f"cell list {path} is not TOML: {error}") from None
+    data = read_toml(path, "cell list")
     library = data.get("library")
     cells = library.get("cells") if isinstance(library, dict) else None
     if not isinstance(cells, list) or not cells:

@@ -72,7 +72,7 @@ def test_pmos_sampler_switch_follows_its_kind(sizes, kind, names):
     (lambda text: text.replace("units_mn2 = 4", "units_mn2 = 3.5"), "units_mn2 must be a whole number"),
     (lambda text: text.replace('pmos_switch = "nmos"', 'pmos_switch = "cmos"'), "pmos_switch must be one of"),
     (lambda text: text + "extra = 1\n", "unknown entries extra"),
-    (lambda text: text.replace("unit_n = [5.0, 3.0]", "unit_n = [5.0, 3.0"), "are not TOML"),
+    (lambda text: text.replace("unit_n = [5.0, 3.0]", "unit_n = [5.0, 3.0"), "is not TOML"),
 ], ids=["missing", "short", "zero", "no-units", "fraction", "switch", "unknown", "garbled"])
 def test_bad_sizes_refused(change, words, cases, tmp_path):
     path = tmp_path / "sizes.toml"
@@ -83,7 +83,7 @@ def test_bad_sizes_refused(change, words, cases, tmp_path):
 
 def test_missing_sizes_refused(tmp_path, capsys):
     assert netlist.main([str(tmp_path / "absent.toml"), "-o", str(tmp_path)]) == 1
-    assert "are missing" in capsys.readouterr().err
+    assert "is missing" in capsys.readouterr().err
 
 
 def test_command_writes_both_cells(cases, tmp_path):

@@ -168,3 +168,8 @@ def test_report_from_saved_results(tmp_path):
     del broken["windows"]
     saved.write_text(json.dumps(broken))
     assert sizing.main(["--from-results", str(saved), "--report", str(tmp_path / "out.rst")]) == 1
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(ValueError, match="limits file .* is missing"):
+        sizing.read_limits(tmp_path / "absent.toml")

@@ -2,8 +2,9 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
+
+from lizprim.files import read_toml
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
@@ -131,12 +132,7 @@ def sicell_basic(sizes, name="sicell_basic"):
 def read_sizes(path):
     """Every width, length and unit count of both cells from a TOML file; a missing or odd entry is an error."""
     path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"sizes {path} are missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ValueError(f"sizes {path} are not TOML: {error}") from None
+    data = read_toml(path, "sizes file")
     sizes = {}
     for key in SIZE_KEYS:
         value = data.get(key)

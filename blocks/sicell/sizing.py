@@ -11,7 +11,6 @@ import statistics
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,6 +19,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 
 import netlist  # noqa: E402
+from lizprim.files import read_toml  # noqa: E402
 
 KIT = "ihp-sg13g2"
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
@@ -67,10 +67,7 @@ class SizingError(Exception):
 
 def read_limits(path=ROOT / "signoff" / "si_memory.limits.toml"):
     """The bound of each specification row by name, from the locked limits."""
-    try:
-        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"limits {path} are unreadable: {error}") from None
+    rows = read_toml(path, "limits file").get("spec", [])
     bounds = {row["name"]: row.get("max", row.get("min")) for row in rows if "name" in row}
     for name in ("thd", "hd2_below_basic", "offset", "offset_sigma", "supply_current"):
         if bounds.get(name) is None:
