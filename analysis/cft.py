@@ -22,6 +22,30 @@ DRAINS = {
     "compensated": ("mn1", "mn2", "mp1", "mp2", "inverter_p", "inverter_n"),
 }
 FAULTS = ("ratio_1p5", "inverter_reversed", "inverter_reversed_nmos")
+
+# Threshold of each device against its reference, as (device, reference) of the
+# individual transistors that a mismatch sample draws
+REFERENCES = {
+    "basic_mn1": ("basic_mn1", "basic_m0"),
+    "basic_mp1": ("basic_mp1", "basic_bias_p"),
+    "mn1": ("mn1", "m0"),
+    "mn2": ("mn2", "m0"),
+    "mp1": ("mp1", "mpr"),
+    "mp2": ("mp2", "mpr"),
+    "inverter_p": ("inverter_p_copy", "inverter_p_diode"),
+    "inverter_n": ("inverter_n_copy", "inverter_n_diode"),
+}
+# Type and half units of each transistor, as sizing.toml draws them (M0:Mn1:Mn2 = 2:2:4)
+TRANSISTORS = {
+    "m0": ("n", 2), "mn1": ("n", 2), "mn2": ("n", 4),
+    "inverter_n_diode": ("n", 2), "inverter_n_copy": ("n", 2),
+    "basic_m0": ("n", 2), "basic_mn1": ("n", 2),
+    "mpr": ("p", 2), "mp1": ("p", 2), "mp2": ("p", 4),
+    "inverter_p_diode": ("p", 2), "inverter_p_copy": ("p", 2),
+    "basic_bias_p": ("p", 2), "basic_mp1": ("p", 2),
+}
+MISMATCH_SAMPLES = 40
+MISMATCH_SEED = 1
 ROWS = {"thd": "max", "hd2_below_basic": "min", "offset": "max", "pattern": "max"}
 
 # THD over harmonics 2 to 10, as the fft bench takes it
@@ -42,6 +66,9 @@ slope_n, slope_p = sp.symbols("dV_n1 dV_p1", real=True)
 n, n_p = sp.symbols("n n_p", positive=True)
 lambda_n, lambda_p = sp.symbols("lambda_n lambda_p", real=True)
 inverter_p_on, inverter_n_on, fixed_current = sp.symbols("g_p g_n F", real=True)
+basic_step, basic_slope = sp.symbols("dV_b dV_b1", real=True)
+ratio_n2 = sp.Symbol("r_2", positive=True)
+OFFSET = {device: sp.Symbol(f"t_{device}", real=True) for device in REFERENCES}
 DRAIN = {
     device: sp.symbols(f"c0_{device} c1_{device} c2_{device}", real=True)
     for devices in DRAINS.values()
@@ -51,6 +78,7 @@ PARAMETERS = [
     I, K_n, K_p, dV_n, slope_n, dV_p, slope_p, lambda_n, lambda_p,
     n, n_p, inverter_p_on, inverter_n_on, fixed_current,
     *(symbol for device in DRAIN for symbol in DRAIN[device]),
+    basic_step, basic_slope, ratio_n2, *OFFSET.values(),
 ]
 
 
@@ -71,6 +99,12 @@ def step_p():
     return dV_p + slope_p * gate_change()
 
 
+def step_basic():
+    """Error voltage of the basic cell's memory. Its switch is the only one on M0's gate, where the
+    compensated cell has two, so the step and its slope differ a little from Mn1's."""
+    return basic_step + basic_slope * gate_change()
+
+
 def drain_factor(device, modulation):
     """Channel-length modulation of a copy whose drain sits c0 + c1 x + c2 x^2 from its reference's."""
     c0, c1, c2 = DRAIN[device]
@@ -79,16 +113,34 @@ def drain_factor(device, modulation):
 
 # Equations (1) and (3) of the paper, with units times the reference's width
 
-def nmos_memory(units=1, step=None):
-    """Drain current of an NMOS memory of `units` times M0. Equal switch charge lands on
-    `units` times the gate capacitance, so its error voltage is step / units."""
+def nmos_overdrive(units=1, step=None, offset=0):
+    """Gate overdrive of an NMOS memory of `units` times M0 whose threshold sits `offset` above M0's.
+    Equal switch charge lands on `units` times the gate capacitance, so its error voltage is
+    step / units, but the threshold offset is not divided."""
     step = dV_n if step is None else step
-    return units * K_n * (step / units + sp.sqrt(I * (1 + x) / K_n)) ** 2
+    return step / units + sp.sqrt(I * (1 + x) / K_n) - offset
 
 
-def pmos_sampler(units=1, step=None):
+def nmos_memory(units=1, step=None, offset=0):
+    """Drain current of an NMOS memory of `units` times M0."""
+    return units * K_n * nmos_overdrive(units, step, offset) ** 2
+
+
+def pmos_overdrive(units=1, step=None, offset=0):
+    """Gate overdrive of a PMOS sampler whose threshold magnitude sits `offset` above MpR's. A positive
+    step lowers its source-gate voltage."""
     step = dV_p if step is None else step
-    return units * K_p * (step / units - sp.sqrt(I / K_p)) ** 2
+    return sp.sqrt(I / K_p) - step / units - offset
+
+
+def pmos_sampler(units=1, step=None, offset=0):
+    return units * K_p * pmos_overdrive(units, step, offset) ** 2
+
+
+def mirror_copy(current, root, factor, offset):
+    """Copy of a 1:1 mirror of transconductance factor `factor` whose diode carries `current`, of
+    square root `root`, and whose copy's threshold magnitude sits `offset` above the diode's."""
+    return current - 2 * offset * sp.sqrt(factor) * root + factor * offset**2
 
 
 def basic_error():
@@ -112,20 +164,27 @@ def compensated_error():
 # Output currents with every effect, sink into iout positive
 
 def basic_output():
-    memory = nmos_memory(1, step_n()) * drain_factor("basic_mn1", lambda_n)
-    source = I * drain_factor("basic_mp1", lambda_p)
+    memory = nmos_memory(1, step_basic(), OFFSET["basic_mn1"]) * drain_factor("basic_mn1", lambda_n)
+    source = mirror_copy(I, sp.sqrt(I), K_p, OFFSET["basic_mp1"]) * drain_factor("basic_mp1", lambda_p)
     return memory - source
 
 
 def compensated_output():
     """The output node sums Mn2, Mp2 and the two inverters. g_p and g_n switch an inverter
     off and F adds a fixed current, so that a turned-round inverter can be modelled."""
-    mn1 = nmos_memory(1, step_n()) * drain_factor("mn1", lambda_n)
-    mn2 = nmos_memory(n, step_n()) * drain_factor("mn2", lambda_n)
-    mp1 = pmos_sampler(1, step_p()) * drain_factor("mp1", lambda_p)
-    mp2 = pmos_sampler(n_p, step_p()) * drain_factor("mp2", lambda_p)
-    inverter_p = inverter_p_on * mn1 * drain_factor("inverter_p", lambda_p)
-    inverter_n = inverter_n_on * mp1 * drain_factor("inverter_n", lambda_n)
+    overdrive_n1 = nmos_overdrive(1, step_n(), OFFSET["mn1"])
+    overdrive_p1 = pmos_overdrive(1, step_p(), OFFSET["mp1"])
+    mn1 = K_n * overdrive_n1**2 * drain_factor("mn1", lambda_n)
+    mn2 = nmos_memory(n, ratio_n2 * step_n(), OFFSET["mn2"]) * drain_factor("mn2", lambda_n)
+    mp1 = K_p * overdrive_p1**2 * drain_factor("mp1", lambda_p)
+    mp2 = pmos_sampler(n_p, step_p(), OFFSET["mp2"]) * drain_factor("mp2", lambda_p)
+
+    # The offset terms of the inverters leave out the input's channel-length modulation,
+    # whose square root is no polynomial in s. It moves them by a few parts in 1e4.
+    inverter_p = inverter_p_on * mirror_copy(mn1, sp.sqrt(K_n) * overdrive_n1, K_p, OFFSET["inverter_p"]) \
+        * drain_factor("inverter_p", lambda_p)
+    inverter_n = inverter_n_on * mirror_copy(mp1, sp.sqrt(K_p) * overdrive_p1, K_n, OFFSET["inverter_n"]) \
+        * drain_factor("inverter_n", lambda_n)
     return mn2 - mp2 - inverter_p + inverter_n + fixed_current
 
 
@@ -217,8 +276,10 @@ def harmonic_terms(series, highest=3):
 def conductance_harmonics(cell):
     """Second and third harmonic (A) that channel-length modulation adds to a cell's output,
     with a = A/I. With no error voltage every current is a polynomial in x, so these are exact."""
-    current = output(cell).subs({dV_n: 0, dV_p: 0, slope_n: 0, slope_p: 0, n: 2, n_p: 2,
-                                 inverter_p_on: 1, inverter_n_on: 1, fixed_current: 0})
+    quiet = {dV_n: 0, dV_p: 0, slope_n: 0, slope_p: 0, basic_step: 0, basic_slope: 0, ratio_n2: 1,
+             n: 2, n_p: 2, inverter_p_on: 1, inverter_n_on: 1, fixed_current: 0}
+    quiet.update({symbol: 0 for symbol in OFFSET.values()})
+    current = output(cell).subs(quiet)
     terms = harmonic_terms(sp.expand(current - I * x))
     return {2: terms[2], 3: terms[3]}
 
@@ -279,7 +340,9 @@ def dbc(amplitude, fundamental):
 class Corner:
     """One corner's inputs in SI units. Error voltages are signed gate steps (after minus before
     the switch opens), the slopes are per volt of M0's gate voltage change, and each drain entry
-    is (c0, c1, c2) in V of copy drain minus reference drain, as c0 + c1 x + c2 x^2."""
+    is (c0, c1, c2) in V of copy drain minus reference drain, as c0 + c1 x + c2 x^2. The basic
+    cell's step follows Mn1's unless it is given, ratio_n2 is Mn2's step over half of Mn1's, and
+    the threshold sigmas are those of one half unit."""
 
     name: str
     bias: float
@@ -297,10 +360,23 @@ class Corner:
     load: float
     vgs_n: float
     vsg_p: float
+    basic_step_n: float = None
+    basic_slope_n: float = None
+    ratio_n2: float = 1.0
+    sigma_vt_n: float = None
+    sigma_vt_p: float = None
 
     @property
     def ratio(self):
         return self.amplitude / self.bias
+
+    @property
+    def step_basic(self):
+        return self.step_n if self.basic_step_n is None else self.basic_step_n
+
+    @property
+    def slope_basic(self):
+        return self.slope_n if self.basic_slope_n is None else self.basic_slope_n
 
 
 @lru_cache(maxsize=None)
@@ -308,17 +384,31 @@ def model(cell):
     """Coefficients of the output current as a polynomial in s = sqrt(1 + x), as one function of
     PARAMETERS. Every term of both cells is a polynomial in s, so the series and the exact
     waveform both come from these few coefficients."""
-    polynomial = sp.Poly(sp.expand(output(cell).subs(x, s**2 - 1)), s)
-    coefficients = polynomial.all_coeffs()[::-1]
+    # Terms are grouped here term by term, because Poly and collect take several times as long on the
+    # thousand-odd terms that the threshold offsets bring
+    groups = {}
+    for term in sp.Add.make_args(sp.expand(output(cell).subs(x, s**2 - 1))):
+        coefficient, power = term.as_independent(s, as_Add=False)
+        base, degree = power.as_base_exp()
+        if power != 1 and (base != s or not degree.is_Integer or degree < 1):
+            raise ValueError(f"the {cell} cell's output is no polynomial in s: {term}")
+        groups.setdefault(0 if power == 1 else int(degree), []).append(coefficient)
+    coefficients = [sp.Add(*groups.get(degree, [])) for degree in range(max(groups) + 1)]
     return sp.lambdify(PARAMETERS, coefficients, "math")
 
 
 def polynomial(corner, cell, steps=True, conductance=True, units_n=2.0, units_p=2.0,
-               inverter_p=1.0, inverter_n=1.0, fixed=0.0):
+               inverter_p=1.0, inverter_n=1.0, fixed=0.0, offsets=None):
+    offsets = offsets or {}
+    for device in offsets:
+        if device not in REFERENCES:
+            raise ValueError(f"unknown device {device} in the threshold offsets (devices: {', '.join(REFERENCES)})")
     values = {
         I: corner.bias, K_n: corner.k_n, K_p: corner.k_p,
         dV_n: corner.step_n if steps else 0.0, slope_n: corner.slope_n if steps else 0.0,
         dV_p: corner.step_p if steps else 0.0, slope_p: corner.slope_p if steps else 0.0,
+        basic_step: corner.step_basic if steps else 0.0, basic_slope: corner.slope_basic if steps else 0.0,
+        ratio_n2: corner.ratio_n2,
         lambda_n: corner.lambda_n if conductance else 0.0,
         lambda_p: corner.lambda_p if conductance else 0.0,
         n: units_n, n_p: units_p, inverter_p_on: inverter_p, inverter_n_on: inverter_n, fixed_current: fixed,
@@ -326,13 +416,16 @@ def polynomial(corner, cell, steps=True, conductance=True, units_n=2.0, units_p=
     for device, symbols in DRAIN.items():
         for symbol, value in zip(symbols, corner.drain.get(device, (0.0, 0.0, 0.0))):
             values[symbol] = value
+    for device, symbol in OFFSET.items():
+        values[symbol] = offsets.get(device, 0.0)
     return np.array(model(cell)(*(values[symbol] for symbol in PARAMETERS)), dtype=float)
 
 
-def predict(corner, cell, **setting):
+def predict(corner, cell, offsets=None, **setting):
     """DC error, harmonics and gain of one cell at one corner, split into the feedthrough term
-    (no channel-length modulation) and the conductance term (no error voltage)."""
-    whole = polynomial(corner, cell, True, True, **setting)
+    (no channel-length modulation) and the conductance term (no error voltage). Threshold
+    offsets enter the totals only."""
+    whole = polynomial(corner, cell, True, True, offsets=offsets, **setting)
     ideal = polynomial(corner, cell, False, False, **setting)
     parts = {
         "feedthrough": polynomial(corner, cell, True, False, **setting) - ideal,
@@ -378,6 +471,162 @@ def predict_corner(corner, limits):
     compensated["hd2_below_basic_db"] = difference(basic["hd2_dbc"], compensated["hd2_dbc"])
     compensated["excess"] = excess(compensated, limits)
     return {"basic": basic, "compensated": compensated}
+
+
+# Threshold mismatch
+
+WEIGHT_STEP = 1e-3
+REFERENCE_DEVICE = {"basic": "basic_mn1", "compensated": "mn1"}
+
+
+def check_sigma(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{name}={value!r} is not a number")
+    if value < 0:
+        raise ValueError(f"{name}={value:g} must not be negative")
+    return float(value)
+
+
+def harmonics_with_offsets(corner, cell, offsets):
+    """Fundamental and second harmonic (A) of one cell with threshold offsets (V) against each device's reference."""
+    harmonics = spectrum(polynomial(corner, cell, offsets=offsets), corner.ratio)
+    if abs(harmonics[1]) <= 1e-9 * corner.amplitude:
+        raise ValueError(f"corner {corner.name}: the {cell} cell passes no signal, so no harmonic has a dBc figure")
+    return harmonics[1], harmonics[2]
+
+
+def hd2_with_offsets(corner, offsets):
+    """HD2 (dBc) of both cells at one corner, and the compensated cell's below the basic cell's, for offsets in V."""
+    figures = {}
+    for cell in CELLS:
+        fundamental, second = harmonics_with_offsets(corner, cell, offsets)
+        figures[f"{cell}_hd2_dbc"] = dbc(second, fundamental)
+    figures["hd2_below_basic_db"] = difference(figures["basic_hd2_dbc"], figures["compensated_hd2_dbc"])
+    return figures
+
+
+def offset_sensitivity(corner, cell, device):
+    """Second harmonic (A) per volt of one device's threshold offset, by a central difference,
+    which cancels the offset's square exactly."""
+    high = harmonics_with_offsets(corner, cell, {device: WEIGHT_STEP})[1]
+    low = harmonics_with_offsets(corner, cell, {device: -WEIGHT_STEP})[1]
+    return (high - low) / (2 * WEIGHT_STEP)
+
+
+def offset_weights(corner, cell):
+    """Weight of each device's threshold offset in a cell's second harmonic, against its own Mn1's.
+
+    An offset t on a copy acts like a gate step of -t, but it is not divided by the copy's units,
+    so the compensation does not cancel it. In the square law the basic cell's signal term is
+    2 K_n ov(x) (dV - t), and ov(x) = ov sqrt(1 + x) gives a second harmonic of
+    gm (dV - t) a^2 / 16 (1 + 5 a^2 / 16 + ...), which is gm dVt / 64 at a = 1/2 (S1).
+    In the compensated cell Mn2 gives 2 K_n ov(x) (r_2 dV - 2 t_mn2) and the PMOS inverter takes
+    away 2 K_n ov(x) (dV - t_mn1) - 2 sqrt(K_n K_p) ov(x) t_inverter_p, so the offsets reach the
+    output as t_mn1 - 2 t_mn2 + sqrt(K_p / K_n) t_inverter_p. A step slope s makes these weights
+    1 + s, -(2 + r_2 s) and sqrt(K_p / K_n) (1 + s) against Mn1's 1 + s. The PMOS samplers and the
+    NMOS inverter carry no signal unless dV_p has a slope, so their weights are near zero.
+    """
+    if cell not in CELLS:
+        raise ValueError(f"unknown cell {cell} (cells: {', '.join(CELLS)})")
+    devices = DRAINS[cell]
+    sensitivities = {device: offset_sensitivity(corner, cell, device) for device in devices}
+    reference = sensitivities[REFERENCE_DEVICE[cell]]
+    return {device: sensitivity / reference for device, sensitivity in sensitivities.items()}
+
+
+def equivalent_offset(corner, cell, offsets):
+    """The offset of a cell's Mn1 alone (V) that gives the same second harmonic as the given offsets."""
+    weights = offset_weights(corner, cell)
+    return sum(weight * offsets.get(device, 0.0) for device, weight in weights.items())
+
+
+def transistor_sigmas(sigma_n_mv, sigma_p_mv):
+    """Threshold sigma (V) of every transistor from the sigmas (mV) of one NMOS and one PMOS half unit."""
+    sigma = {"n": check_sigma("sigma_n_mv", sigma_n_mv) * 1e-3, "p": check_sigma("sigma_p_mv", sigma_p_mv) * 1e-3}
+    return {name: sigma[kind] / math.sqrt(units) for name, (kind, units) in TRANSISTORS.items()}
+
+
+def equivalent_sigma(corner, cell, sigma_n_mv, sigma_p_mv):
+    """Sigma (V) of a cell's equivalent offset when each transistor's threshold is drawn alone."""
+    sigmas = transistor_sigmas(sigma_n_mv, sigma_p_mv)
+    weights = dict.fromkeys(TRANSISTORS, 0.0)
+    for device, weight in offset_weights(corner, cell).items():
+        copy, reference = REFERENCES[device]
+        weights[copy] += weight
+        weights[reference] -= weight
+    return math.sqrt(sum((weights[name] * sigmas[name]) ** 2 for name in TRANSISTORS))
+
+
+def mismatch_hd2(corner, cell, sigma_n_mv, sigma_p_mv):
+    """HD2 (dBc) of a cell's mismatch term alone at one sigma of its equivalent offset, with that sigma (V)."""
+    sigma = equivalent_sigma(corner, cell, sigma_n_mv, sigma_p_mv)
+    fundamental = harmonics_with_offsets(corner, cell, None)[0]
+    second = offset_sensitivity(corner, cell, REFERENCE_DEVICE[cell]) * sigma
+    return dbc(second, fundamental), sigma
+
+
+def draw_offsets(count, sigma_n_mv, sigma_p_mv, seed):
+    """Samples of threshold offsets (V) against each device's reference, from a normal draw of every
+    transistor with the half-unit sigma of its type over the root of its half units."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ValueError(f"{count!r} mismatch samples: give a whole number of at least 1")
+    sigmas = transistor_sigmas(sigma_n_mv, sigma_p_mv)
+    names = list(TRANSISTORS)
+    draws = np.random.default_rng(seed).standard_normal((count, len(names))) * np.array([sigmas[name] for name in names])
+    samples = []
+    for row in draws:
+        threshold = dict(zip(names, row.tolist()))
+        samples.append({device: threshold[copy] - threshold[reference] for device, (copy, reference) in REFERENCES.items()})
+    return samples
+
+
+def least_improvement(corner, samples):
+    """The least HD2 improvement (dB) over the given offset samples, with the index and the offsets of
+    the sample that gave it, the first of equals."""
+    if not samples:
+        raise ValueError("no mismatch sample to pick the least improvement from")
+    improvements = [hd2_with_offsets(corner, sample)["hd2_below_basic_db"] for sample in samples]
+    for index, value in enumerate(improvements):
+        if math.isnan(value):
+            raise ValueError(f"corner {corner.name}: mismatch sample {index} has no HD2 improvement to compare")
+    index = min(range(len(improvements)), key=improvements.__getitem__)
+    return improvements[index], index, samples[index]
+
+
+def predicted_least_improvement(corner, count, sigma_n_mv, sigma_p_mv, seed):
+    """The least HD2 improvement (dB) over `count` samples drawn with default_rng(seed), its index and its offsets.
+
+    Thresholds only. A current-factor error e on a copy scales that copy's whole current, its
+    feedthrough term included, so the compensated cell keeps (e_mn2 - e_mn1 - e_inverter_p) times
+    the basic cell's feedthrough harmonic. With A_beta of 0.5 % um (NMOS, 27 and 54 um2) and
+    0.33 % um (PMOS, 9 um2) that sigma is about 0.2 %, which puts the term near 54 dB under the
+    basic cell's HD2, so leaving it out is acceptable. The sigmas that the report takes are
+    threshold equivalents of simulated pairs' current sigma, which fold the current factor and
+    dw, dl into the threshold and so overstate the mismatch term a little.
+    """
+    samples = draw_offsets(count, sigma_n_mv, sigma_p_mv, seed)
+    return least_improvement(corner, samples)
+
+
+def predict_mismatch(corner, limits, count=MISMATCH_SAMPLES, seed=MISMATCH_SEED):
+    """The mismatch figures of one corner: each cell's equivalent sigma and HD2 at one sigma, and the
+    least improvement over `count` samples with its sample's equivalent offsets."""
+    if corner.sigma_vt_n is None or corner.sigma_vt_p is None:
+        raise ValueError(f"corner {corner.name} has no threshold sigma")
+    sigma_n, sigma_p = corner.sigma_vt_n * 1e3, corner.sigma_vt_p * 1e3
+    result = {}
+    for cell in CELLS:
+        hd2, sigma = mismatch_hd2(corner, cell, sigma_n, sigma_p)
+        result[f"{cell}_sigma_mv"] = sigma * 1e3
+        result[f"{cell}_hd2_mismatch_dbc"] = hd2
+    least, index, sample = predicted_least_improvement(corner, count, sigma_n, sigma_p, seed)
+    result["least_hd2_below_basic_db"] = least
+    result["least_sample"] = index + 1
+    for cell in CELLS:
+        result[f"{cell}_offset_mv"] = equivalent_offset(corner, cell, sample) * 1e3
+    bound, limit = limits["rows"]["hd2_below_basic"]
+    result["excess"] = {"hd2_below_basic": limit - least if bound == "min" else least - limit}
+    return result
 
 
 # Planted faults
@@ -475,10 +724,13 @@ SCALES = {
     "dv_n_mv": 1e-3, "dv_p_mv": 1e-3, "dv_n_slope": 1.0, "dv_p_slope": 1.0,
     "lambda_n": 1.0, "lambda_p": 1.0, "vgs_n_v": 1.0, "vsg_p_v": 1.0,
     "k_n_ua_per_v2": 1e-6, "k_p_ua_per_v2": 1e-6, "gm_id_n": 1.0, "gm_id_p": 1.0,
+    "sigma_vt_n_mv": 1e-3, "sigma_vt_p_mv": 1e-3,
+    "basic_dv_n_mv": 1e-3, "basic_dv_n_slope": 1.0, "dv_n2_ratio": 1.0,
 }
 POSITIVE = {"bias_ua", "amplitude_ua", "vdd_v", "load_v", "vgs_n_v", "vsg_p_v",
-            "k_n_ua_per_v2", "k_p_ua_per_v2", "gm_id_n", "gm_id_p"}
-NOT_NEGATIVE = {"lambda_n", "lambda_p"}
+            "k_n_ua_per_v2", "k_p_ua_per_v2", "gm_id_n", "gm_id_p", "dv_n2_ratio"}
+NOT_NEGATIVE = {"lambda_n", "lambda_p", "sigma_vt_n_mv", "sigma_vt_p_mv"}
+OPTIONAL = {"basic_dv_n_mv", "basic_dv_n_slope", "dv_n2_ratio"}
 DEVICES = DRAINS["basic"] + DRAINS["compensated"]
 
 
@@ -522,7 +774,9 @@ def read_corner(where, name, table):
     for first, second in (("k_n_ua_per_v2", "gm_id_n"), ("k_p_ua_per_v2", "gm_id_p")):
         if (first in values) == (second in values):
             raise ValueError(f"{where}: give exactly one of {first} and {second}")
-    required = [key for key in SCALES if not key.startswith(("k_", "gm_id"))]
+    if ("basic_dv_n_mv" in values) != ("basic_dv_n_slope" in values):
+        raise ValueError(f"{where}: give both basic_dv_n_mv and basic_dv_n_slope or neither")
+    required = [key for key in SCALES if not key.startswith(("k_", "gm_id")) and key not in OPTIONAL]
     for key in required:
         if key not in values:
             raise ValueError(f"{where}: missing key {key}")
@@ -561,6 +815,9 @@ def read_corner(where, name, table):
         slope_n=values["dv_n_slope"], slope_p=values["dv_p_slope"],
         lambda_n=values["lambda_n"], lambda_p=values["lambda_p"], drain=drain,
         vdd=values["vdd_v"], load=values["load_v"], vgs_n=values["vgs_n_v"], vsg_p=values["vsg_p_v"],
+        basic_step_n=values["basic_dv_n_mv"] * 1e-3 if "basic_dv_n_mv" in values else None,
+        basic_slope_n=values.get("basic_dv_n_slope"), ratio_n2=values.get("dv_n2_ratio", 1.0),
+        sigma_vt_n=values["sigma_vt_n_mv"] * 1e-3, sigma_vt_p=values["sigma_vt_p_mv"] * 1e-3,
     )
 
 
@@ -614,12 +871,13 @@ def digits_of(name):
     return 2
 
 
-def report(corners, limits):
+def report(corners, limits, seed=MISMATCH_SEED):
     predictions = {corner.name: predict_corner(corner, limits) for corner in corners}
     faults = {
         corner.name: {fault: predict_fault(corner, fault, limits, predictions[corner.name]) for fault in FAULTS}
         for corner in corners
     }
+    mismatch = {corner.name: predict_mismatch(corner, limits, MISMATCH_SAMPLES, seed) for corner in corners}
     lines = []
 
     # Cell table
@@ -648,22 +906,37 @@ def report(corners, limits):
             )
     lines.append("")
 
+    # Mismatch table
+    lines.append(f"{'corner':8}{'cell':13}{'equivalent sigma (mV)':>23}{'HD2 at one sigma (dBc)':>24}")
+    for name, figures in mismatch.items():
+        for cell in CELLS:
+            lines.append(f"{name:8}{cell:13}{formatted(figures[f'{cell}_sigma_mv'], 3):>23}"
+                         f"{formatted(figures[f'{cell}_hd2_mismatch_dbc'], 2):>24}")
+    lines.append("")
+    lines.append(f"{'corner':8}{'below basic, nominal':>22}{f'least of {MISMATCH_SAMPLES} samples':>22}{'sample':>8}"
+                 f"{'basic offset (mV)':>19}{'compensated offset (mV)':>25}  seed {seed}")
+    for name, figures in mismatch.items():
+        lines.append(f"{name:8}{formatted(predictions[name]['compensated']['hd2_below_basic_db'], 2):>22}"
+                     f"{formatted(figures['least_hd2_below_basic_db'], 2):>22}{figures['least_sample']:>8}"
+                     f"{formatted(figures['basic_offset_mv'], 3):>19}{formatted(figures['compensated_offset_mv'], 3):>25}")
+    lines.append("")
+
     # Figures by name
+    def named(prefix, figures, digits=digits_of):
+        for key, value in figures.items():
+            if key == "excess":
+                lines.extend(f"{prefix}.excess.{row} = {formatted(past, 4)}" for row, past in value.items())
+            elif key == "least_sample":
+                lines.append(f"{prefix}.{key} = {value}")
+            else:
+                lines.append(f"{prefix}.{key} = {formatted(value, digits(key))}")
+
     for name, cells in predictions.items():
         for cell in CELLS:
-            for key, value in cells[cell].items():
-                if key == "excess":
-                    for row, past in value.items():
-                        lines.append(f"{name}.{cell}.excess.{row} = {formatted(past, 4)}")
-                else:
-                    lines.append(f"{name}.{cell}.{key} = {formatted(value, digits_of(key))}")
+            named(f"{name}.{cell}", cells[cell])
         for fault, figures in faults[name].items():
-            for key, value in figures.items():
-                if key == "excess":
-                    for row, past in value.items():
-                        lines.append(f"{name}.{fault}.excess.{row} = {formatted(past, 4)}")
-                else:
-                    lines.append(f"{name}.{fault}.{key} = {formatted(value, digits_of(key))}")
+            named(f"{name}.{fault}", figures)
+        named(f"{name}.mismatch", mismatch[name], lambda key: 3 if key.endswith("_mv") else 2)
 
     # Worst corners
     picks = (
@@ -680,6 +953,9 @@ def report(corners, limits):
         corner, value = worst(values, greatest)
         lines.append(f"worst.{cell}.{key} = {formatted(value, digits_of(key))}")
         lines.append(f"worst.{cell}.{key}.corner = \"{corner}\"")
+    corner, value = worst({name: figures["least_hd2_below_basic_db"] for name, figures in mismatch.items()}, False)
+    lines.append(f"worst.mismatch.least_hd2_below_basic_db = {formatted(value, 2)}")
+    lines.append(f"worst.mismatch.least_hd2_below_basic_db.corner = \"{corner}\"")
     return "\n".join(lines)
 
 
@@ -687,11 +963,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 analysis/cft.py")
     parser.add_argument("inputs", help="TOML of per-corner inputs")
     parser.add_argument("--limits", default=str(LIMITS), help="the specification's limits file")
+    parser.add_argument("--seed", type=int, default=MISMATCH_SEED, help="seed of the mismatch samples")
     args = parser.parse_args(argv)
     try:
         limits = read_limits(args.limits)
         corners = read_inputs(args.inputs, limits["corners"])
-        print(report(corners, limits))
+        print(report(corners, limits, args.seed))
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

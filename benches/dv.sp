@@ -85,6 +85,17 @@ echo "dv_n_mv = $&dv_n"
 echo "dv_p_mv = $&dv_p"
 echo "basic_error_ua = $&basic_error"
 
+* The compensated cell's memories, whose steps differ a little from the basic cell's because two
+* switches sit on M0's gate there
+meas tran vn1_track find v(x1.gmn1) at=440n
+meas tran vn1_hold find v(x1.gmn1) at=650n
+meas tran vn2_track find v(x1.gmn2) at=440n
+meas tran vn2_hold find v(x1.gmn2) at=650n
+let dv_n1 = (vn1_hold - vn1_track) * 1000
+let dv_n2 = (vn2_hold - vn2_track) * 1000
+echo "cell_dv_n1_mv = $&dv_n1"
+echo "cell_dv_n2_mv = $&dv_n2"
+
 * input 5uA
 alter iin1 dc = 5u
 alter iin2 dc = 5u

@@ -183,16 +183,20 @@ def parse(argv):
     return arguments
 
 
-def main(argv=None):
-    arguments = parse(argv)
+def print_figures(label, measure, arguments):
+    """Print a post script's figures as `name = value`, or its record's fault, and give the exit code."""
     try:
         figures = measure(arguments)
     except RecordError as error:
-        print(f"fft: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0
+
+
+def main(argv=None):
+    return print_figures("fft", measure, parse(argv))
 
 
 if __name__ == "__main__":

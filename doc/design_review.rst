@@ -5,11 +5,13 @@ The first plan for the compensated memory cell was put through a design review
 before any cell was drawn, and two later readings added cases. The plan in
 "lizprim architecture" now carries the fixes, and this page is our own record
 of every finding in "Design review of the first plan" and of what covers each
-one. So far only the primitives are built (the MOS with edge dummies, the
-sampling switch with its optional half-size dummy, the guard rings, the
-interdigitated mirror, the common-centroid array and the MIM unit), so most
-rows are still open. An open row names the part that will cover it, with
-its key in ``signoff/pending`` where it has one.
+one. So far the primitives (the MOS with edge dummies, the sampling switch
+with its optional half-size dummy, the guard rings, the interdigitated
+mirror, the common-centroid array and the MIM unit) and the sizing study of
+the memory cells at schematic level are built, so most rows are still open.
+An open row names the part that will cover it, with its key in
+``signoff/pending`` where it has one. The figures quoted from
+``doc/sizing.rst`` come from the sizing run that wrote it.
 
 Findings on the first plan
 --------------------------
@@ -49,11 +51,14 @@ and the nets of the dummies in the netlist, with no simulation.
        corner.
      - Partly covered by ``doc/sizing.rst``. With every reference and copy
        cascoded, the schematic-level fft short form puts the compensated
-       cell's HD2 12.9 to 15.6 dB below the basic cell's at the five corners,
+       cell's HD2 14.9 to 23.0 dB below the basic cell's at the five corners,
        and the basic cell's feedthrough HD2 leads its conductance HD2 (the
-       same cell with its switches held closed) by 17.7 dB or more there and
-       by 10.7 dB at ff, 125 C and 1.08 V. Open: the fft bench on the
-       extracted cell (``plan:si_memory:spec:hd2_below_basic``).
+       same cell with its switches held closed) by 14.9 dB or more there and
+       by 12.1 dB at ff, 125 C and 1.08 V. ``analysis/cft.py`` predicts the
+       lead from the same run's inputs within 1.5 dB at tt, ff, sf and fs,
+       and 4.6 dB high at ss.
+       Open: the fft bench on the extracted cell
+       (``plan:si_memory:spec:hd2_below_basic``).
    * - R2
      - The kit applies A_VT/sqrt(WL) and absolute dw and dl to every device,
        and ten to twelve unit-weight ratio errors reach the output at zero
@@ -64,12 +69,13 @@ and the nets of the dummies in the netlist, with no simulation.
      - We size for 0.40 uA or less from a simulated pair sigma that includes
        dw and dl. At gm/Id = 8 this needs about 29 um2 per NMOS unit and 9 um2
        per PMOS unit, with a PMOS length of at least 1.5 um.
-     - Partly covered by ``doc/sizing.rst``. The sizing rule takes the pair
-       sigmas of ``blocks/sicell/devices.toml`` and predicts 0.395 uA for a
-       9/3 um NMOS unit, and 40 schematic-level samples gave 0.465 uA, which
-       meets the 0.5 uA row with a thin margin (``plan:sizing:margins``). Open:
-       the offset bench on the extracted cell
-       (``plan:si_memory:spec:offset_sigma``) and ``make mc500``
+     - Partly covered by ``doc/sizing.rst``. The first rule left out the
+       bias devices, which gave 0.24 uA of the 0.48 uA that 40 samples showed
+       with switches closed. The rule now counts them, draws them at four
+       units' area, and draws both inverters in four half units. It predicts
+       0.36 uA for a 10.5/3 um NMOS unit, and the sizing run's 40 samples of
+       the held output gave 0.429 uA. Open: the offset bench on the extracted
+       cell (``plan:si_memory:spec:offset_sigma``) and ``make mc500``
        (``plan:bench:mc500``).
    * - R3
      - With iout held at 0.6 V, neither Mp2 nor the PMOS inverter's output
@@ -83,8 +89,10 @@ and the nets of the dummies in the netlist, with no simulation.
        sizing report tabulates each copy's drain against its reference's,
        and the output compliance window, for every corner and crossing.
      - Partly covered by ``doc/sizing.rst``. Its drain table puts every copy
-       within 9 mV of its reference at the five corners, and the held output
-       at zero signal reads -0.13 to -0.21 uA. Open: the crossings
+       within 12 mV of its reference at the five corners, and the held output
+       at zero signal reads -0.09 to -0.15 uA. At ff, 125 C and 1.08 V M0's
+       cascode runs out of room, M0's drain sits 47 mV under its copies', and
+       the offset is 0.854 uA. Open: that crossing
        (``plan:sizing:crossings``) and the offset bench on the extracted cell
        (``plan:si_memory:spec:offset``).
    * - R4
@@ -168,8 +176,12 @@ and the nets of the dummies in the netlist, with no simulation.
      - Degrades a result (wrong figure).
      - Hold settling is measured from the phi1 falling edge, and each cell has
        its own identical input source.
-     - Open: step bench (``plan:si_memory:spec:settling``), with tests of
-       step.py on a synthetic record.
+     - Partly covered. ``benches/step.sp`` gives each cell its own source
+       and measures the hold settling from the phi1 falling edge, and
+       ``tests/test_step.py`` checks step.py on a single-pole record of known
+       tau and against a swapped edge. The sizing run gives 18 to 34 ns at the
+       five corners. Open: the step row in ``signoff/si_memory.toml``
+       (``plan:si_memory:spec:settling``).
    * - R9
      - With the dummy in place the gate steps were 2 to 50 uV, below
        ngspice's tolerance at reltol = 1e-4 (44 uV on 0.44 V), so comparing
@@ -193,10 +205,13 @@ and the nets of the dummies in the netlist, with no simulation.
        and shows its overdrive per corner. Crossing results are kept as rows
        or listed as pending.
      - The sizing study samples MpR's gate through an NMOS switch on phi1,
-       which keeps 0.16 to 0.27 V of overdrive at every corner and crossing
-       in ``doc/sizing.rst``. The NMOS memories' own switches keep only
-       0.075 V at ss, -40 C and 1.08 V, where the cell fails. Open
-       (``plan:sizing:crossings``, ``plan:bench:crossings``).
+       which keeps 0.16 to 0.26 V of overdrive at every corner and crossing
+       in ``doc/sizing.rst``. The NMOS memories' switches keep 0.094 V at ss,
+       -40 C and 1.08 V, which is enough there: the cell passes every row at
+       that crossing except the cascade's offset. The failure that the first
+       sizing run showed there came from a bias that never started (U1 below),
+       not from the switches. Open (``plan:sizing:crossings``,
+       ``plan:bench:crossings``).
 
 Cases from the second review
 ----------------------------
@@ -229,9 +244,11 @@ was checked with hand calculations from the plan's voltages.
        bound.
      - Partly covered by ``doc/sizing.rst``. The switch is chosen for a gate
        step of at least 12.5 mV at every corner and input level (4.5/0.13 um
-       on 9/3 um units, least step 15.6 mV), and the worst of 40 schematic
-       samples keeps 9.2 dB. Open: the fft bench over the samples on the
-       extracted cell (``plan:bench:fft_mismatch``).
+       on 10.5/3 um units, least step 13.9 mV), and the worst of 40 schematic
+       samples keeps 12.5 dB. ``analysis/cft.py`` now carries the threshold
+       offsets and predicts 14.2 dB for the worst of 40 samples of its own.
+       Open: the fft bench over the samples on the extracted cell
+       (``plan:bench:fft_mismatch``).
    * - S2
      - In a delay line iout drives the next cell's iin, which sits at the next
        M0's gate voltage (about 0.34 V at the lowest corner with 10 uA in M0).
@@ -241,7 +258,12 @@ was checked with hand calculations from the plan's voltages.
      - The output must drive the next cell's input at every corner, and a
        bench of two cascaded cells on phi1 and phi2 is held to the limits
        that T2 names.
-     - Open (``plan:bench:cascade``, ``plan:sizing:window``).
+     - Covered at schematic level by ``doc/sizing.rst``. A common-gate PMOS
+       input device with its gate on vss holds iin at 0.59 to 0.74 V over the
+       five corners, and two cascaded cells keep THD at -60.1 dB or less and
+       the offset within 0.202 uA there. Open: the cascade bench in
+       ``signoff/si_memory.toml`` (``plan:bench:cascade``) and the cascade's
+       offset at ss, -40 C and 1.08 V (``plan:sizing:crossings``).
 
 Cases from the review of the changed plan
 -----------------------------------------
@@ -265,7 +287,11 @@ at nominal devices (8/3 um units, 2.8/0.13 um switches) and hand budgets.
        bench (16 written levels and a cubic fit), which is compared once with
        the fft at tt. ``make fft-mc`` runs the fft over the 40 samples outside
        CI.
-     - Open (``plan:bench:pattern``, ``plan:bench:fft_mismatch``).
+     - Partly covered. ``benches/pattern.sp`` and ``pattern.py`` give the
+       static HD2 of both cells, and at tt the sizing run puts it at
+       -62.7 dBc against the fft's -60.0 dBc. Open: the test that holds the
+       two within 1.5 dB (``plan:bench:pattern``) and the samples in CI
+       (``plan:bench:fft_mismatch``).
    * - T2
      - In a cascade the next cell's iin sits at 0.337 V at tt and 0.301 V at
        ff, Mn2's cascoded drain falls below the knee, and cell 1's error
@@ -275,7 +301,8 @@ at nominal devices (8/3 um units, 2.8/0.13 um switches) and hand budgets.
        iin range, or through a common-gate input device. The cascade bench
        reads cell 2 in its hold phase and is held to the THD and offset
        limits only.
-     - Open (``plan:bench:cascade``, ``plan:sizing:window``).
+     - Covered at schematic level by ``doc/sizing.rst`` with the common-gate
+       input device of S2. Open (``plan:bench:cascade``).
    * - T3
      - The basic cell with a step sized for S1 holds an error of -1.5 to
        -2.5 uA at every corner, so a pattern figure printed for both cells
@@ -283,7 +310,10 @@ at nominal devices (8/3 um units, 2.8/0.13 um switches) and hand budgets.
        reference.
      - The pattern bench prints max_error_ua for the compensated cell and
        basic_max_error_ua for the basic cell, which binds nothing.
-     - Open (``plan:si_memory:spec:pattern``, ``plan:bench:pattern``).
+     - Partly covered. ``benches/pattern.py`` prints the two figures under
+       their own names, and the sizing run gives 0.10 to 0.16 uA for the
+       compensated cell and 3.2 to 3.5 uA for the basic cell at the five
+       corners. Open (``plan:si_memory:spec:pattern``).
    * - T4
      - At ff the input's low-voltage cascode keeps only 41 mV above a 0.25 V
        drain at the -10 uA peak. With 8 um cascodes the basic cell's
@@ -293,5 +323,103 @@ at nominal devices (8/3 um units, 2.8/0.13 um switches) and hand budgets.
        and crossing.
      - Covered at schematic level by ``doc/sizing.rst``. The cascodes are
        four memories wide at L = 1 um, and the basic cell's feedthrough HD2
-       leads its conductance HD2 by 17.7 dB at ff and by 10.7 dB at ff,
+       leads its conductance HD2 by 14.9 dB at ff and by 12.1 dB at ff,
        125 C and 1.08 V.
+
+Found in the sizing study
+-------------------------
+
+The sizing study turned up three more faults. Each was found in ngspice runs
+of the plain netlists of ``blocks/sicell/netlist.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 36 22
+
+   * - Id
+     - Failing case
+     - Change
+     - Status
+   * - U1
+     - The PMOS cascode gate's sink took its gate from vbn, and vbn's branch
+       and the ibias diode were both cascoded from that same gate. The loop
+       holds a state with no current in it. A run that started with the
+       switches open fell into it at ss, -40 C and 1.08 V (54.7 uA of supply
+       instead of 189 uA), and the first sizing report read that as a switch
+       that could not close. A power-up ramp stayed dead for 50 us at ss and
+       at ss, -40 C and 1.08 V.
+     - The sink copies the NMOS cascode diode instead, whose current comes
+       from ibias alone. The fft runs of the sizing study start with phi1
+       high and refuse a run whose mean supply shows a dead bias.
+     - Covered by ``tests/test_startup.py``, which ramps both cells up from
+       zero at ss and at ss, -40 C and 1.08 V, and shows that the old loop
+       stays dead at ss.
+   * - U2
+     - At ff, 125 C and 1.08 V the PMOS inverter of two half units sat at
+       its knee at +10 uA and pulled Mn1's cascode drain down to 0.34 V. The
+       compensated cell's HD2 was then only 3.2 dB below the basic cell's.
+       Lower or temperature-tracking cascode bias made every corner worse.
+     - The PMOS inverter is drawn in four half units a side.
+     - Covered at schematic level by ``doc/sizing.rst`` (10.2 dB there).
+   * - U3
+     - The offset rule counted the signal path only. With switches closed,
+       40 samples put 0.24 uA of the 0.48 uA in the bias devices, which were
+       one unit in size, and the 40-sample figure of the held output came to
+       0.494 uA against the 0.5 uA row.
+     - The rule counts the bias pairs, which are drawn at four units' area,
+       and the NMOS inverter, which carries a constant current, is drawn in
+       four half units.
+     - Covered at schematic level by ``doc/sizing.rst`` (0.429 uA over 40
+       samples). Open: ``make mc500`` (``plan:bench:mc500``).
+
+Attempts at the crossings
+-------------------------
+
+The sizing run in ``doc/sizing.rst`` meets every row at ss, -40 C and 1.08 V
+except the cascade's offset, and at ff, 125 C and 1.08 V it misses the offset
+and the pattern rows. These crossings lie outside the specification's
+corners, and both misses stay listed in ``signoff/pending``
+(``plan:sizing:crossings``). The table gives the attempts. Each row except
+the last comes from study runs of the fft, pattern and cascade decks of
+``blocks/sicell/sizing.py`` on changed sizes, which are not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Change from the sizing run
+     - ff, 125 C, 1.08 V: offset, pattern (uA)
+     - ss, -40 C, 1.08 V: cascade offset (uA)
+     - Cost at the five corners
+   * - 9/3 um NMOS unit and bias devices of one unit (the run before)
+     - 0.265, 0.391
+     - -0.507
+     - offset sigma 0.494 uA over 40 samples
+   * - M0's drain set to 0.24 V at tt
+     - 0.734, 0.841
+     - not run
+     - THD -54.2 dB at ff
+   * - M0's drain set to 0.22 V at tt
+     - 0.642, 0.708
+     - not run
+     - THD -51.0 dB at ff, and -45.3 dB at the ff crossing
+   * - Common-gate device 20/0.5 um, iin 0.07 V lower, on the sizes before
+       U2 and U3
+     - not run
+     - not run
+     - cascade THD -45.8 dB and offset 0.427 uA at the ff crossing
+   * - Common-gate device 40/0.5 um, iin 0.04 V higher, on the sizes
+       before U2 and U3
+     - not run
+     - not run
+     - cascade offset -0.292 uA at ss
+   * - None (the sizing run)
+     - 0.854, 0.986
+     - -0.494
+     - none
+
+Earlier attempts on the cascode bias diode (temperature-tracking diodes at
+L = 0.5 um, a drain target of 0.17 V) made every corner worse, as U2 says.
+At the ff crossing M0's gate sits at 0.27 V at -10 uA, which leaves too
+little room for M0 and its low-voltage cascode together, and no bias of that
+cascode recovers it.

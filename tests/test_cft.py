@@ -13,6 +13,9 @@ import sympy as sp
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "analysis" / "cft.py"
 INPUTS = Path(__file__).parent / "cases" / "cft_inputs.toml"
+SIZING = Path(__file__).parent / "cases" / "cft_sizing.toml"
+# The report of cft_inputs.toml before the threshold offsets went in; rewrite it when that file changes
+NOMINAL_REPORT = Path(__file__).parent / "cases" / "cft_report_nominal.txt"
 
 specification = importlib.util.spec_from_file_location("cft", SCRIPT)
 cft = importlib.util.module_from_spec(specification)
@@ -320,6 +323,154 @@ def test_slope_fit_refuses_bad_steps(tt, levels, steps, words):
         cft.fit_step_slope(levels, steps, tt.k_n, tt.bias)
 
 
+# Threshold mismatch
+
+def mismatch_second(corner, cell, offsets):
+    """Second harmonic (A) that the offsets add to a cell, with its steps and conductance as they are."""
+    return cft.spectrum(cft.polynomial(corner, cell, offsets=offsets) - cft.polynomial(corner, cell), corner.ratio)[2]
+
+
+@pytest.mark.parametrize("offset", [1e-3, -1e-3])
+def test_threshold_offset_gives_gm_dvt_over_64(tt, offset):
+    """S1's figure is the a^2 term of gm dVt sqrt(1 + a sin wt). The a^4 and a^6 terms add
+    5 a^2 / 16 + 315 a^4 / 2048, 9 % at a = 1/2, and vanish at a small amplitude."""
+    gm = 2 * math.sqrt(tt.k_n * tt.bias)
+    corner = quiet(tt)
+    a = corner.ratio
+    second = mismatch_second(corner, "basic", {"basic_mn1": offset})
+    assert a == 0.5
+    assert np.sign(second) == -np.sign(offset)
+    assert abs(second) / (gm * abs(offset) / 64) == pytest.approx(1 + 5 * a**2 / 16 + 315 * a**4 / 2048, abs=2e-3)
+
+    phase = 2 * np.pi * np.arange(POINTS) / POINTS
+    bins = np.fft.rfft(-gm * offset * np.sqrt(1 + corner.ratio * np.sin(phase))) / POINTS
+    assert second == pytest.approx(2 * bins[2].real, rel=1e-9)
+
+    small = dataclasses.replace(corner, amplitude=1e-6)
+    second = mismatch_second(small, "basic", {"basic_mn1": offset})
+    assert abs(second) / (gm * abs(offset) * small.ratio**2 / 16) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_offset_acts_like_a_step_on_the_basic_cell(tt):
+    corner = quiet(tt, step_n=tt.step_n)
+    shifted = dataclasses.replace(corner, step_n=tt.step_n - 1e-3)
+    offset = cft.polynomial(corner, "basic", offsets={"basic_mn1": 1e-3})
+    assert offset == pytest.approx(cft.polynomial(shifted, "basic"), rel=1e-12, abs=1e-18)
+
+
+def test_offset_weights_in_closed_form(tt):
+    slope, ratio = 0.03, 1.02
+    corner = quiet(tt, step_n=tt.step_n, slope_n=slope, ratio_n2=ratio)
+    weights = cft.offset_weights(corner, "compensated")
+    assert weights["mn1"] == 1.0
+    assert weights["mn2"] == pytest.approx(-(2 + ratio * slope) / (1 + slope), rel=1e-6)
+    assert weights["inverter_p"] == pytest.approx(math.sqrt(tt.k_p / tt.k_n), rel=1e-6)
+    for device in ("mp1", "mp2", "inverter_n"):
+        assert abs(weights[device]) < 1e-6, device
+    basic = cft.offset_weights(corner, "basic")
+    assert basic["basic_mn1"] == 1.0 and abs(basic["basic_mp1"]) < 1e-6
+
+
+def test_equivalent_sigma_in_closed_form(tt):
+    """Without a slope the compensated cell sees M0 + Mn1 - 2 Mn2 + sqrt(K_p/K_n) of the inverter pair."""
+    corner = quiet(tt)
+    sigma_n, sigma_p = 1.2, 1.5
+    assert cft.equivalent_sigma(corner, "basic", sigma_n, sigma_p) == pytest.approx(sigma_n * 1e-3, rel=1e-6)
+    expected = math.sqrt(2 * sigma_n**2 + tt.k_p / tt.k_n * sigma_p**2) * 1e-3
+    assert cft.equivalent_sigma(corner, "compensated", sigma_n, sigma_p) == pytest.approx(expected, rel=1e-6)
+
+
+def test_offsets_add_to_the_harmonic_through_their_weights(tt):
+    sample = cft.draw_offsets(1, 1.144, 1.324, seed=3)[0]
+    per_volt = cft.offset_sensitivity(tt, "compensated", "mn1")
+    expected = per_volt * cft.equivalent_offset(tt, "compensated", sample)
+    assert mismatch_second(tt, "compensated", sample) == pytest.approx(expected, rel=1e-4)
+
+
+def test_unequal_mn2_step_leaves_its_share_of_the_basic_harmonic(tt):
+    corner = quiet(tt, step_n=tt.step_n, ratio_n2=1.03)
+    compensated = cft.spectrum(cft.polynomial(corner, "compensated"), corner.ratio)[2]
+    basic = cft.spectrum(cft.polynomial(corner, "basic"), corner.ratio)[2]
+    assert compensated == pytest.approx(0.03 * basic, rel=1e-6)
+
+
+def test_basic_step_of_its_own_moves_the_basic_cell_only(tt):
+    assert cft.predict(dataclasses.replace(tt, basic_step_n=-9e-3, basic_slope_n=0.05), "compensated") == cft.predict(tt, "compensated")
+
+    corner = quiet(tt, step_n=tt.step_n)
+    own = dataclasses.replace(corner, basic_step_n=tt.step_n * 1.1, basic_slope_n=0.0)
+    second = cft.spectrum(cft.polynomial(own, "basic"), corner.ratio)[2]
+    assert second == pytest.approx(1.1 * cft.spectrum(cft.polynomial(corner, "basic"), corner.ratio)[2], rel=1e-9)
+
+
+def test_zero_offsets_give_the_nominal_figures(tt, limits):
+    nominal = cft.predict_corner(tt, limits)
+    figures = cft.hd2_with_offsets(tt, dict.fromkeys(cft.REFERENCES, 0.0))
+    assert figures["basic_hd2_dbc"] == nominal["basic"]["hd2_dbc"]
+    assert figures["compensated_hd2_dbc"] == nominal["compensated"]["hd2_dbc"]
+    assert figures["hd2_below_basic_db"] == nominal["compensated"]["hd2_below_basic_db"]
+
+
+def test_sigma_of_zero_gives_the_nominal_improvement(tt, limits):
+    least, index, sample = cft.predicted_least_improvement(tt, 5, 0.0, 0.0, seed=11)
+    assert least == cft.predict_corner(tt, limits)["compensated"]["hd2_below_basic_db"]
+    assert index == 0
+    assert all(value == 0 for value in sample.values())
+
+
+@pytest.mark.parametrize("order", ["least-first", "least-last"])
+def test_least_improvement_in_either_order(tt, order):
+    samples = [{"mn1": -2e-3, "inverter_p": 1e-3}, {"mn2": 0.5e-3}, {"mn1": 3e-3, "mn2": -1e-3}]
+    values = [cft.hd2_with_offsets(tt, sample)["hd2_below_basic_db"] for sample in samples]
+    assert len(set(values)) == 3
+    ranked = sorted(range(3), key=values.__getitem__)
+    samples = [samples[k] for k in (ranked if order == "least-first" else ranked[::-1])]
+    least, index, sample = cft.least_improvement(tt, samples)
+    assert least == min(values)
+    assert index == (0 if order == "least-first" else 2)
+    assert sample is samples[index]
+
+
+def test_fixed_seed_gives_the_same_answer_twice(tt):
+    first = cft.predicted_least_improvement(tt, 40, 1.144, 1.324, seed=7)
+    second = cft.predicted_least_improvement(tt, 40, 1.144, 1.324, seed=7)
+    assert first == second
+    assert cft.draw_offsets(3, 1.144, 1.324, seed=8) != cft.draw_offsets(3, 1.144, 1.324, seed=7)
+
+
+def test_draws_scale_with_half_units():
+    samples = cft.draw_offsets(4000, 1.0, 2.0, seed=5)
+    spread = {device: np.std([sample[device] for sample in samples]) * 1e3 for device in cft.REFERENCES}
+    assert spread["mn1"] == pytest.approx(1.0, rel=0.05)
+    assert spread["mn2"] == pytest.approx(math.sqrt(0.75), rel=0.05)
+    assert spread["inverter_p"] == pytest.approx(2.0, rel=0.05)
+    assert spread["mp2"] == pytest.approx(2.0 * math.sqrt(0.75), rel=0.05)
+
+
+@pytest.mark.parametrize(
+    "call, words",
+    [
+        (lambda tt: cft.draw_offsets(4, -0.001, 1.0, seed=1), "sigma_n_mv=-0.001 must not be negative"),
+        (lambda tt: cft.draw_offsets(4, 1.0, math.nan, seed=1), "sigma_p_mv=nan is not a number"),
+        (lambda tt: cft.draw_offsets(0, 1.0, 1.0, seed=1), "at least 1"),
+        (lambda tt: cft.least_improvement(tt, []), "no mismatch sample"),
+        (lambda tt: cft.hd2_with_offsets(tt, {"mn3": 1e-3}), "unknown device mn3"),
+        (lambda tt: cft.predict_mismatch(dataclasses.replace(tt, sigma_vt_n=None), None), "no threshold sigma"),
+    ],
+    ids=["negative-sigma", "nan-sigma", "no-samples", "empty-set", "unknown-device", "no-sigma"],
+)
+def test_mismatch_refuses_bad_input(tt, call, words):
+    with pytest.raises(ValueError, match=words):
+        call(tt)
+
+
+def test_sizing_inputs_are_read(limits):
+    corners = {corner.name: corner for corner in cft.read_inputs(SIZING, limits["corners"])}
+    tt = corners["tt"]
+    assert tt.step_basic != tt.step_n and tt.ratio_n2 > 1
+    assert tt.sigma_vt_n == pytest.approx(1.144e-3)
+
+
 # Command line
 
 def run_main(tmp_path, text, limits=None):
@@ -339,9 +490,19 @@ def test_command_prints_table_and_figures():
             for name in ("dc_error_ua", "hd2_dbc", "hd3_dbc", "hd2_feedthrough_dbc", "hd2_conductance_dbc",
                          "hd3_feedthrough_dbc", "hd3_conductance_dbc", "dc_error_feedthrough_ua", "dc_error_conductance_ua"):
                 assert math.isfinite(float(figures[f"{corner}.{cell}.{name}"])), f"{corner}.{cell}.{name}"
+            for name in ("sigma_mv", "hd2_mismatch_dbc", "offset_mv"):
+                assert math.isfinite(float(figures[f"{corner}.mismatch.{cell}_{name}"])), f"{corner}.mismatch.{cell}_{name}"
         for fault in ("ratio_1p5", "inverter_reversed"):
             assert f"{corner}.{fault}.offset_ua" in figures
+        least = float(figures[f"{corner}.mismatch.least_hd2_below_basic_db"])
+        assert least < float(figures[f"{corner}.compensated.hd2_below_basic_db"])
+        assert 1 <= int(figures[f"{corner}.mismatch.least_sample"]) <= cft.MISMATCH_SAMPLES
     assert run.stdout.startswith("corner  cell")
+
+    # Threshold offsets of zero leave every figure of the report before them
+    lines = set(run.stdout.splitlines())
+    missing = [line for line in NOMINAL_REPORT.read_text().splitlines() if line not in lines]
+    assert not missing, missing[:5]
 
 
 BROKEN_INPUTS = [
@@ -363,6 +524,14 @@ BROKEN_INPUTS = [
     pytest.param(lambda text: text.replace("[corner.fs]\n", "[corner.fs]\ndrain_mv = 3\n"), "drain_mv is not a table", id="drain-not-table"),
     pytest.param(lambda text: text.replace("[corner.tt]", "[corner.tt\n"), "is not TOML", id="garbled"),
     pytest.param(lambda text: "", "no [corner.NAME] tables", id="empty"),
+    pytest.param(lambda text: text.replace("sigma_vt_n_mv = 1.144", "sigma_vt_n_mv = -1.144"),
+                 "sigma_vt_n_mv=-1.144 must not be negative", id="negative-sigma"),
+    pytest.param(lambda text: text.replace("sigma_vt_p_mv = 1.324\n", ""), "missing key sigma_vt_p_mv", id="missing-sigma"),
+    pytest.param(lambda text: text.replace("sigma_vt_p_mv = 1.324", 'sigma_vt_p_mv = "1.3 mV"'),
+                 "sigma_vt_p_mv='1.3 mV' is not a number", id="text-sigma"),
+    pytest.param(lambda text: text.replace("[corner.tt]", "[corner.tt]\nbasic_dv_n_mv = -12.0"),
+                 "give both basic_dv_n_mv and basic_dv_n_slope", id="basic-step-alone"),
+    pytest.param(lambda text: text.replace("[corner.tt]", "[corner.tt]\ndv_n2_ratio = 0.0"), "must be above zero", id="zero-ratio"),
 ]
 
 
@@ -402,3 +571,4 @@ def test_broken_limits_fail(tmp_path, capsys, text, words):
         limits.write_text(text)
     assert run_main(tmp_path, INPUTS.read_text(), limits) != 0
     assert words in capsys.readouterr().err
+

@@ -20,7 +20,7 @@ specification.loader.exec_module(cft)
 KIT = "ihp-sg13g2"
 BIAS = 20e-6
 LEVELS = ["_m10", "_m5", "", "_p5", "_p10"]
-NAMES = ["gm_n_us"] + [f"{figure}{level}" for level in LEVELS for figure in ("dv_n_mv", "dv_p_mv", "basic_error_ua")]
+NAMES = ["gm_n_us", "cell_dv_n1_mv", "cell_dv_n2_mv"] + [f"{figure}{level}" for level in LEVELS for figure in ("dv_n_mv", "dv_p_mv", "basic_error_ua")]
 
 
 @pytest.fixture(scope="module")
@@ -73,3 +73,9 @@ def test_step_shrinks_as_the_input_rises(dv):
     # A higher gate voltage leaves the switch less overdrive, so less channel charge
     steps = [abs(dv[f"dv_n_mv{level}"]) for level in LEVELS]
     assert steps == sorted(steps, reverse=True)
+
+
+def test_mn2_step_is_about_half_of_mn1s(dv):
+    # Equal switch charge on twice the gate capacitance, which cell 2 of the compensation relies on
+    assert dv["cell_dv_n1_mv"] < 0 and dv["cell_dv_n2_mv"] < 0
+    assert 0.4 < dv["cell_dv_n2_mv"] / dv["cell_dv_n1_mv"] < 0.6

@@ -20,21 +20,35 @@ def test_unit_sigma_scales_with_the_root_of_area():
 
 
 def test_predicted_sigma_by_hand():
-    # Six terms of 1 % and six of 0.5 % on 20 uA
-    assert sizing.predicted_sigma_ua(0.01, 0.005) == pytest.approx(20 * (6 * 1e-4 + 6 * 0.25e-4) ** 0.5)
+    # Five unit terms of 1 % and five of 0.5 % with four-half-unit inverters, one NMOS bias pair of
+    # 0.4 % and two PMOS bias pairs of 0.2 %, each pair twice a device's variance, on 20 uA
+    signal = 5 * 1e-4 + 5 * 0.25e-4
+    bias = 2 * 0.004 ** 2 + 4 * 0.002 ** 2
+    assert sizing.predicted_sigma_ua(0.01, 0.005, 0.004, 0.002) == pytest.approx(20 * (signal + bias) ** 0.5)
+
+
+def test_mismatch_terms_by_hand():
+    # 2 Mn2 - Mn1 - M0 in half units of variance 2: 4 x 2/4 + 2/2 + 2/2 = 4 units, and a pair of k half units 4/k
+    assert sizing.mismatch_terms(2) == 6
+    assert sizing.mismatch_terms(4) == 5
+
+
+def test_bias_devices_hold_the_units_density():
+    bias_n, bias_p = sizing.bias_sizes(10.0)
+    assert bias_n[0] / bias_n[1] == pytest.approx(10.0 / 3.0)
+    assert bias_n[0] * bias_n[1] == pytest.approx(sizing.BIAS_AREA * 30.0)
+    assert bias_p[0] * bias_p[1] == pytest.approx(sizing.BIAS_AREA * 9.0)
 
 
 def test_unit_width_is_the_narrowest_that_meets_the_target():
     width = sizing.nmos_unit_width(NMOS, PMOS)
-    sigma_p = sizing.relative_sigma(PMOS, 9.0)
 
-    assert sizing.predicted_sigma_ua(sizing.relative_sigma(NMOS, width * 3.0), sigma_p) <= sizing.SIGMA_TARGET_UA
-    narrower = width - sizing.WIDTH_STEP_UM
-    assert sizing.predicted_sigma_ua(sizing.relative_sigma(NMOS, narrower * 3.0), sigma_p) > sizing.SIGMA_TARGET_UA
+    assert sizing.unit_sigma_ua(NMOS, PMOS, width) <= sizing.SIGMA_TARGET_UA
+    assert sizing.unit_sigma_ua(NMOS, PMOS, width - sizing.WIDTH_STEP_UM) > sizing.SIGMA_TARGET_UA
 
 
 def test_target_just_past_what_the_pmos_allow_is_refused():
-    floor = sizing.predicted_sigma_ua(0.0, sizing.relative_sigma(PMOS, 9.0))
+    floor = sizing.unit_sigma_ua(dict(NMOS, sigma_di_i=0.0), PMOS, 1.0)
     with pytest.raises(sizing.SizingError, match="PMOS units alone"):
         sizing.nmos_unit_width(NMOS, PMOS, target_ua=floor * 0.999)
     assert sizing.nmos_unit_width(NMOS, PMOS, target_ua=floor * 1.2) > 0
@@ -121,11 +135,27 @@ def test_empty_window_sweep_fails():
         sizing.window_around([], [])
 
 
+@pytest.fixture(autouse=True)
+def saved_predictions(monkeypatch):
+    # The report tests hand the figures in place of the analysis's inputs
+    monkeypatch.setattr(sizing, "predict_all", lambda inputs, sigmas: {name: saved["predicted"] for name, saved in inputs.items()})
+
+
 def results_of(thd_at=None):
     """A small results record of one sizing run, with every table filled."""
     point = dict.fromkeys(list(sizing.NODES) + ["idd_ua", "basic_idd_ua", "nmos_switch_overdrive_v", "pmos_sampler_switch_overdrive_v"], 0.3)
     figures = {"thd_db": -50.0, "hd2_dbc": -52.0, "hd3_dbc": -70.0, "basic_thd_db": -40.0, "basic_hd2_dbc": -40.0,
                "basic_hd3_dbc": -70.0, "hd2_below_basic_db": 12.0, "offset_ua": -0.1}
+    pattern = {"max_error_ua": 0.2, "basic_max_error_ua": 3.0, "static_hd2_dbc": -55.0, "basic_static_hd2_dbc": -40.0,
+               "static_hd2_below_basic_db": 15.0}
+    predicted = {"thd_db": -52.0, "hd2_dbc": -53.0, "basic_hd2_dbc": -40.0, "hd2_below_basic_db": 13.0, "offset_ua": -0.05,
+                 "pattern_ua": 0.1, "lead_db": 15.0, "least_hd2_below_basic_db": 9.0, "basic_hd2_mismatch_dbc": -60.0,
+                 "hd2_mismatch_dbc": -57.0}
+    for fault in sizing.FAULTS:
+        predicted.update({f"{fault}_offset_ua": -9.6, f"{fault}_pattern_ua": 14.5, f"{fault}_hd2_below_basic_db": 12.0,
+                          f"{fault}_tripped": ["offset", "pattern"]})
+    margins = {f"{instance}_margin_v": 0.1 for instance in sizing.CASCODES + sizing.MIRRORS}
+    settling = {"settle_ns": 26.0, "track_settle_ns": 26.0, "hold_settle_ns": 8.0, "basic_settle_ns": 9.0}
     conditions = sizing.CORNERS + sizing.CROSSINGS
     corners = {name: dict(figures) for name in conditions}
     if thd_at:
@@ -134,8 +164,14 @@ def results_of(thd_at=None):
         "unit_width": 9.0, "sigma": 0.395, "least_step": 15.6, "sizes": sizing.sizes_from(9.0, 4.5, (1.145, 3.0)),
         "points": {name: dict(point) for name in conditions}, "corners": corners,
         "closed": {name: dict(figures, basic_hd2_dbc=-60.0) for name in conditions},
-        "windows": {name: [0.55, 0.65, 0.34, 0.45] for name in conditions},
-        "cascades": {"tt": dict(figures), "ff_hot": dict(figures)},
+        "windows": {name: [0.45, 0.75, 0.64, 0.70, 0.05] for name in conditions},
+        "cascades": {name: dict(figures) for name in conditions},
+        "patterns": {name: dict(pattern) for name in conditions},
+        "settling": {name: dict(settling) for name in conditions},
+        "areas": {"sicell": 3400.0, "sicell_basic": 1600.0},
+        "analysis_inputs": {name: {"points": {level: dict(margins) for level in ("-10", "0", "10")}, "steps": {},
+                                   "predicted": dict(predicted)} for name in conditions},
+        "half_unit_sigmas_mv": [1.14, 1.32],
         "samples": {str(seed): dict(figures) for seed in sizing.SEEDS}, "seconds": 1.0,
     }
 
@@ -170,6 +206,121 @@ def test_report_from_saved_results(tmp_path):
     assert sizing.main(["--from-results", str(saved), "--report", str(tmp_path / "out.rst")]) == 1
 
 
+@pytest.mark.parametrize("where", ["ss", "sf"])
+def test_report_names_the_worst_pattern_and_cascade(where, tmp_path):
+    results = results_of()
+    results["patterns"][where]["max_error_ua"] = 0.51
+    results["cascades"][where]["offset_ua"] = -0.41
+    path = tmp_path / "sizing.rst"
+    sizing.write_report(results, sizing.read_limits(), path, 3)
+    text = path.read_text()
+
+    assert f"pattern (uA)          0.510  {where}" in text
+    assert f"cascade offset (uA)  0.410  {where}" in text
+    assert "0.510 (not met)" in text and "-0.410 (not met)" in text
+
+
+def test_deck_moved_to_a_crossing():
+    deck = "title\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\nVdd vdd 0 {vdd}\n"
+    moved = sizing.at_condition(deck, "ss_cold")
+    assert moved == "title\n.lib cornerMOSlv.lib mos_ss\n.temp -40\n.param vdd=1.08\nVdd vdd 0 {vdd}\n"
+
+
+@pytest.mark.parametrize("deck", [
+    "title\n.lib cornerMOSlv.lib mos_tt\n.param vdd=1.2\n",
+    "title\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n.temp 27\n.param vdd=1.2\n",
+    "title\n.lib cornerMOSlv.lib mos_ff\n.temp 27\n.param vdd=1.2\n",
+], ids=["missing", "twice", "other-corner"])
+def test_deck_without_its_condition_lines_is_refused(deck):
+    with pytest.raises(sizing.SizingError, match="exactly once"):
+        sizing.at_condition(deck, "ff")
+
+
+def test_benches_hold_their_condition_lines():
+    for name in sizing.BENCH_FIGURES:
+        sizing.at_condition((ROOT / "benches" / f"{name}.sp").read_text(), "ff_hot")
+
+
+def test_primitive_area_grows_with_the_units():
+    sizes = sizing.sizes_from(9.0, 4.5, (1.145, 3.0))
+    basic, cell = sizing.primitive_area(sizes, "sicell_basic"), sizing.primitive_area(sizes, "sicell")
+    wider = sizing.primitive_area(dict(sizes, unit_n=(6.0, 3.0)), "sicell")
+
+    assert 0 < basic < cell < wider
+
+
+def test_odd_half_unit_count_has_no_area():
+    sizes = dict(sizing.sizes_from(9.0, 4.5, (1.145, 3.0)), units_mn2=3)
+    with pytest.raises(sizing.SizingError, match="odd half-unit count"):
+        sizing.primitive_area(sizes, "sicell")
+
+
 def test_missing_limits_fail(tmp_path):
     with pytest.raises(ValueError, match="limits file .* is missing"):
         sizing.read_limits(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("order", ["steep-first", "steep-last"])
+def test_output_error_takes_the_larger_sweep_and_end(order):
+    # 2 uS on one sweep and 1 uS on the other, the range 0.1 V below and 0.05 V above the load
+    flat = sweep(lambda v: 10e-6 + 1e-6 * (v - 0.6))
+    steep = sweep(lambda v: -10e-6 + 2e-6 * (v - 0.6))
+    sweeps = [steep, flat] if order == "steep-first" else [flat, steep]
+    assert sizing.output_error_ua(sweeps, 0.5, 0.65) == pytest.approx(0.2)
+
+
+def test_output_error_outside_the_sweep_is_refused():
+    with pytest.raises(sizing.SizingError, match="outside the sweep"):
+        sizing.output_error_ua([sweep(lambda v: 1e-6)], 0.5, 1.3)
+    with pytest.raises(sizing.SizingError, match="no window sweep"):
+        sizing.output_error_ua([], 0.5, 0.7)
+
+
+@pytest.mark.parametrize("compensated, basic, alive", [
+    (150.1, 70.1, True), (149.9, 90.0, False), (190.0, 69.9, False), (54.7, 30.0, False),
+], ids=["just-above", "compensated-just-under", "basic-just-under", "dead"])
+def test_a_run_whose_bias_never_started_is_refused(compensated, basic, alive):
+    supplies = {"idd_mean_ua": compensated, "basic_idd_mean_ua": basic}
+    if alive:
+        sizing.check_alive(supplies, "run")
+    else:
+        with pytest.raises(sizing.SizingError, match="bias never started"):
+            sizing.check_alive(supplies, "run")
+
+
+@pytest.mark.parametrize("order", ["least-first", "least-last"])
+def test_least_margin_names_the_device_and_level(order):
+    low = {"xmn2c_margin_v": 0.02, "xmn0c_margin_v": 0.05}
+    high = {"xmn2c_margin_v": 0.09, "xmn0c_margin_v": 0.08}
+    points = {"-10": low, "10": high} if order == "least-first" else {"10": high, "-10": low}
+    assert sizing.least_margin(points, ["xmn0c", "xmn2c"]) == ("MN2C at -10 uA", 0.02)
+
+
+# The analysis's inputs at tt as the sizing run of doc/sizing.rst saved them in its results.json
+SAVED = json.loads((ROOT / "tests" / "cases" / "sizing_analysis_tt.json").read_text())
+
+
+def test_analysis_on_saved_inputs(monkeypatch):
+    monkeypatch.undo()
+    figures = sizing.predict_all({"tt": SAVED["tt"]}, SAVED["sigmas_mv"])["tt"]
+
+    assert -70 < figures["thd_db"] < -50
+    assert 10 < figures["hd2_below_basic_db"] < 30
+    assert 8 < figures["least_hd2_below_basic_db"] <= figures["hd2_below_basic_db"]
+    assert figures["ratio_1p5_tripped"] == ["offset", "pattern"]
+
+
+def test_analysis_without_a_level_fails(monkeypatch):
+    monkeypatch.undo()
+    saved = json.loads(json.dumps(SAVED["tt"]))
+    del saved["steps"]["10"]
+    with pytest.raises(sizing.SizingError, match="no operating point or gate step at 10 uA"):
+        sizing.predict_all({"tt": saved}, SAVED["sigmas_mv"])
+
+
+def test_analysis_with_no_output_conductance_fails(monkeypatch):
+    monkeypatch.undo()
+    saved = json.loads(json.dumps(SAVED["tt"]))
+    saved["points"]["0"]["lambda_n"] = 0.0
+    with pytest.raises(sizing.SizingError, match="output conductance is not positive"):
+        sizing.predict_all({"tt": saved}, SAVED["sigmas_mv"])

@@ -10,10 +10,12 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
 SIZE_KEYS = [
     "unit_n", "unit_p", "bias_p", "bias_n", "cascode_n_unit", "cascode_p_unit", "cascode_n", "cascode_p",
-    "cascode_bias_source_p", "cascode_bias_source_n", "cascode_bias_n", "cascode_bias_p", "switch_n", "switch_p",
+    "cascode_bias_source_p", "cascode_bias_n", "cascode_bias_p", "switch_n", "switch_p",
 ]
 COUNT_KEYS = ["units_n0", "units_mn1", "units_mn2", "units_pr", "units_mp1", "units_mp2", "units_inverter_p", "units_inverter_n"]
 SWITCH_KINDS = ("nmos", "pmos", "tgate")
+INPUT_KINDS = ("diode", "common_gate")
+INPUT_BULKS = ("source", "vdd")
 
 
 def device(name, drain, gate, source, bulk, model, size, units=1):
@@ -47,27 +49,43 @@ def bias(sizes):
         "* cascode gate voltages",
         device("MPCN", "vcn", "ibias", "vdd", "vdd", PMOS, sizes["cascode_bias_source_p"]),
         device("MNCG", "vcn", "vcn", "vss", "vss", NMOS, sizes["cascode_bias_n"]),
-        device("MNCP", "vcp", "vbn", "vss", "vss", NMOS, sizes["cascode_bias_source_n"]),
+        "* The pmos cascode gate's sink copies the nmos cascode diode, not vbn, because vbn's branch is",
+        "* cascoded from vcp, and that loop holds a state with no current in it.",
+        device("MNCP", "vcp", "vcn", "vss", "vss", NMOS, sizes["cascode_bias_n"]),
         device("MPCG", "vcp", "vcp", "vdd", "vdd", PMOS, sizes["cascode_bias_p"]),
     ]
 
 
+def gate_node(sizes):
+    """The node that the nmos memories sample: iin itself, or M0's gate below the common-gate device."""
+    return "g0" if sizes["input_stage"] == "common_gate" else "iin"
+
+
 def input_stage(sizes):
     """M0, the cascoded input diode, fed with the bias current by a cascoded pmos source."""
-    return [
+    gate = gate_node(sizes)
+    lines = [
         "* input diode M0 and its feed",
         device("MPF", "pf", "ibias", "vdd", "vdd", PMOS, sizes["bias_p"]),
         device("MPFC", "iin", "vcp", "pf", "vdd", PMOS, sizes["cascode_p"]),
-        device("MN0C", "iin", "vcn", "n0", "vss", NMOS, sizes["cascode_n_unit"], sizes["units_n0"]),
-        device("MN0", "n0", "iin", "vss", "vss", NMOS, sizes["unit_n"], sizes["units_n0"]),
     ]
+    if sizes["input_stage"] == "common_gate":
+        # The gate sits on vss, so iin rests one source-gate voltage up, near the 0.6 V
+        # that a driving cell's output wants (S2, T2). It carries I + i, never less than 10 uA.
+        bulk = "iin" if sizes["common_gate_bulk"] == "source" else "vdd"
+        lines += ["* common-gate input device", device("MPCG_IN", gate, "vss", "iin", bulk, PMOS, sizes["common_gate"])]
+    lines += [
+        device("MN0C", gate, "vcn", "n0", "vss", NMOS, sizes["cascode_n_unit"], sizes["units_n0"]),
+        device("MN0", "n0", gate, "vss", "vss", NMOS, sizes["unit_n"], sizes["units_n0"]),
+    ]
+    return lines
 
 
 def nmos_memory(name, drain, units, sizes, phi, phib):
     """An nmos memory sampling M0's gate, with its cascode."""
     gate = f"g{name.lower()}"
     lines = [f"* nmos memory {name}"]
-    lines += switch(f"MS{name}", "iin", gate, sizes, "nmos", phi, phib)
+    lines += switch(f"MS{name}", gate_node(sizes), gate, sizes, sizes["memory_switch"], phi, phib)
     lines.append(device(f"{name}", f"d{name.lower()}", gate, "vss", "vss", NMOS, sizes["unit_n"], units))
     lines.append(device(f"{name}C", drain, "vcn", f"d{name.lower()}", "vss", NMOS, sizes["cascode_n_unit"], units))
     return lines
@@ -129,25 +147,36 @@ def sicell_basic(sizes, name="sicell_basic"):
     return "\n".join(lines) + "\n"
 
 
+CHOICES = {"pmos_switch": SWITCH_KINDS, "memory_switch": ("nmos", "tgate"), "input_stage": INPUT_KINDS}
+
+
+def size_entry(path, data, key):
+    value = data.get(key)
+    if not (isinstance(value, list) and len(value) == 2 and all(isinstance(v, (int, float)) and not isinstance(v, bool) and v > 0 for v in value)):
+        raise ValueError(f"sizes {path}: {key} must be [w, l] in um, got {value!r}")
+    return tuple(float(v) for v in value)
+
+
 def read_sizes(path):
     """Every width, length and unit count of both cells from a TOML file; a missing or odd entry is an error."""
     path = Path(path)
     data = read_toml(path, "sizes file")
-    sizes = {}
-    for key in SIZE_KEYS:
-        value = data.get(key)
-        if not (isinstance(value, list) and len(value) == 2 and all(isinstance(v, (int, float)) and not isinstance(v, bool) and v > 0 for v in value)):
-            raise ValueError(f"sizes {path}: {key} must be [w, l] in um, got {value!r}")
-        sizes[key] = tuple(float(v) for v in value)
+    sizes = {key: size_entry(path, data, key) for key in SIZE_KEYS}
     for key in COUNT_KEYS:
         value = data.get(key)
         if not (isinstance(value, int) and not isinstance(value, bool) and value >= 1):
             raise ValueError(f"sizes {path}: {key} must be a whole number of at least 1, got {value!r}")
         sizes[key] = value
-    if data.get("pmos_switch") not in SWITCH_KINDS:
-        raise ValueError(f"sizes {path}: pmos_switch must be one of {', '.join(SWITCH_KINDS)}, got {data.get('pmos_switch')!r}")
-    sizes["pmos_switch"] = data["pmos_switch"]
-    unknown = sorted(set(data) - set(SIZE_KEYS) - set(COUNT_KEYS) - {"pmos_switch"})
+    for key, kinds in CHOICES.items():
+        if data.get(key) not in kinds:
+            raise ValueError(f"sizes {path}: {key} must be one of {', '.join(kinds)}, got {data.get(key)!r}")
+        sizes[key] = data[key]
+    if sizes["input_stage"] == "common_gate":
+        sizes["common_gate"] = size_entry(path, data, "common_gate")
+        if data.get("common_gate_bulk") not in INPUT_BULKS:
+            raise ValueError(f"sizes {path}: common_gate_bulk must be one of {', '.join(INPUT_BULKS)}, got {data.get('common_gate_bulk')!r}")
+        sizes["common_gate_bulk"] = data["common_gate_bulk"]
+    unknown = sorted(set(data) - set(sizes))
     if unknown:
         raise ValueError(f"sizes {path}: unknown entries {', '.join(unknown)}")
     return sizes

@@ -14,6 +14,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
@@ -29,17 +31,17 @@ CONDITIONS["ss_cold"] = ("mos_ss", -40, 1.08)
 CONDITIONS["ff_hot"] = ("mos_ff", 125, 1.08)
 CONDITIONS["tt_mismatch"] = ("mos_tt_mismatch", 27, 1.2)
 CROSSINGS = ["ss_cold", "ff_hot"]
-# iin sits lowest at ff, 125 C (T2), so the cascade runs there
-CASCADE_CONDITION = "ff_hot"
 # The output window is where the held output stays within this of its value at the load
 WINDOW_TOLERANCE_UA = 0.1
 BIAS_UA = 20.0
 AMPLITUDE_UA = 10.0
 
-# Offset sigma is sized for 0.40 uA, because a sigma read from 40 samples scatters by 11 % (R2)
-SIGMA_TARGET_UA = 0.40
-# Ten to twelve unit ratio errors reach the output with unit weight, six of each type (R2)
-MISMATCH_TERMS = 6
+# Offset sigma is sized for 0.36 uA, because a sigma read from 40 samples scatters by 11 % (R2).
+# 200 samples of the chosen 10.5/3 um unit gave 0.375 uA in a study run with the switches closed.
+SIGMA_TARGET_UA = 0.36
+# The bias devices are four units in area at the units' current density. They reach the output
+# with unit weight, and at one unit's area they gave 0.24 uA of the 0.48 uA in 40 samples.
+BIAS_AREA = 4
 NMOS_LENGTH_UM = 3.0
 PMOS_UNIT_UM = (6.0, 1.5)
 WIDTH_STEP_UM = 0.5
@@ -50,8 +52,23 @@ CASCODE_LENGTH_UM = 1.0
 DRAIN_TARGET_V = 0.26
 # The smallest constant step that kept all 40 samples at 8 dB was 11.5 mV on 8/3 um units (S1)
 LEAST_STEP_MV = 12.5
-SWITCH_WIDTHS_UM = [2.8, 3.5, 4.5, 5.5, 7.0]
+SWITCH_WIDTHS_UM = [2.8, 3.5, 4.5, 5.5, 7.0, 9.0]
 SWITCH_LENGTH_UM = 0.13
+MEMORY_SWITCH = "nmos"
+MEMORY_SWITCH_RULE = "a transmission gate's PMOS half stays off at M0's gate voltage and only lowers the step"
+# The common-gate input device holds iin near the load, its gate on vss and its bulk on vdd (S2, T2)
+COMMON_GATE_UM = (30.0, 0.5)
+# The PMOS inverter carries I + i, up to 30 uA at +10 uA. In two half units it sits at its knee
+# there and pulls Mn1's cascode down at ff, 125 C and 1.08 V, so it is drawn in four.
+INVERTER_P_UNITS = 4
+# The NMOS inverter carries Mp1's constant current, so its size costs no distortion, and four half
+# units take a sixth off the NMOS offset variance
+INVERTER_N_UNITS = 4
+# Least mean supply of a run whose bias has started. The compensated cell draws about 190 uA and
+# the basic cell about 90 uA, and a cell whose bias loop stayed off drew about 55 uA.
+ALIVE_UA = {"idd_mean_ua": 150.0, "basic_idd_mean_ua": 70.0}
+# The widest finger the area estimate draws
+FINGER_UM = 12.0
 
 SAMPLES = 128
 CYCLES = 13
@@ -69,19 +86,22 @@ def read_limits(path=ROOT / "signoff" / "si_memory.limits.toml"):
     """The bound of each specification row by name, from the locked limits."""
     rows = read_toml(path, "limits file").get("spec", [])
     bounds = {row["name"]: row.get("max", row.get("min")) for row in rows if "name" in row}
-    for name in ("thd", "hd2_below_basic", "offset", "offset_sigma", "supply_current"):
+    for name in ("thd", "hd2_below_basic", "offset", "offset_sigma", "supply_current", "pattern", "settling"):
         if bounds.get(name) is None:
             raise SizingError(f"limits {path} have no bound for {name}")
     return bounds
 
 
-def load_devices():
-    source = HERE / "devices.py"
-    specification = importlib.util.spec_from_file_location("sicell_devices", source)
+def load_module(source, name):
+    specification = importlib.util.spec_from_file_location(name, source)
     module = importlib.util.module_from_spec(specification)
-    sys.modules["sicell_devices"] = module
+    sys.modules[name] = module
     specification.loader.exec_module(module)
     return module
+
+
+def load_devices():
+    return load_module(HERE / "devices.py", "sicell_devices")
 
 
 # Rules
@@ -91,17 +111,42 @@ def relative_sigma(entry, area_um2):
     return entry["sigma_di_i"] / math.sqrt(2) * math.sqrt(entry["w"] * entry["l"] / area_um2)
 
 
-def predicted_sigma_ua(sigma_n, sigma_p):
-    return BIAS_UA * math.sqrt(MISMATCH_TERMS * sigma_n ** 2 + MISMATCH_TERMS * sigma_p ** 2)
+def mismatch_terms(inverter_half_units):
+    """Unit variances of one device type at the output at zero input. Mn2, Mn1 and M0 (4, 2 and 2
+    half units) enter as 2 Mn2 - Mn1 - M0, which is four unit variances, and the inverter's pair
+    of k half units adds 4 / k."""
+    return 4 + 4 / inverter_half_units
+
+
+def predicted_sigma_ua(sigma_n, sigma_p, sigma_bias_n=0.0, sigma_bias_p=0.0):
+    """Offset sigma at zero input from the current sigma of one NMOS and one PMOS unit and of the
+    bias devices. The bias reaches the output through the NMOS pair that feeds MpR and the two PMOS
+    pairs that feed M0 and that NMOS pair, each pair with twice a device's variance."""
+    signal = mismatch_terms(INVERTER_N_UNITS) * sigma_n ** 2 + mismatch_terms(INVERTER_P_UNITS) * sigma_p ** 2
+    bias = 2 * sigma_bias_n ** 2 + 2 * 2 * sigma_bias_p ** 2
+    return BIAS_UA * math.sqrt(signal + bias)
+
+
+def unit_sigma_ua(nmos_entry, pmos_entry, width):
+    """The predicted offset sigma with an NMOS unit of the given width and the bias devices that go with it."""
+    bias_n, bias_p = bias_sizes(width)
+    return predicted_sigma_ua(relative_sigma(nmos_entry, width * NMOS_LENGTH_UM), relative_sigma(pmos_entry, PMOS_UNIT_UM[0] * PMOS_UNIT_UM[1]),
+                              relative_sigma(nmos_entry, bias_n[0] * bias_n[1]), relative_sigma(pmos_entry, bias_p[0] * bias_p[1]))
+
+
+def bias_sizes(unit_width):
+    """The NMOS and PMOS bias devices, at the units' current density and BIAS_AREA times their area."""
+    scale = math.sqrt(BIAS_AREA)
+    return (unit_width * scale, NMOS_LENGTH_UM * scale), (PMOS_UNIT_UM[0] * scale, PMOS_UNIT_UM[1] * scale)
 
 
 def nmos_unit_width(nmos_entry, pmos_entry, target_ua=SIGMA_TARGET_UA):
     """The narrowest NMOS unit on the width step whose predicted offset sigma meets the target."""
-    sigma_p = relative_sigma(pmos_entry, PMOS_UNIT_UM[0] * PMOS_UNIT_UM[1])
-    if predicted_sigma_ua(0.0, sigma_p) >= target_ua:
-        raise SizingError(f"the PMOS units alone give {predicted_sigma_ua(0.0, sigma_p):.3f} uA, over {target_ua} uA")
+    floor = unit_sigma_ua(dict(nmos_entry, sigma_di_i=0.0), pmos_entry, 1.0)
+    if floor >= target_ua:
+        raise SizingError(f"the PMOS units alone give {floor:.3f} uA, over {target_ua} uA")
     width = WIDTH_STEP_UM
-    while predicted_sigma_ua(relative_sigma(nmos_entry, width * NMOS_LENGTH_UM), sigma_p) > target_ua:
+    while unit_sigma_ua(nmos_entry, pmos_entry, width) > target_ua:
         width += WIDTH_STEP_UM
         if width > 200:
             raise SizingError("no NMOS unit up to 200 um wide meets the offset sigma target")
@@ -125,15 +170,15 @@ def sizes_from(unit_width, switch_width, cascode_bias_n=(1.2, 3.0)):
     return {
         "unit_n": half_n, "unit_p": half_p,
         "units_n0": 2, "units_mn1": 2, "units_mn2": 4, "units_pr": 2, "units_mp1": 2, "units_mp2": 4,
-        "units_inverter_p": 2, "units_inverter_n": 2,
-        "bias_p": PMOS_UNIT_UM, "bias_n": (unit_width, NMOS_LENGTH_UM),
+        "units_inverter_p": INVERTER_P_UNITS, "units_inverter_n": INVERTER_N_UNITS,
+        "bias_p": bias_sizes(unit_width)[1], "bias_n": bias_sizes(unit_width)[0],
         "cascode_n_unit": cascode_n, "cascode_p_unit": cascode_p,
         "cascode_n": (2 * cascode_n[0], CASCODE_LENGTH_UM), "cascode_p": (2 * cascode_p[0], CASCODE_LENGTH_UM),
-        "cascode_bias_source_p": (PMOS_UNIT_UM[0] / 4, PMOS_UNIT_UM[1]),
-        "cascode_bias_source_n": (unit_width / 4, NMOS_LENGTH_UM),
+        "cascode_bias_source_p": (bias_sizes(unit_width)[1][0] / 4, bias_sizes(unit_width)[1][1]),
         "cascode_bias_n": cascode_bias_n, "cascode_bias_p": (1.0, 3.0),
         "switch_n": (switch_width, SWITCH_LENGTH_UM), "switch_p": (switch_width, SWITCH_LENGTH_UM),
-        "pmos_switch": "nmos",
+        "pmos_switch": "nmos", "memory_switch": MEMORY_SWITCH, "input_stage": "common_gate",
+        "common_gate": COMMON_GATE_UM, "common_gate_bulk": "vdd",
     }
 
 
@@ -197,8 +242,8 @@ X2 in2 o2 ib2 phi1 phi1b vdd2 0 sicell_basic
 
 OPERATING_POINT = """Vphi phi1 0 {vdd}
 Vphib phi1b 0 0
-Iin1 0 in1 0
-Iin2 0 in2 0
+Iin1 0 in1 {level}u
+Iin2 0 in2 {level}u
 .control
 op
 let idd = -i(vdd1) * 1e6
@@ -219,22 +264,69 @@ NODES = {
 }
 
 
+# Device figures for the hand analysis: M0's and MpR's transconductance, and the output
+# conductance over current of Mn1 and Mp1, which is the analysis's lambda
+DEVICE_FIGURES = {
+    "m0_gm_s": "@n.x1.xmn0.nsg13_lv_nmos[gm]", "mpr_gm_s": "@n.x1.xmpr.nsg13_lv_pmos[gm]",
+    "lambda_n": "@n.x1.xmn1.nsg13_lv_nmos[gds] / @n.x1.xmn1.nsg13_lv_nmos[ids]",
+    "lambda_p": "@n.x1.xmp1.nsg13_lv_pmos[gds] / abs(@n.x1.xmp1.nsg13_lv_pmos[ids])",
+    "basic_m0_drain_v": "v(x2.n0)", "basic_mn1_drain_v": "v(x2.dmn1)",
+    "basic_bias_drain_v": "v(x2.pb)", "basic_mp1_drain_v": "v(x2.dmp1)",
+}
+# Each mirror copy of the hand analysis with its reference and the copy's units over the reference's
+COPIES = {
+    "basic_mn1": ("x2.xmn1", "x2.xmn0", 1), "basic_mp1": ("x2.xmp1", "x2.xmpb", 1),
+    "mn1": ("x1.xmn1", "x1.xmn0", 1), "mn2": ("x1.xmn2", "x1.xmn0", 2),
+    "mp1": ("x1.xmp1", "x1.xmpr", 1), "mp2": ("x1.xmp2", "x1.xmpr", 2),
+    "inverter_p": ("x1.xmpio", "x1.xmpi", 1), "inverter_n": ("x1.xmnio", "x1.xmni", 1),
+}
+
+
+def current(instance):
+    model = "nsg13_lv_pmos" if instance.split(".")[1].startswith("xmp") else "nsg13_lv_nmos"
+    return f"abs(@n.{instance}.{model}[ids])"
+
+
+DEVICE_FIGURES.update({f"{name}_current_error": f"{current(copy)} / ({units} * {current(reference)}) - 1"
+                       for name, (copy, reference, units) in COPIES.items()})
+
+# Saturation margin, |vds| less |vdsat|, of every cascode and every mirror device of the compensated cell
+CASCODES = ["xmn0c", "xmn1c", "xmn2c", "xmnic", "xmnioc", "xmpfc", "xmprc", "xmp1c", "xmp2c", "xmpic", "xmpioc"]
+MIRRORS = ["xmn0", "xmn1", "xmn2", "xmni", "xmnio", "xmpr", "xmp1", "xmp2", "xmpi", "xmpio"]
+
+
+def margin(instance):
+    model = "nsg13_lv_pmos" if instance.startswith("xmp") else "nsg13_lv_nmos"
+    return f"abs(@n.x1.{instance}.{model}[vds]) - abs(@n.x1.{instance}.{model}[vdss])"
+
+
+DEVICE_FIGURES.update({f"{instance}_margin_v": margin(instance) for instance in CASCODES + MIRRORS})
+
+
+def nodes(sizes):
+    """Every node the operating point reads, with M0's gate below the common-gate device where there is one."""
+    return dict(NODES, m0_gate_v="x1.g0" if sizes["input_stage"] == "common_gate" else "in1")
+
+
 def bench(title, condition, options=""):
     library, temp, vdd = CONDITIONS[condition]
     return TESTBENCH.format(title=title, library=library, temp=temp, vdd=vdd, options=options)
 
 
-def operating_point(folder, sizes, corner):
-    prints = "\n".join(f"let {name} = v({node})\necho \"{name} = ${'&'}{name}\"" for name, node in NODES.items())
-    prints += "\n" + "\n".join(f"let {name} = {expression}\necho \"{name} = ${'&'}{name}\"" for name, expression in overdrives(CONDITIONS[corner][2]).items())
-    deck = bench("operating point", corner) + OPERATING_POINT.format(prints=prints, vdd=CONDITIONS[corner][2])
-    return simulate(folder, deck, sizes, ["idd_ua", "basic_idd_ua", *NODES, *overdrives(CONDITIONS[corner][2])])
+def operating_point(folder, sizes, corner, level=0.0):
+    """The operating point with the switches closed and both inputs at level (uA)."""
+    vdd = CONDITIONS[corner][2]
+    read = nodes(sizes)
+    expressions = dict({name: f"v({node})" for name, node in read.items()}, **overdrives(vdd, read), **DEVICE_FIGURES)
+    prints = "\n".join(f"let {name} = {expression}\necho \"{name} = ${'&'}{name}\"" for name, expression in expressions.items())
+    deck = bench("operating point", corner) + OPERATING_POINT.format(prints=prints, vdd=vdd, level=level)
+    return simulate(folder, deck, sizes, ["idd_ua", "basic_idd_ua", *expressions])
 
 
-def overdrives(vdd):
-    """Gate overdrive of each closed sampling switch: its gate-source voltage less its threshold."""
+def overdrives(vdd, read):
+    """Gate overdrive of each closed sampling switch's nmos device: its gate-source voltage less its threshold."""
     return {
-        "nmos_switch_overdrive_v": f"{vdd} - v(in1) - @n.x1.xmsmn1n.nsg13_lv_nmos[vth]",
+        "nmos_switch_overdrive_v": f"{vdd} - v({read['m0_gate_v']}) - @n.x1.xmsmn1n.nsg13_lv_nmos[vth]",
         "pmos_sampler_switch_overdrive_v": f"{vdd} - v(x1.vpr) - @n.x1.xmsmp1n.nsg13_lv_nmos[vth]",
     }
 
@@ -266,10 +358,18 @@ meas tran vn_track find v(x2.gmn1) at=440n
 meas tran vn_hold find v(x2.gmn1) at=650n
 meas tran vp_track find v(x1.gmp1) at=440n
 meas tran vp_hold find v(x1.gmp1) at=650n
+meas tran vn1_track find v(x1.gmn1) at=440n
+meas tran vn1_hold find v(x1.gmn1) at=650n
+meas tran vn2_track find v(x1.gmn2) at=440n
+meas tran vn2_hold find v(x1.gmn2) at=650n
 let dv_n = (vn_hold - vn_track) * 1000
 let dv_p = (vp_hold - vp_track) * 1000
+let dv_n1 = (vn1_hold - vn1_track) * 1000
+let dv_n2 = (vn2_hold - vn2_track) * 1000
 echo "dv_n_mv = $&dv_n"
 echo "dv_p_mv = $&dv_p"
+echo "cell_dv_n1_mv = $&dv_n1"
+echo "cell_dv_n2_mv = $&dv_n2"
 .endc
 .end
 """
@@ -277,7 +377,7 @@ echo "dv_p_mv = $&dv_p"
 
 def steps(folder, sizes, corner, level_ua):
     deck = bench("gate steps", corner) + DV.format(level=f"{level_ua}u", vdd=CONDITIONS[corner][2])
-    return simulate(folder, deck, sizes, ["dv_n_mv", "dv_p_mv"])
+    return simulate(folder, deck, sizes, ["dv_n_mv", "dv_p_mv", "cell_dv_n1_mv", "cell_dv_n2_mv"])
 
 
 def choose_switch(work, sizes, pool):
@@ -301,6 +401,12 @@ Iin2 0 in2 SIN(0 10u {frequency})
 option numdgt=15
 tran 1n {stop}n 0 2n
 wrdata fft.txt i(vo1) i(vo2)
+meas tran supply avg i(vdd1) from={lead}n to={stop}n
+meas tran basic_supply avg i(vdd2) from={lead}n to={stop}n
+let idd = -supply * 1e6
+let basic_idd = -basic_supply * 1e6
+echo "idd_mean_ua = $&idd"
+echo "basic_idd_mean_ua = $&basic_idd"
 .endc
 .end
 """
@@ -316,10 +422,18 @@ def fft_run(folder, sizes, condition, options="", closed=False):
     if closed:
         phi, phib = f"{vdd}", "0"
     else:
-        phi, phib = f"PULSE(0 {vdd} 0 100p 100p 450n 1u)", f"PULSE({vdd} 0 0 100p 100p 450n 1u)"
-    deck = bench("fft short form", condition, options) + FFT.format(frequency=frequency, stop=stop, phi=phi, phib=phib)
-    simulate(folder, deck, sizes)
+        phi, phib = f"PULSE({vdd} 0 450n 100p 100p 549.9n 1u)", f"PULSE(0 {vdd} 450n 100p 100p 549.9n 1u)"
+    deck = bench("fft short form", condition, options) + FFT.format(frequency=frequency, stop=stop, phi=phi, phib=phib,
+                                                                    lead=LEAD_PERIODS * PERIOD_NS)
+    check_alive(simulate(folder, deck, sizes, ["idd_mean_ua", "basic_idd_mean_ua"]), Path(folder).name)
     return held_figures(folder)
+
+
+def check_alive(supplies, where):
+    """Refuse a run whose bias never started: the cells then draw a fraction of their supply."""
+    for name, least in ALIVE_UA.items():
+        if supplies[name] < least:
+            raise SizingError(f"{where}: {name} is {supplies[name]:.1f} uA, under {least} uA, so the bias never started")
 
 
 def held_figures(folder, instant_ns=940, lead=LEAD_PERIODS):
@@ -348,9 +462,10 @@ wrdata window.txt i(vo1) v(in1)
 
 
 def output_window(folder, sizes, condition):
-    """The load voltages over which the output at both signal peaks stays within WINDOW_TOLERANCE_UA of its value at 0.6 V."""
+    """The load voltages over which the output at both signal peaks stays within WINDOW_TOLERANCE_UA
+    of its value at 0.6 V, the next cell's iin range, and the largest output error over that range."""
     low, high = 0.0, CONDITIONS[condition][2]
-    inputs = []
+    inputs, sweeps = [], []
     for level in (-AMPLITUDE_UA, AMPLITUDE_UA):
         run_folder = Path(folder) / f"level_{level:g}"
         simulate(run_folder, bench("output window", condition) + WINDOW.format(vdd=CONDITIONS[condition][2], level=level), sizes)
@@ -358,9 +473,28 @@ def output_window(folder, sizes, condition):
         if len(rows) < 3:
             raise SizingError(f"{run_folder.name}: the window sweep wrote {len(rows)} rows")
         inputs.append(rows[0][3])
-        first, last = window_around([row[0] for row in rows], [row[1] for row in rows])
+        voltages, currents = [row[0] for row in rows], [row[1] for row in rows]
+        sweeps.append((voltages, currents))
+        first, last = window_around(voltages, currents)
         low, high = max(low, first), min(high, last)
-    return low, high, min(inputs), max(inputs)
+    next_low, next_high = min(inputs), max(inputs)
+    return low, high, next_low, next_high, output_error_ua(sweeps, next_low, next_high)
+
+
+def output_error_ua(sweeps, low, high, load_v=0.6):
+    """The largest change of the output from its value at the load, at either end of a voltage range, over
+    every sweep of (voltages, currents). A range outside a sweep is refused rather than clamped."""
+    if not sweeps:
+        raise SizingError("no window sweep to read the output error from")
+    error = 0.0
+    for voltages, currents in sweeps:
+        if len(voltages) != len(currents) or len(voltages) < 2:
+            raise SizingError("a window sweep has no matching voltages and currents")
+        if not (voltages[0] <= min(low, load_v) and max(high, load_v) <= voltages[-1]):
+            raise SizingError(f"the range {low:.3f} to {high:.3f} V lies outside the sweep")
+        at_load = float(np.interp(load_v, voltages, currents))
+        error = max(error, *(abs(float(np.interp(voltage, voltages, currents)) - at_load) for voltage in (low, high)))
+    return error * 1e6
 
 
 def window_around(voltages, currents, load_v=0.6, tolerance_a=WINDOW_TOLERANCE_UA * 1e-6):
@@ -383,8 +517,8 @@ CASCADE = """cascade of two cells
 Vdd vdd 0 {vdd}
 Ib1 ib1 0 20u
 Ib2 ib2 0 20u
-Vphi1 phi1 0 PULSE(0 {vdd} 0 100p 100p 450n 1u)
-Vphi1b phi1b 0 PULSE({vdd} 0 0 100p 100p 450n 1u)
+Vphi1 phi1 0 PULSE({vdd} 0 450n 100p 100p 549.9n 1u)
+Vphi1b phi1b 0 PULSE(0 {vdd} 450n 100p 100p 549.9n 1u)
 Vphi2 phi2 0 PULSE(0 {vdd} 500n 100p 100p 450n 1u)
 Vphi2b phi2b 0 PULSE({vdd} 0 500n 100p 100p 450n 1u)
 Iin 0 in SIN(0 10u {frequency})
@@ -410,6 +544,35 @@ def cascade_run(folder, sizes, condition):
     return held_figures(folder, instant_ns=440, lead=LEAD_PERIODS + 1)
 
 
+BENCH_FIGURES = {
+    "pattern": ["max_error_ua", "basic_max_error_ua", "static_hd2_dbc", "basic_static_hd2_dbc", "static_hd2_below_basic_db"],
+    "step": ["settle_ns", "track_settle_ns", "hold_settle_ns", "basic_settle_ns"],
+}
+
+
+def at_condition(deck, condition):
+    """A bench deck written for tt, moved to another condition through its corner, temperature and supply lines."""
+    library, temp, vdd = CONDITIONS[condition]
+    for line, replacement in ((".lib cornerMOSlv.lib mos_tt", f".lib cornerMOSlv.lib {library}"),
+                              (".temp 27", f".temp {temp}"), (".param vdd=1.2", f".param vdd={vdd}")):
+        if deck.splitlines().count(line) != 1:
+            raise SizingError(f"the deck does not hold the line {line!r} exactly once")
+        deck = deck.replace(line + "\n", replacement + "\n")
+    return deck
+
+
+def bench_run(folder, sizes, condition, name):
+    """One of the benches' decks and its post script at one condition."""
+    deck = at_condition((ROOT / "benches" / f"{name}.sp").read_text(), condition)
+    simulate(folder, deck, sizes)
+    record = Path(folder) / f"{name}.txt"
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / f"{name}.py"), str(record)], capture_output=True, text=True, timeout=TIMEOUT_S)
+    if post.returncode != 0:
+        raise SizingError(f"{Path(folder).name}: {name}.py failed: {post.stderr.strip()}")
+    record.unlink()
+    return read_figures(post.stdout, BENCH_FIGURES[name])
+
+
 def held_mean_ua(path, instant_ns=940, lead=LEAD_PERIODS):
     """The mean of the compensated cell's held samples, sink positive, which is its offset over whole cycles."""
     times, values = [], []
@@ -427,6 +590,161 @@ def held_mean_ua(path, instant_ns=940, lead=LEAD_PERIODS):
     return total / SAMPLES * 1e6
 
 
+# Hand analysis
+
+PMOS_COPIES = {"basic_mp1", "mp1", "mp2", "inverter_p"}
+# The planted faults of the cell that the report predicts
+FAULTS = ("ratio_1p5", "inverter_reversed")
+LEVELS = (-AMPLITUDE_UA, 0.0, AMPLITUDE_UA)
+
+
+def load_analysis():
+    return load_module(ROOT / "analysis" / "cft.py", "cft")
+
+
+def half_unit_sigma_mv(entry, size):
+    """Threshold sigma (mV) of one device of a half unit, from a simulated pair's threshold-equivalent sigma."""
+    return entry["sigma_dvt"] / math.sqrt(2) * math.sqrt(entry["w"] * entry["l"] / (size[0] * size[1]))
+
+
+def quadratic(low, middle, high, x):
+    """c0, c1 and c2 of c0 + c1 x + c2 x^2 through the values at -x, 0 and +x."""
+    return middle, (high - low) / (2 * x), (high + low - 2 * middle) / (2 * x * x)
+
+
+def analysis_corner(analysis, name, points, gate_steps, sigmas):
+    """The hand analysis's inputs at one condition, from the operating points and gate steps at -A, 0 and +A.
+
+    Each drain entry is the copy's current error against its reference over lambda, with the switches
+    closed, so that the knee of a device near its saturation edge is folded into c1 and c2. The analysis
+    draws every mirror in two half units. A mirror of more half units has a higher gm and a lower
+    threshold sigma in the same proportion, so its current error per sample is the same."""
+    missing = [level for level in LEVELS if level not in points or level not in gate_steps]
+    if missing:
+        raise SizingError(f"{name}: no operating point or gate step at {missing[0]:g} uA")
+    zero = points[0.0]
+    bias, ratio = BIAS_UA * 1e-6, AMPLITUDE_UA / BIAS_UA
+    if zero["lambda_n"] <= 0 or zero["lambda_p"] <= 0:
+        raise SizingError(f"{name}: a memory's output conductance is not positive")
+    drain = {}
+    for device in COPIES:
+        modulation = zero["lambda_p"] if device in PMOS_COPIES else zero["lambda_n"]
+        drain[device] = quadratic(*(points[level][f"{device}_current_error"] / modulation for level in LEVELS), ratio)
+    k_n = zero["m0_gm_s"] ** 2 / (4 * bias)
+    k_p = zero["mpr_gm_s"] ** 2 / (4 * bias)
+
+    def fit(key):
+        return analysis.fit_step_slope([level * 1e-6 for level in LEVELS], [gate_steps[level][key] * 1e-3 for level in LEVELS], k_n, bias)
+
+    step_n, slope_n = fit("cell_dv_n1_mv")
+    basic_step, basic_slope = fit("dv_n_mv")
+    step_p, slope_p = fit("dv_p_mv")
+    return analysis.Corner(
+        name=name, bias=bias, amplitude=AMPLITUDE_UA * 1e-6, k_n=k_n, k_p=k_p, step_n=step_n, step_p=step_p,
+        slope_n=slope_n, slope_p=slope_p, lambda_n=zero["lambda_n"], lambda_p=zero["lambda_p"], drain=drain,
+        vdd=CONDITIONS[name][2], load=0.6, vgs_n=zero["m0_gate_v"], vsg_p=CONDITIONS[name][2] - zero["mpr_gate_v"],
+        basic_step_n=basic_step, basic_slope_n=basic_slope,
+        ratio_n2=gate_steps[0.0]["cell_dv_n2_mv"] / (gate_steps[0.0]["cell_dv_n1_mv"] / 2),
+        sigma_vt_n=sigmas[0] * 1e-3, sigma_vt_p=sigmas[1] * 1e-3)
+
+
+def predictions(analysis, corner, with_mismatch=False):
+    """The analysis's figures of one condition, in the report's names."""
+    limits = analysis.read_limits()
+    cells = analysis.predict_corner(corner, limits)
+    figures = {
+        "thd_db": cells["compensated"]["thd_db"], "hd2_dbc": cells["compensated"]["hd2_dbc"],
+        "basic_hd2_dbc": cells["basic"]["hd2_dbc"], "hd2_below_basic_db": cells["compensated"]["hd2_below_basic_db"],
+        "offset_ua": cells["compensated"]["dc_error_ua"], "pattern_ua": cells["compensated"]["pattern_error_ua"],
+        "lead_db": cells["basic"]["feedthrough_lead_db"],
+    }
+    for fault in FAULTS:
+        found = analysis.predict_fault(corner, fault, limits, cells)
+        figures[f"{fault}_offset_ua"] = found["offset_ua"]
+        figures[f"{fault}_pattern_ua"] = found["pattern_error_ua"]
+        figures[f"{fault}_hd2_below_basic_db"] = found["hd2_below_basic_db"]
+        figures[f"{fault}_tripped"] = [row for row, past in found["excess"].items() if past > 0]
+    if with_mismatch:
+        mismatch = analysis.predict_mismatch(corner, limits)
+        figures["least_hd2_below_basic_db"] = mismatch["least_hd2_below_basic_db"]
+        figures["basic_hd2_mismatch_dbc"] = mismatch["basic_hd2_mismatch_dbc"]
+        figures["hd2_mismatch_dbc"] = mismatch["compensated_hd2_mismatch_dbc"]
+    return figures
+
+
+def least_margin(points, instances):
+    """The device and level (as "MN2C at +10 uA") with the least saturation margin, and that margin."""
+    found = {f"{instance[1:].upper()} at {float(level):+g} uA": figures[f"{instance}_margin_v"]
+             for level, figures in points.items() for instance in instances}
+    return worst(found, greatest=False)
+
+
+def predict_all(inputs, sigmas):
+    """The analysis's figures at every condition of a run, from the inputs that the run saved."""
+    analysis = load_analysis()
+    predicted = {}
+    for name, saved in inputs.items():
+        points = {float(level): figures for level, figures in saved["points"].items()}
+        gate_steps = {float(level): figures for level, figures in saved["steps"].items()}
+        predicted[name] = predictions(analysis, analysis_corner(analysis, name, points, gate_steps, sigmas), with_mismatch=name == "tt")
+    return predicted
+
+
+# Area
+
+def drawn_area_um2(primitive):
+    box = primitive.draw().bbox()
+    return box.width() * box.height() / 1e6
+
+
+def primitive_area(sizes, cell):
+    """The summed bounding boxes of the library primitives that the cell will be drawn from, each in
+    its own guard ring, in um2. Routing and shared rings are left out, so this is not the cell's area."""
+    from lizprim.primitives import Centroid, Mirror, Mos, Switch
+
+    def group(kind, size, counts):
+        # A centroid unit is two fingers, so half-width fingers in twice the units give the same devices
+        if any(count % 2 for count in counts):
+            raise SizingError(f"{kind} group {counts} has an odd half-unit count, which the centroid cannot place")
+        return Centroid(type=kind, w=size[0] / 2, l=size[1], counts=":".join(str(count) for count in counts))
+
+    def switches(count):
+        kinds = {"nmos": ["nmos"], "tgate": ["nmos", "pmos"]}
+        found = []
+        for kind in kinds[sizes["memory_switch"]]:
+            found += [Switch(type=kind, w=sizes["switch_n" if kind == "nmos" else "switch_p"][0], l=sizes["switch_n"][1])] * count
+        return found
+
+    def mos(kind, key, units=1):
+        # Fingers of at most FINGER_UM, because one wide finger breaks the latch-up reach of LU.a
+        w, l = sizes[key]
+        fingers = max(units, math.ceil(w * units / FINGER_UM - 1e-9))
+        return Mos(type=kind, w=round(w * units / fingers / 0.005) * 0.005, l=l, fingers=fingers)
+
+    bias = [mos("pmos", "bias_p"), mos("pmos", "cascode_p"), mos("nmos", "bias_n"), mos("nmos", "cascode_n"),
+            mos("pmos", "cascode_bias_source_p"), mos("nmos", "cascode_bias_n"), mos("nmos", "cascode_bias_n"), mos("pmos", "cascode_bias_p")]
+    feed = [mos("pmos", "bias_p"), mos("pmos", "cascode_p")]
+    if sizes["input_stage"] == "common_gate":
+        feed.append(mos("pmos", "common_gate"))
+    if cell == "sicell_basic":
+        counts = [sizes["units_n0"], sizes["units_mn1"]]
+        parts = bias + feed + [group("nmos", sizes["unit_n"], counts), group("nmos", sizes["cascode_n_unit"], counts)]
+        parts += [mos("pmos", "bias_p"), mos("pmos", "cascode_p")]
+        parts += switches(1)
+    else:
+        counts_n = [sizes["units_n0"], sizes["units_mn1"], sizes["units_mn2"]]
+        counts_p = [sizes["units_pr"], sizes["units_mp1"], sizes["units_mp2"]]
+        parts = bias + feed + [mos("nmos", "bias_n"), mos("nmos", "cascode_n")]
+        parts += [group("nmos", sizes["unit_n"], counts_n), group("nmos", sizes["cascode_n_unit"], counts_n)]
+        parts += [group("pmos", sizes["unit_p"], counts_p), group("pmos", sizes["cascode_p_unit"], counts_p)]
+        parts += [Mirror(type="pmos", w=sizes["unit_p"][0], l=sizes["unit_p"][1], ratio=f"{sizes['units_inverter_p'] // 2}:{sizes['units_inverter_p'] // 2}"),
+                  Mirror(type="nmos", w=sizes["unit_n"][0], l=sizes["unit_n"][1], ratio=f"{sizes['units_inverter_n'] // 2}:{sizes['units_inverter_n'] // 2}")]
+        parts += [mos("pmos", "cascode_p_unit", sizes["units_inverter_p"])] * 2
+        parts += [mos("nmos", "cascode_n_unit", sizes["units_inverter_n"])] * 2
+        parts += switches(4)
+    return sum(drawn_area_um2(part) for part in parts)
+
+
 # Report
 
 def write_sizes(sizes, path, command):
@@ -436,7 +754,12 @@ def write_sizes(sizes, path, command):
         lines.append(f"{key} = [{w:g}, {l:g}]")
     for key in netlist.COUNT_KEYS:
         lines.append(f"{key} = {sizes[key]}")
-    lines.append(f'pmos_switch = "{sizes["pmos_switch"]}"')
+    for key in netlist.CHOICES:
+        lines.append(f'{key} = "{sizes[key]}"')
+    if sizes["input_stage"] == "common_gate":
+        w, l = sizes["common_gate"]
+        lines.append(f"common_gate = [{w:g}, {l:g}]")
+        lines.append(f'common_gate_bulk = "{sizes["common_gate_bulk"]}"')
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -448,11 +771,25 @@ def table(header, rows):
     return "\n".join(lines + [rule])
 
 
+def input_text(sizes):
+    if sizes["input_stage"] != "common_gate":
+        return "M0's gate"
+    w, l = sizes["common_gate"]
+    return f"common-gate PMOS {w:g}/{l:g} um, gate on vss, bulk on {sizes['common_gate_bulk']}"
+
+
+def verdict(value, limit, greatest):
+    return "met" if (value <= limit if greatest else value >= limit) else "not met"
+
+
 def write_report(results, limits, path, jobs):
     """doc/sizing.rst from one run's results."""
     unit_width, sigma, least_step, sizes = results["unit_width"], results["sigma"], results["least_step"], results["sizes"]
     points, corners, closed = results["points"], results["corners"], results["closed"]
     windows, cascades, samples = results["windows"], results["cascades"], results["samples"]
+    patterns, settling = results["patterns"], results["settling"]
+    half_sigma = results["half_unit_sigmas_mv"]
+    predicted = predict_all(results["analysis_inputs"], half_sigma)
     report = [
         ".. Generated by python3 blocks/sicell/sizing.py. Do not edit: change the script and run it again.",
         "",
@@ -470,10 +807,15 @@ def write_report(results, limits, path, jobs):
         table(["item", "value", "rule"], [
             ["NMOS unit", f"{unit_width:g}/{NMOS_LENGTH_UM:g} um in two half units", f"offset sigma {sigma:.3f} uA predicted, sized for {SIGMA_TARGET_UA} uA (R2)"],
             ["PMOS unit", f"{PMOS_UNIT_UM[0]:g}/{PMOS_UNIT_UM[1]:g} um in two half units", "9 um2 at L = 1.5 um (R2)"],
+            ["bias devices", f"NMOS {sizes['bias_n'][0]:g}/{sizes['bias_n'][1]:g} um, PMOS {sizes['bias_p'][0]:g}/{sizes['bias_p'][1]:g} um",
+             f"{BIAS_AREA} units' area at the units' current density, which takes the bias off the offset sigma"],
             ["cascodes", f"{CASCODE_WIDTH_RATIO}x the memory width, L = {CASCODE_LENGTH_UM:g} um", "T4"],
             ["NMOS cascode bias", f"{sizes['cascode_bias_n'][0]:g}/{sizes['cascode_bias_n'][1]:g} um", f"M0's drain at {DRAIN_TARGET_V} V at tt"],
             ["sampling switches", f"{sizes['switch_n'][0]:g}/{SWITCH_LENGTH_UM:g} um", f"NMOS gate step at least {LEAST_STEP_MV} mV at every corner and input level (S1), least {least_step:.2f} mV"],
             ["PMOS sampler switch", sizes["pmos_switch"], "an NMOS switch on phi1 has the overdrive that a PMOS switch lacks on MpR's gate (R10)"],
+            ["NMOS memory switch", sizes["memory_switch"], MEMORY_SWITCH_RULE],
+            ["PMOS inverter", f"{sizes['units_inverter_p']} half units a side", "off its knee at +10 uA, which holds Mn1's cascode up at ff, 125 C and 1.08 V"],
+            ["input stage", input_text(sizes), "holds iin near the 0.6 V load, where a driving cell's output is flat (S2, T2)"],
         ]),
         "",
         "Operating point at zero input",
@@ -488,6 +830,17 @@ def write_report(results, limits, path, jobs):
              f"{p['mpr_drain_v']:.3f}", f"{p['mp1_drain_v']:.3f}", f"{p['mp2_drain_v']:.3f}",
              f"{p['nmos_switch_overdrive_v']:.3f}", f"{p['pmos_sampler_switch_overdrive_v']:.3f}", f"{p['idd_ua']:.1f}"]
             for name, p in points.items()]),
+        "",
+        "Each margin below is a device's drain-source voltage less the saturation voltage that the",
+        "model reports, at -10, 0 and +10 uA with the switches closed, and the least of the three is",
+        "shown. The model's saturation voltage lies past the knee, so a device a few tens of mV short",
+        "of it still works as a current source with a lower output resistance.",
+        "",
+        table(["condition", "M0 cascode at -10 uA (V)", "least cascode margin (V)", "least mirror margin (V)"], [
+            [name, f"{float(saved['points'][f'{-AMPLITUDE_UA:g}']['xmn0c_margin_v']):.3f}",
+             "{1:.3f} ({0})".format(*least_margin(saved["points"], CASCODES)),
+             "{1:.3f} ({0})".format(*least_margin(saved["points"], MIRRORS))]
+            for name, saved in results["analysis_inputs"].items()]),
         "",
         "Schematic-level figures",
         "-----------------------",
@@ -506,22 +859,83 @@ def write_report(results, limits, path, jobs):
         "Output window and cascade",
         "-------------------------",
         "",
-        "The window is the range of load voltages over which the output at both signal peaks stays",
-        f"within {WINDOW_TOLERANCE_UA} uA of its value at the 0.6 V load. The next cell's input range is",
-        "iin's voltage at the two peaks, which a delay line puts on this cell's output (S2, T2).",
+        "A delay line puts the next cell's iin on this cell's output (S2, T2). The cell's input is a",
+        "common-gate PMOS device with its gate on vss, which holds iin one source-gate voltage up, near",
+        "the 0.6 V load, at the cost of no current. The window is the range of load voltages over which",
+        f"the output at both signal peaks stays within {WINDOW_TOLERANCE_UA} uA of its value at the 0.6 V load. The next",
+        "cell's input range is iin's voltage at the two peaks, and the last column is the largest change",
+        "of this cell's output between the 0.6 V load and either end of that range.",
         "",
-        table(["condition", "window low (V)", "window high (V)", "next iin low (V)", "next iin high (V)", "holds the next input"], [
-            [name, f"{w[0]:.2f}", f"{w[1]:.2f}", f"{w[2]:.3f}", f"{w[3]:.3f}", "yes" if w[0] <= w[2] and w[3] <= w[1] else "no"]
+        table(["condition", "window low (V)", "window high (V)", "next iin low (V)", "next iin high (V)", "output error at the next iin (uA)"], [
+            [name, f"{w[0]:.2f}", f"{w[1]:.2f}", f"{w[2]:.3f}", f"{w[3]:.3f}", f"{w[4]:.3f}"]
             for name, w in windows.items()]),
         "",
-        "Two compensated cells on phi1 and phi2, the second read at the end of its hold in phi1.",
-        "A two-cell chain is inverting, so no HD2 comparison is made on it (T2).",
+        "Two compensated cells on phi1 and phi2, the second read at the end of its hold in phi1, are held",
+        "to the THD and offset limits. A two-cell chain is inverting, so no HD2 comparison is made on it (T2).",
         "",
         table(["condition", "THD (dB)", "HD2 (dBc)", "offset (uA)"], [
-            [name, f"{f['thd_db']:.1f}", f"{f['hd2_dbc']:.1f}", f"{f['offset_ua']:.3f}"] for name, f in cascades.items()]),
+            [name, f"{f['thd_db']:.1f} ({verdict(f['thd_db'], limits['thd'], True)})", f"{f['hd2_dbc']:.1f}",
+             f"{f['offset_ua']:.3f} ({verdict(abs(f['offset_ua']), limits['offset'], True)})"] for name, f in cascades.items()]),
+        "",
+        "Write-and-read pattern, settling and area",
+        "-----------------------------------------",
+        "",
+        "The pattern bench (``benches/pattern.sp``) writes 16 levels from -10 to +10 uA, with full-scale",
+        "jumps and neighbouring levels, and reads each at the end of phi2. Its error is the largest",
+        "difference between a read value and its written value, which holds the offset, the gain error",
+        "and any settling left from the level before. The static HD2 comes from a cubic fit of read",
+        "against written. The basic cell's error is printed only, because it is a reference and not an",
+        "offered memory (T3). The step bench (``benches/step.sp``) takes a full-scale step at a phi1",
+        "rising edge, and the settling time is the larger of the tracking and the hold settling to",
+        "0.1 uA (R8).",
+        "",
+        table(["condition", "pattern error (uA)", "basic pattern error (uA)", "static HD2 (dBc)", "basic static HD2",
+               "static HD2 below basic (dB)", "settling (ns)", "basic settling (ns)"], [
+            [name, f"{f['max_error_ua']:.3f} ({verdict(f['max_error_ua'], limits['pattern'], True)})", f"{f['basic_max_error_ua']:.3f}",
+             f"{f['static_hd2_dbc']:.1f}", f"{f['basic_static_hd2_dbc']:.1f}", f"{f['static_hd2_below_basic_db']:.1f}",
+             f"{settling[name]['settle_ns']:.1f} ({verdict(settling[name]['settle_ns'], limits['settling'], True)})",
+             f"{settling[name]['basic_settle_ns']:.1f}"] for name, f in patterns.items()]),
+        "",
+        "The area below is the sum of the bounding boxes of the library primitives that each cell will",
+        "be drawn from, each in its own guard ring, as ``lizprim`` draws them today. Routing is not in",
+        "it, and a shared ring would take some of it back, so it is an estimate of the layout's size and",
+        "not a figure of the layout.",
+        "",
+        table(["cell", "primitive area (um2)"], [[cell, f"{area:.0f}"] for cell, area in results["areas"].items()]),
+        "",
+        "Hand analysis beside the simulation",
+        "-----------------------------------",
+        "",
+        "``analysis/cft.py`` predicts each figure from inputs that this run measured at the same",
+        "condition: M0's and MpR's transconductance, the gate steps at -10, 0 and +10 uA, Mn1's and",
+        "Mp1's output conductance over current, and each mirror copy's current error against its",
+        "reference with the switches closed. Each pair below is the prediction and then the",
+        "simulated figure.",
+        "",
+        table(["condition", "THD (dB)", "HD2 below basic (dB)", "offset (uA)", "pattern (uA)", "lead (dB)"], [
+            [name, f"{e['thd_db']:.1f} / {corners[name]['thd_db']:.1f}",
+             f"{e['hd2_below_basic_db']:.1f} / {corners[name]['hd2_below_basic_db']:.1f}",
+             f"{e['offset_ua']:.3f} / {corners[name]['offset_ua']:.3f}",
+             f"{e['pattern_ua']:.3f} / {patterns[name]['max_error_ua']:.3f}",
+             f"{e['lead_db']:.1f} / {corners[name]['basic_hd2_dbc'] - closed[name]['basic_hd2_dbc']:.1f}"]
+            for name, e in predicted.items()]),
+        "",
+        "The planted faults of the cell, predicted by the analysis on the same inputs. ratio_1p5 draws",
+        "Mn2 with three half units instead of four, and inverter_reversed moves the PMOS inverter's",
+        "diode connection to its output device, so that iout drives it (R4, R5).",
+        "",
+        table(["condition", "fault", "offset (uA)", "pattern (uA)", "HD2 below basic (dB)", "rows tripped"], [
+            [name, fault, f"{e[f'{fault}_offset_ua']:.3f}", f"{e[f'{fault}_pattern_ua']:.3f}", f"{e[f'{fault}_hd2_below_basic_db']:.1f}",
+             ", ".join(e[f"{fault}_tripped"]) or "none"]
+            for name, e in predicted.items() for fault in FAULTS]),
         "",
         "Over 40 mismatch samples at tt",
         "------------------------------",
+        "",
+        "The simulated samples use the kit's mismatch library with ``.option seed`` 1 to 40. The",
+        "analysis draws 40 samples of its own from the threshold sigma of each device, taken from",
+        f"the simulated pairs of ``devices.toml`` ({half_sigma[0]:.3f} mV for an NMOS half unit and {half_sigma[1]:.3f} mV",
+        "for a PMOS half unit), so the two sets of samples are not the same draws.",
         "",
     ]
     offsets = [f["offset_ua"] for f in samples.values()]
@@ -532,10 +946,12 @@ def write_report(results, limits, path, jobs):
     least_corner, least_corner_gain = worst({name: f["hd2_below_basic_db"] for name, f in nominal.items()}, greatest=False)
     offset_corner, offset_worst = worst({name: abs(f["offset_ua"]) for name, f in nominal.items()})
     supply_corner, supply_worst = worst({name: p["idd_ua"] for name, p in points.items() if name in CORNERS})
+    pattern_corner, pattern_worst = worst({name: f["max_error_ua"] for name, f in patterns.items() if name in CORNERS})
+    settle_corner, settle_worst = worst({name: f["settle_ns"] for name, f in settling.items() if name in CORNERS})
+    cascade_thd_corner, cascade_thd = worst({name: f["thd_db"] for name, f in cascades.items() if name in CORNERS})
+    cascade_offset_corner, cascade_offset = worst({name: abs(f["offset_ua"]) for name, f in cascades.items() if name in CORNERS})
     lead_corner, least_lead = worst({name: f["basic_hd2_dbc"] - closed[name]["basic_hd2_dbc"] for name, f in nominal.items()}, greatest=False)
 
-    def verdict(value, limit, greatest):
-        return "met" if (value <= limit if greatest else value >= limit) else "not met"
     sigma_offset = statistics.pstdev(offsets)
     report += [
         table(["figure", "value", "limit", "margin"], [
@@ -543,6 +959,10 @@ def write_report(results, limits, path, jobs):
             ["worst THD (dB)", f"{worst_thd:.1f} (seed {worst_seed})", f"{limits['thd']:g}", f"{limits['thd'] - worst_thd:.1f}"],
             ["offset sigma (uA)", f"{sigma_offset:.3f}", f"{limits['offset_sigma']:g}", f"{limits['offset_sigma'] - sigma_offset:.3f}"],
             ["offset mean (uA)", f"{statistics.fmean(offsets):.3f}", "", ""],
+            ["least HD2 below basic, predicted (dB)", f"{predicted['tt']['least_hd2_below_basic_db']:.1f}", f"{limits['hd2_below_basic']:g}",
+             f"{predicted['tt']['least_hd2_below_basic_db'] - limits['hd2_below_basic']:.1f}"],
+            ["basic HD2 mismatch term at one sigma, predicted (dBc)", f"{predicted['tt']['basic_hd2_mismatch_dbc']:.1f}", "", ""],
+            ["HD2 mismatch term at one sigma, predicted (dBc)", f"{predicted['tt']['hd2_mismatch_dbc']:.1f}", "", ""],
         ]),
         "",
         "Summary",
@@ -555,22 +975,33 @@ def write_report(results, limits, path, jobs):
             ["hd2_below_basic (dB)", f"{least_corner_gain:.1f}", least_corner, f"{limits['hd2_below_basic']:g}", f"{least_corner_gain - limits['hd2_below_basic']:.1f}"],
             ["offset (uA)", f"{offset_worst:.3f}", offset_corner, f"{limits['offset']:g}", f"{limits['offset'] - offset_worst:.3f}"],
             ["supply_current (uA)", f"{supply_worst:.1f}", supply_corner, f"{limits['supply_current']:g}", f"{limits['supply_current'] - supply_worst:.1f}"],
+            ["settling (ns)", f"{settle_worst:.1f}", settle_corner, f"{limits['settling']:g}", f"{limits['settling'] - settle_worst:.1f}"],
+            ["pattern (uA)", f"{pattern_worst:.3f}", pattern_corner, f"{limits['pattern']:g}", f"{limits['pattern'] - pattern_worst:.3f}"],
+        ]),
+        "",
+        "The cascade, a project row of the design review (S2, T2), held to the same THD and offset limits:",
+        "",
+        table(["row", "worst", "where", "limit", "margin"], [
+            ["cascade thd (dB)", f"{cascade_thd:.1f}", cascade_thd_corner, f"{limits['thd']:g}", f"{limits['thd'] - cascade_thd:.1f}"],
+            ["cascade offset (uA)", f"{cascade_offset:.3f}", cascade_offset_corner, f"{limits['offset']:g}", f"{limits['offset'] - cascade_offset:.3f}"],
         ]),
         "",
         f"The least lead of the basic cell's feedthrough HD2 over its conductance HD2 is {least_lead:.1f} dB, at {lead_corner}.",
         "",
         "At the crossings, which are outside the specification's corners:",
         "",
-        table(["condition", "THD (dB)", "HD2 below basic (dB)", "offset (uA)"], [
+        table(["condition", "THD (dB)", "HD2 below basic (dB)", "offset (uA)", "pattern (uA)", "settling (ns)", "cascade THD (dB)", "cascade offset (uA)"], [
             [name, f"{corners[name]['thd_db']:.1f} ({verdict(corners[name]['thd_db'], limits['thd'], True)})",
              f"{corners[name]['hd2_below_basic_db']:.1f} ({verdict(corners[name]['hd2_below_basic_db'], limits['hd2_below_basic'], False)})",
-             f"{corners[name]['offset_ua']:.3f} ({verdict(abs(corners[name]['offset_ua']), limits['offset'], True)})"]
+             f"{corners[name]['offset_ua']:.3f} ({verdict(abs(corners[name]['offset_ua']), limits['offset'], True)})",
+             f"{patterns[name]['max_error_ua']:.3f} ({verdict(patterns[name]['max_error_ua'], limits['pattern'], True)})",
+             f"{settling[name]['settle_ns']:.1f} ({verdict(settling[name]['settle_ns'], limits['settling'], True)})",
+             f"{cascades[name]['thd_db']:.1f} ({verdict(cascades[name]['thd_db'], limits['thd'], True)})",
+             f"{cascades[name]['offset_ua']:.3f} ({verdict(abs(cascades[name]['offset_ua']), limits['offset'], True)})"]
             for name in CROSSINGS]),
         "",
         f"The run took {results['seconds']:.0f} s with {jobs} ngspice runs at a time.",
         "",
-        "Not covered yet: settling, the write-and-read pattern test, area, and a predicted figure",
-        "from ``analysis/cft.py`` beside each simulated one.",
         "",
     ]
     Path(path).write_text("\n".join(report))
@@ -602,8 +1033,7 @@ def main(argv=None):
         nmos_entry = pairs[("nmos", 8.0, 3.0)]
         pmos_entry = pairs[("pmos", 6.0, 3.0)]
         unit_width = nmos_unit_width(nmos_entry, pmos_entry)
-        sigma = predicted_sigma_ua(relative_sigma(nmos_entry, unit_width * NMOS_LENGTH_UM),
-                                   relative_sigma(pmos_entry, PMOS_UNIT_UM[0] * PMOS_UNIT_UM[1]))
+        sigma = unit_sigma_ua(nmos_entry, pmos_entry, unit_width)
 
         conditions = CORNERS + CROSSINGS
         with ThreadPoolExecutor(args.jobs) as pool:
@@ -615,14 +1045,24 @@ def main(argv=None):
                 return dict(zip(names, pool.map(lambda name: function(work / f"{prefix}_{name}", sizes, name, **options), names)))
 
             points = each(operating_point, "op", conditions)
+            pairs = [(name, level) for name in conditions for level in LEVELS]
+            level_points = list(pool.map(lambda pair: operating_point(work / f"op_{pair[0]}_{pair[1]:g}", sizes, *pair), pairs))
+            level_steps = list(pool.map(lambda pair: steps(work / f"steps_{pair[0]}_{pair[1]:g}", sizes, *pair), pairs))
             corners = each(fft_run, "fft", conditions)
             closed = each(fft_run, "closed", conditions, closed=True)
             windows = each(output_window, "window", conditions)
-            cascades = each(cascade_run, "cascade", ["tt", CASCADE_CONDITION])
+            cascades = each(cascade_run, "cascade", conditions)
+            patterns = each(bench_run, "pattern", conditions, name="pattern")
+            settling = each(bench_run, "step", conditions, name="step")
             samples = dict(zip(SEEDS, pool.map(
                 lambda seed: fft_run(work / f"fft_seed{seed}", sizes, "tt_mismatch", f".option seed={seed}\n"), SEEDS)))
-        results = {"unit_width": unit_width, "sigma": sigma, "least_step": least_step, "sizes": sizes, "points": points,
+        sigmas = (half_unit_sigma_mv(nmos_entry, sizes["unit_n"]), half_unit_sigma_mv(pmos_entry, sizes["unit_p"]))
+        inputs = {name: {"points": {f"{level:g}": figures for (where, level), figures in zip(pairs, level_points) if where == name},
+                         "steps": {f"{level:g}": figures for (where, level), figures in zip(pairs, level_steps) if where == name}}
+                  for name in conditions}
+        results = {"unit_width": unit_width, "analysis_inputs": inputs, "half_unit_sigmas_mv": sigmas, "sigma": sigma, "least_step": least_step, "sizes": sizes, "points": points,
                    "corners": corners, "closed": closed, "windows": windows, "cascades": cascades,
+                   "patterns": patterns, "settling": settling, "areas": {cell: primitive_area(sizes, cell) for cell in ("sicell", "sicell_basic")},
                    "samples": {str(seed): figures for seed, figures in samples.items()}, "seconds": time.monotonic() - started}
         (work / "results.json").write_text(json.dumps(results, indent=1))
     except (SizingError, ValueError, KeyError) as error:

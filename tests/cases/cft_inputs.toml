@@ -8,10 +8,13 @@
 # gate voltage when the switch opens (after minus before, as the dv bench prints them),
 # at zero input. An NMOS switch gives a negative step and a PMOS switch a positive one.
 # dv_n_slope and dv_p_slope are the change of each step per volt of M0's gate voltage
-# change (mV per mV).
+# change (mV per mV). dv_n_mv is the compensated cell's Mn1 step. The basic cell takes the
+# same step unless basic_dv_n_mv and basic_dv_n_slope give its own (both or neither), and
+# Mn2 takes exactly half of it unless dv_n2_ratio gives 2 dV_Mn2 / dV_Mn1.
 #
-# drain_mv gives, for each mirror copy, its drain voltage minus its reference's drain
-# voltage as c0 + c1 x + c2 x^2 with x = i/I, in mV. Only lambda times this enters, so a
+# drain_mv gives, for each mirror copy, its drain-source voltage minus its reference's
+# as c0 + c1 x + c2 x^2 with x = i/I, in mV. That is the drain voltage difference for an
+# NMOS copy and its negative for a PMOS copy. Only lambda times this enters, so a
 # current dependence of lambda near the knee is folded into c1 and c2. The basic cell
 # has basic_mn1 (against M0) and basic_mp1 (the fixed source against the bias
 # reference). The compensated cell has mn1 and mn2 (against M0), mp1 and mp2 (against
@@ -20,7 +23,17 @@
 # vgs_n_v and vsg_p_v are a memory device's gate voltages at the bias current. They set
 # the current of an inverter that is driven from iout (the inverter_reversed faults).
 #
-# These numbers are plausible starting values for 8/3 um NMOS units, not simulation results.
+# sigma_vt_n_mv and sigma_vt_p_mv are the threshold sigmas of one NMOS half unit (4.5/3 um)
+# and one PMOS half unit (3/1.5 um) of the current sizing, and a device of k half units has
+# sigma over sqrt(k). Each is the sigma_dvt of a simulated pair in blocks/sicell/devices.toml
+# (the pair's current sigma over its gm/Id), over sqrt(2) for one device and scaled to the
+# half unit's area: 1.213 mV of the 8/3 um NMOS pair gives 1.213 / sqrt(2) * sqrt(24 / 13.5),
+# and 1.873 mV of the 3/1.5 um PMOS pair gives 1.873 / sqrt(2). These fold the current
+# factor, dw and dl into the threshold, so they stand 8 % (NMOS) and 28 % (PMOS) above the
+# kit's A_VT alone.
+#
+# These numbers are plausible starting values for 8/3 um NMOS units, not simulation results,
+# except the sigmas. tests/cases/cft_sizing.toml holds simulated inputs of the current sizing.
 
 [common]
 bias_ua = 20.0
@@ -29,6 +42,8 @@ vdd_v = 1.2
 load_v = 0.6
 lambda_n = 0.08
 lambda_p = 0.12
+sigma_vt_n_mv = 1.144
+sigma_vt_p_mv = 1.324
 
 [common.drain_mv]
 basic_mn1 = [3.0, -8.0, 4.0]

@@ -18,9 +18,10 @@ cascode_p_unit = [12.0, 1.0]
 cascode_n = [40.0, 1.0]
 cascode_p = [24.0, 1.0]
 cascode_bias_source_p = [1.5, 1.5]
-cascode_bias_source_n = [2.5, 3.0]
 cascode_bias_n = [1.205, 3.0]
 cascode_bias_p = [1.0, 3.0]
 switch_n = [2.8, 0.13]
 switch_p = [2.8, 0.13]
 pmos_switch = "nmos"
+memory_switch = "nmos"
+input_stage = "diode"

@@ -12,10 +12,12 @@ lizprim is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS p
 | `make lvs-klayout` | compares every swept layout with its kit-form netlist (`build/cdl`, with M and C lines, which the kit's deck needs) using the kit's own KLayout LVS runner, and fails on any cell that neither passes nor has an `lvs-klayout:` row in `signoff/pending` |
 | `make sweep-random SEED=n` | draws a random set of legal points into `build/random/n`, checks them and prints a score for each check, outside CI and never as a gate |
 | `python -m lizprim draw KIND --param value ... -o DIR` | draws one point into `DIR/gds`, `DIR/spice`, `DIR/cdl` and `DIR/lef`, or exits non-zero with the rule that refuses it |
-| `python3 analysis/cft.py tests/cases/cft_inputs.toml` | prints the hand analysis of both memory cells per corner (DC error, HD2 and HD3 split into the feedthrough and the conductance terms) and what each planted fault of the cell does to the thd, hd2_below_basic, offset and pattern rows |
+| `python3 analysis/cft.py tests/cases/cft_inputs.toml` | prints the hand analysis of both memory cells per corner (DC error, HD2 and HD3 split into the feedthrough and the conductance terms), what each planted fault of the cell does to the thd, hd2_below_basic, offset and pattern rows, and the threshold-mismatch term of HD2 of each cell at one sigma with the least HD2 improvement over 40 drawn samples (`--seed`) |
 | `python3 blocks/sicell/devices.py --work DIR` | regenerates `blocks/sicell/devices.toml`, the device data of the sizing study, from ngspice runs of the kit models at every corner and crossing, with 100 mismatch seeds per pair (about 40 s at 3 runs); `--quick` runs tt only |
 | `python3 blocks/sicell/netlist.py SIZES.toml -o DIR` | writes plain ngspice netlists of the compensated cell and the basic cell from a file of sizes |
 | `python3 benches/fft.py RECORD --samples 128` | the fft bench's post script: THD, HD2 and HD3 of both cells and the HD2 improvement from a wrdata record |
+| `python3 benches/pattern.py RECORD` | the pattern bench's post script: the largest write-and-read error and the static HD2 of both cells from a wrdata record of the input and both outputs |
+| `python3 benches/step.py RECORD` | the step bench's post script: the tracking and hold settling to 0.1 uA of both cells from a wrdata record |
 | `make sizing` | rewrites `blocks/sicell/sizing.toml` and `doc/sizing.rst` from the device data and schematic-level runs of both memory cells, outside CI |
 | `make lock` | copies the locked specification into `signoff/` (never run by CI) |
 
@@ -48,7 +50,9 @@ Each MOS lies in a closed guard ring of its own type by default. With `ring` off
 
 ## Memory cells
 
-The memory cells are being sized. `make sizing` runs `blocks/sicell/sizing.py`, which chooses every width, length and unit count from the kit's device data in `blocks/sicell/devices.toml`, writes them to `blocks/sicell/sizing.toml`, simulates plain ngspice netlists of both cells from `blocks/sicell/netlist.py` at the five corners and over 40 mismatch samples, and writes the results to `doc/sizing.rst`. It takes about a quarter of an hour and is not part of CI.
+The memory cells are being sized. `make sizing` runs `blocks/sicell/sizing.py`, which chooses every width, length and unit count from the kit's device data in `blocks/sicell/devices.toml`, writes them to `blocks/sicell/sizing.toml`, simulates plain ngspice netlists of both cells from `blocks/sicell/netlist.py` at the five corners, the two crossings and over 40 mismatch samples, and writes the results to `doc/sizing.rst` beside the figures that `analysis/cft.py` predicts from the same run. It takes about half an hour and is not part of CI.
+
+The benches that the sizing study runs are plain decks under `benches/` with their post scripts: the pattern bench (`pattern.sp`, the write-and-read error and the static HD2 of both cells), the step bench (`step.sp`, settling) and the start-up bench (`startup.sp`, both cells from a power-up ramp). pytest runs each once at tt, and the start-up bench also at ss and at ss, -40 C and 1.08 V.
 
 `analysis/cft.py` holds the hand analysis of "New Current Memory Cell with Clock-feedthrough Reduction Scheme" (sections II and III) and its extensions to n units, a signal-dependent step and channel-length modulation. `benches/dv.sp` measures the memory gate steps at switch opening with reltol = 1e-6 and vntol = 1 nV, and pytest holds the analysis's zero-input error of the basic cell to the bench's within 20 %. The tests run on the plan's starting sizes in `tests/cases/sicell_sizes.toml`, so that a new sizing run does not move them.
 
