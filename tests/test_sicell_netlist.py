@@ -64,6 +64,36 @@ def test_pmos_sampler_switch_follows_its_kind(sizes, kind, names):
     assert {name for name in found if name.startswith("XMSMP1")} == names
 
 
+@pytest.mark.parametrize("bulk, well", [("vdd", "vdd"), ("source", "iin")])
+def test_common_gate_input_sits_between_iin_and_m0(sizes, bulk, well):
+    varied = dict(sizes, input_stage="common_gate", common_gate=(30.0, 0.5), common_gate_bulk=bulk)
+    for text in (netlist.sicell(varied), netlist.sicell_basic(varied)):
+        found = devices(text)
+        assert found["XMPIN"][0] == ("g0", "vss", "iin", well)
+        assert found["XMN0"][0][1] == "g0" and found["XMN0C"][0][0] == "g0"
+        assert found["XMPFC"][0][0] == "iin"
+        assert found["XMSMN1N"][0][0] == "g0"
+
+
+def test_diode_input_has_no_common_gate_device(sizes):
+    found = devices(netlist.sicell(sizes))
+    assert "XMPIN" not in found
+    assert found["XMN0"][0][1] == "iin" and found["XMSMN1N"][0][0] == "iin"
+
+
+def test_transmission_gate_memory_switch(sizes):
+    found = devices(netlist.sicell(dict(sizes, memory_switch="tgate")))
+    assert {name for name in found if name.startswith("XMSMN")} == {"XMSMN1N", "XMSMN1P", "XMSMN2N", "XMSMN2P"}
+    assert found["XMSMN1P"][0] == ("iin", "phi1b", "gmn1", "vdd")
+
+
+def test_pmos_cascode_sink_copies_the_nmos_cascode_diode(sizes):
+    # A sink on vbn closes a loop through vcp that can hold the whole bias at zero current
+    found = devices(netlist.sicell(sizes))
+    assert found["XMNCP"][0] == ("vcp", "vcn", "vss", "vss")
+    assert found["XMNCP"][1:] == found["XMNCG"][1:]
+
+
 @pytest.mark.parametrize("change, words", [
     (lambda text: text.replace("unit_n = [5.0, 3.0]\n", ""), "unit_n must be [w, l]"),
     (lambda text: text.replace("unit_n = [5.0, 3.0]", "unit_n = [5.0]"), "unit_n must be [w, l]"),
@@ -72,8 +102,14 @@ def test_pmos_sampler_switch_follows_its_kind(sizes, kind, names):
     (lambda text: text.replace("units_mn2 = 4", "units_mn2 = 3.5"), "units_mn2 must be a whole number"),
     (lambda text: text.replace('pmos_switch = "nmos"', 'pmos_switch = "cmos"'), "pmos_switch must be one of"),
     (lambda text: text + "extra = 1\n", "unknown entries extra"),
+    (lambda text: text.replace('memory_switch = "nmos"', 'memory_switch = "pmos"'), "memory_switch must be one of"),
+    (lambda text: text.replace('input_stage = "diode"', 'input_stage = "common_gate"'), "common_gate must be [w, l]"),
+    (lambda text: text.replace('input_stage = "diode"', 'input_stage = "common_gate"\ncommon_gate = [30.0, 0.5]\ncommon_gate_bulk = "well"'),
+     "common_gate_bulk must be one of"),
+    (lambda text: text + "common_gate = [30.0, 0.5]\n", "unknown entries common_gate"),
     (lambda text: text.replace("unit_n = [5.0, 3.0]", "unit_n = [5.0, 3.0"), "is not TOML"),
-], ids=["missing", "short", "zero", "no-units", "fraction", "switch", "unknown", "garbled"])
+], ids=["missing", "short", "zero", "no-units", "fraction", "switch", "unknown", "memory-switch", "no-common-gate",
+        "common-gate-bulk", "common-gate-on-a-diode-input", "garbled"])
 def test_bad_sizes_refused(change, words, cases, tmp_path):
     path = tmp_path / "sizes.toml"
     path.write_text(change((cases / "sicell_sizes.toml").read_text()))

@@ -62,7 +62,8 @@ def gate_node(sizes):
 
 
 def input_stage(sizes):
-    """M0, the cascoded input diode, fed with the bias current by a cascoded pmos source."""
+    """M0, the cascoded input diode, fed with the bias current by a cascoded pmos source, and the
+    common-gate input device between iin and M0 where the sizes ask for one."""
     gate = gate_node(sizes)
     lines = [
         "* input diode M0 and its feed",
@@ -73,7 +74,7 @@ def input_stage(sizes):
         # The gate sits on vss, so iin rests one source-gate voltage up, near the 0.6 V
         # that a driving cell's output wants (S2, T2). It carries I + i, never less than 10 uA.
         bulk = "iin" if sizes["common_gate_bulk"] == "source" else "vdd"
-        lines += ["* common-gate input device", device("MPCG_IN", gate, "vss", "iin", bulk, PMOS, sizes["common_gate"])]
+        lines += ["* common-gate input device", device("MPIN", gate, "vss", "iin", bulk, PMOS, sizes["common_gate"])]
     lines += [
         device("MN0C", gate, "vcn", "n0", "vss", NMOS, sizes["cascode_n_unit"], sizes["units_n0"]),
         device("MN0", "n0", gate, "vss", "vss", NMOS, sizes["unit_n"], sizes["units_n0"]),
