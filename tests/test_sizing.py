@@ -155,6 +155,7 @@ def results_of(thd_at=None):
         predicted.update({f"{fault}_offset_ua": -9.6, f"{fault}_pattern_ua": 14.5, f"{fault}_hd2_below_basic_db": 12.0,
                           f"{fault}_tripped": ["offset", "pattern"]})
     margins = {f"{instance}_margin_v": 0.1 for instance in sizing.CASCODES + sizing.MIRRORS}
+    margins.update(m0_gate_cap_f=0.9e-12, m0_gm_s=2e-4)
     settling = {"settle_ns": 26.0, "track_settle_ns": 26.0, "hold_settle_ns": 8.0, "basic_settle_ns": 9.0}
     conditions = sizing.CORNERS + sizing.CROSSINGS
     corners = {name: dict(figures) for name in conditions}
@@ -324,3 +325,21 @@ def test_analysis_with_no_output_conductance_fails(monkeypatch):
     saved["points"]["0"]["lambda_n"] = 0.0
     with pytest.raises(sizing.SizingError, match="output conductance is not positive"):
         sizing.predict_all({"tt": saved}, SAVED["sigmas_mv"])
+
+
+def test_predicted_supply_by_hand():
+    # 20 uA in ibias's diode, the NMOS reference's feed, M0's feed and MpR, 5 uA in each cascode gate
+    # branch, 60 uA in Mp1 and Mp2, and 20 uA in each side of the PMOS inverter
+    sizes = sizing.sizes_from(10.0, 4.5, (1.1, 3.0))
+    assert sizing.predicted_supply_ua(sizes, "sicell") == pytest.approx(20 + 20 + 10 + 20 + 20 + 60 + 40)
+    assert sizing.predicted_supply_ua(sizes, "sicell_basic") == pytest.approx(20 + 20 + 10 + 20 + 20)
+
+
+def test_predicted_settling_by_hand():
+    # 1 pF over 0.2 mS is 5 ns, and 0.1 uA of a 20 uA step takes ln(200) of them
+    assert sizing.predicted_settle_ns({"m0_gate_cap_f": 1e-12, "m0_gm_s": 2e-4}) == pytest.approx(5 * 5.2983, rel=1e-4)
+
+
+def test_predicted_settling_on_saved_inputs():
+    # The run that saved them simulated 31.9 ns at tt, so the hand figure must land within a factor of 2
+    assert 16 < sizing.predicted_settle_ns(SAVED["tt"]["points"]["0"]) < 64

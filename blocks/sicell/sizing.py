@@ -268,6 +268,7 @@ NODES = {
 # conductance over current of Mn1 and Mp1, which is the analysis's lambda
 DEVICE_FIGURES = {
     "m0_gm_s": "@n.x1.xmn0.nsg13_lv_nmos[gm]", "mpr_gm_s": "@n.x1.xmpr.nsg13_lv_pmos[gm]",
+    "m0_gate_cap_f": " + ".join(f"@n.x1.{name}.nsg13_lv_nmos[cgg]" for name in ("xmn0", "xmn1", "xmn2")),
     "lambda_n": "@n.x1.xmn1.nsg13_lv_nmos[gds] / @n.x1.xmn1.nsg13_lv_nmos[ids]",
     "lambda_p": "@n.x1.xmp1.nsg13_lv_pmos[gds] / abs(@n.x1.xmp1.nsg13_lv_pmos[ids])",
     "basic_m0_drain_v": "v(x2.n0)", "basic_mn1_drain_v": "v(x2.dmn1)",
@@ -648,6 +649,27 @@ def analysis_corner(analysis, name, points, gate_steps, sigmas):
         sigma_vt_n=sigmas[0] * 1e-3, sigma_vt_p=sigmas[1] * 1e-3)
 
 
+def predicted_supply_ua(sizes, cell):
+    """The supply current at zero input, counted branch by branch from the mirror ratios."""
+    def ratio(key):
+        w, l = sizes[key]
+        return (w / l) / (sizes["bias_p"][0] / sizes["bias_p"][1])
+
+    # ibias's diode, the NMOS reference's feed, both cascode gate branches and M0's feed
+    branches = 1 + 1 + 2 * ratio("cascode_bias_source_p") + 1
+    if cell == "sicell_basic":
+        return BIAS_UA * (branches + 1)
+    mn1 = sizes["units_mn1"] / sizes["units_n0"]
+    samplers = (sizes["units_mp1"] + sizes["units_mp2"]) / sizes["units_pr"]
+    return BIAS_UA * (branches + 1 + samplers + 2 * mn1)
+
+
+def predicted_settle_ns(point, step_ua=2 * AMPLITUDE_UA, band_ua=0.1):
+    """Tracking settling of M0's gate node to the band: ln(step / band) time constants of its
+    capacitance, M0, Mn1 and Mn2 with the switches closed, over M0's transconductance."""
+    return point["m0_gate_cap_f"] / point["m0_gm_s"] * math.log(step_ua / band_ua) * 1e9
+
+
 def predictions(analysis, corner, with_mismatch=False):
     """The analysis's figures of one condition, in the report's names."""
     limits = analysis.read_limits()
@@ -906,18 +928,21 @@ def write_report(results, limits, path, jobs):
         "Hand analysis beside the simulation",
         "-----------------------------------",
         "",
-        "``analysis/cft.py`` predicts each figure from inputs that this run measured at the same",
-        "condition: M0's and MpR's transconductance, the gate steps at -10, 0 and +10 uA, Mn1's and",
+        "``analysis/cft.py`` predicts the first five figures from inputs that this run measured at the",
+        "same condition: M0's and MpR's transconductance, the gate steps at -10, 0 and +10 uA, Mn1's and",
         "Mp1's output conductance over current, and each mirror copy's current error against its",
-        "reference with the switches closed. Each pair below is the prediction and then the",
-        "simulated figure.",
+        "reference with the switches closed. The supply is counted branch by branch from the mirror",
+        "ratios, and the settling is ln(200) time constants of M0's gate node, its capacitance over",
+        "M0's transconductance. Each pair below is the prediction and then the simulated figure.",
         "",
-        table(["condition", "THD (dB)", "HD2 below basic (dB)", "offset (uA)", "pattern (uA)", "lead (dB)"], [
+        table(["condition", "THD (dB)", "HD2 below basic (dB)", "offset (uA)", "pattern (uA)", "lead (dB)", "supply (uA)", "settling (ns)"], [
             [name, f"{e['thd_db']:.1f} / {corners[name]['thd_db']:.1f}",
              f"{e['hd2_below_basic_db']:.1f} / {corners[name]['hd2_below_basic_db']:.1f}",
              f"{e['offset_ua']:.3f} / {corners[name]['offset_ua']:.3f}",
              f"{e['pattern_ua']:.3f} / {patterns[name]['max_error_ua']:.3f}",
-             f"{e['lead_db']:.1f} / {corners[name]['basic_hd2_dbc'] - closed[name]['basic_hd2_dbc']:.1f}"]
+             f"{e['lead_db']:.1f} / {corners[name]['basic_hd2_dbc'] - closed[name]['basic_hd2_dbc']:.1f}",
+             f"{predicted_supply_ua(sizes, 'sicell'):.1f} / {points[name]['idd_ua']:.1f}",
+             f"{predicted_settle_ns(results['analysis_inputs'][name]['points']['0']):.1f} / {settling[name]['settle_ns']:.1f}"]
             for name, e in predicted.items()]),
         "",
         "The planted faults of the cell, predicted by the analysis on the same inputs. ratio_1p5 draws",
