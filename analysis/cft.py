@@ -35,7 +35,9 @@ REFERENCES = {
     "inverter_p": ("inverter_p_copy", "inverter_p_diode"),
     "inverter_n": ("inverter_n_copy", "inverter_n_diode"),
 }
-# Type and half units of each transistor, as sizing.toml draws them (M0:Mn1:Mn2 = 2:2:4)
+# Type and half units of each transistor (M0:Mn1:Mn2 = 2:2:4). sizing.toml draws both inverters in
+# four half units, and a mirror pair scaled together keeps its current error per sample, so the
+# inverters stay at two here.
 TRANSISTORS = {
     "m0": ("n", 2), "mn1": ("n", 2), "mn2": ("n", 4),
     "inverter_n_diode": ("n", 2), "inverter_n_copy": ("n", 2),
@@ -384,8 +386,8 @@ def model(cell):
     """Coefficients of the output current as a polynomial in s = sqrt(1 + x), as one function of
     PARAMETERS. Every term of both cells is a polynomial in s, so the series and the exact
     waveform both come from these few coefficients."""
-    # Terms are grouped here term by term, because Poly and collect take several times as long on the
-    # thousand-odd terms that the threshold offsets bring
+    # Terms are sorted into powers of s one at a time, because Poly and collect take several times
+    # as long on the thousand-odd terms that the threshold offsets bring
     groups = {}
     for term in sp.Add.make_args(sp.expand(output(cell).subs(x, s**2 - 1))):
         coefficient, power = term.as_independent(s, as_Add=False)
