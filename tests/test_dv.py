@@ -1,7 +1,3 @@
-import importlib.util
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,32 +6,18 @@ import pytest
 ROOT = Path(__file__).parent.parent
 sys.path.insert(0, str(ROOT / "blocks" / "sicell"))
 
-import netlist  # noqa: E402
-from sizing import read_figures  # noqa: E402
+from sizing import load_analysis, read_figures  # noqa: E402
 
-specification = importlib.util.spec_from_file_location("cft", ROOT / "analysis" / "cft.py")
-cft = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(cft)
+cft = load_analysis()
 
-KIT = "ihp-sg13g2"
 BIAS = 20e-6
 LEVELS = ["_m10", "_m5", "", "_p5", "_p10"]
 NAMES = ["gm_n_us", "cell_dv_n1_mv", "cell_dv_n2_mv"] + [f"{figure}{level}" for level in LEVELS for figure in ("dv_n_mv", "dv_p_mv", "basic_error_ua")]
 
 
 @pytest.fixture(scope="module")
-def dv(tmp_path_factory, cases):
-    folder = tmp_path_factory.mktemp("dv")
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    shutil.copy(Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    assert netlist.main([str(cases / "sicell_sizes.toml"), "-o", str(folder)]) == 0
-    shutil.copy(ROOT / "benches" / "dv.sp", folder)
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "dv.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return read_figures(run.stdout, NAMES)
+def dv(tmp_path_factory, run_bench):
+    return read_figures(run_bench(tmp_path_factory.mktemp("dv"), "dv.sp"), NAMES)
 
 
 def predicted_error_ua(figures):

@@ -1,7 +1,5 @@
 import math
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,11 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "pattern.py"
 DECK = ROOT / "benches" / "pattern.sp"
-sys.path.insert(0, str(ROOT / "blocks" / "sicell"))
 
-import netlist  # noqa: E402
-
-KIT = "ihp-sg13g2"
 NAMES = ["max_error_ua", "basic_max_error_ua", "static_hd2_dbc", "basic_static_hd2_dbc", "static_hd2_below_basic_db"]
 PERIOD = 1e-6
 LEAD = 8
@@ -240,17 +234,9 @@ def test_deck_has_the_lines_that_the_sizing_script_substitutes():
 
 
 @pytest.fixture(scope="module")
-def deck_figures(tmp_path_factory, cases):
+def deck_figures(tmp_path_factory, run_bench):
     folder = tmp_path_factory.mktemp("pattern")
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    shutil.copy(Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    assert netlist.main([str(cases / "sicell_sizes.toml"), "-o", str(folder)]) == 0
-    shutil.copy(DECK, folder)
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    simulation = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, env=environment, capture_output=True, text=True, timeout=300)
-    assert simulation.returncode == 0, simulation.stdout[-2000:] + simulation.stderr[-2000:]
+    run_bench(folder, DECK.name)
     return figures(folder / "pattern.txt")
 
 
