@@ -159,27 +159,40 @@ def measure(arguments):
     return figures
 
 
+def held_options(parser, samples, instant_ns, lead_periods, spectrum=True):
+    """The options of the held samples, which fft.py, cascade.py and offset.py share."""
+    parser.add_argument("--samples", type=int, default=samples, help="held samples (an FFT takes 128 in the short form, 512 in the long form)")
+    if spectrum:
+        parser.add_argument("--cycles", type=int, default=13, help="signal cycles in the held samples")
+    parser.add_argument("--period-ns", type=float, default=1000.0, help="clock period")
+    parser.add_argument("--instant-ns", type=float, default=instant_ns, help="sampling instant within each period")
+    parser.add_argument("--lead-periods", type=int, default=lead_periods, help="periods before the first held sample")
+    if spectrum:
+        parser.add_argument("--floor", type=float, default=1e-9, help="least fundamental amplitude, in the record's unit (A)")
+
+
+def check_held(parser, arguments):
+    spectrum = hasattr(arguments, "cycles")
+    least = 2 if spectrum else 1
+    if arguments.samples < least or (spectrum and arguments.cycles < 1) or arguments.lead_periods < 0:
+        parser.error(f"--samples must be at least {least}{', --cycles at least 1' if spectrum else ''} and --lead-periods at least 0")
+    if not arguments.period_ns > 0 or not 0 <= arguments.instant_ns < arguments.period_ns:
+        parser.error("--instant-ns must lie within one positive --period-ns")
+    if spectrum and not arguments.floor > 0:
+        parser.error("--floor must be positive")
+
+
 def parse(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", help="wrdata file of the two output currents")
-    parser.add_argument("--samples", type=int, default=128, help="held samples in the FFT (128 short form, 512 long form)")
-    parser.add_argument("--cycles", type=int, default=13, help="signal cycles in the held samples")
-    parser.add_argument("--period-ns", type=float, default=1000.0, help="clock period")
-    parser.add_argument("--instant-ns", type=float, default=940.0, help="sampling instant within each period")
-    parser.add_argument("--lead-periods", type=int, default=8, help="periods before the first held sample")
+    held_options(parser, samples=128, instant_ns=940.0, lead_periods=8)
     parser.add_argument("--cell-column", type=int, default=2, help="1-based value column of the compensated cell")
     parser.add_argument("--basic-column", type=int, default=4, help="1-based value column of the basic cell")
-    parser.add_argument("--floor", type=float, default=1e-9, help="least fundamental amplitude, in the record's unit (A)")
     arguments = parser.parse_args(argv)
 
-    if arguments.samples < 2 or arguments.cycles < 1 or arguments.lead_periods < 0:
-        parser.error("--samples must be at least 2, --cycles at least 1 and --lead-periods at least 0")
-    if not arguments.period_ns > 0 or not 0 <= arguments.instant_ns < arguments.period_ns:
-        parser.error("--instant-ns must lie within one positive --period-ns")
+    check_held(parser, arguments)
     if arguments.cell_column == arguments.basic_column:
         parser.error("--cell-column and --basic-column name the same column")
-    if not arguments.floor > 0:
-        parser.error("--floor must be positive")
     return arguments
 
 

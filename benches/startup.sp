@@ -1,12 +1,11 @@
 Start of both memory cells from a power-up ramp
 .lib cornerMOSlv.lib mos_tt
-.temp 27
 .param vdd=1.2
 * Both cells come from blocks/sicell/netlist.py, written into the run folder. Every node starts at
 * zero, and the supply, the bias current, the load and phi1 ramp up together over 1 us.
 
-.include sicell.spice
-.include sicell_basic.spice
+.include ../build/xschem/sicell.spice
+.include ../build/xschem/sicell_basic.spice
 
 * supply, bias and clock ramps
 Vdd1 vdd1 0 PWL(0 0 1u {vdd})

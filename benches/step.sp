@@ -1,17 +1,16 @@
 Settling of both memory cells after a full-scale input step
 .lib cornerMOSlv.lib mos_tt
-.temp 27
 .param vdd=1.2
-* Both cells come from blocks/sicell/netlist.py, written into the run folder. The clock
-* edges begin at 0 and 450 ns of each 1000 ns period, and the input steps at 3 us, where
-* phi1 rises, after three periods at -10 uA.
+* The clock edges begin at 0 and 450 ns of each 1000 ns period, and the input steps at 3 us,
+* where phi1 rises, after three periods at -10 uA.
 
-.include sicell.spice
-.include sicell_basic.spice
+.include ../build/xschem/sicell.spice
+.include ../build/xschem/sicell_basic.spice
 
 * supply and clocks
 Vdd vdd 0 {vdd}
-* phi1 starts high, so that the operating point at t = 0 has the memories connected
+* The PULSE sources put a breakpoint at every clock edge. phi1 starts high, so that the
+* operating point at t = 0 has the memories connected.
 Vphi phi1 0 PULSE({vdd} 0 450n 100p 100p 549.9n 1u)
 Vphib phi1b 0 PULSE(0 {vdd} 450n 100p 100p 549.9n 1u)
 

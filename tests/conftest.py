@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -11,6 +12,9 @@ from lizprim.__main__ import build, main, read_sweep
 sys.path.insert(0, str(Path(__file__).parent.parent / "blocks" / "sicell"))
 
 import netlist  # noqa: E402
+
+# A bench deck includes the schematics' netlists, as signoff requires of a deck
+LOCAL_INCLUDE = re.compile(r"^\.include \.\./build/xschem/(sicell(?:_basic)?\.spice)$", re.M)
 
 
 @pytest.fixture(scope="session")
@@ -37,15 +41,16 @@ def sweep_build(tmp_path_factory, sweep_file):
 
 @pytest.fixture(scope="session")
 def run_bench(cases):
-    """Run one of benches/*.sp, or its text as given, on both cells written from sicell_sizes.toml,
-    with one text replacement in both netlists where asked, and give ngspice's output."""
-    def run(folder, name, text=None, change=None):
+    """Run one of benches/*.sp, or its text as given, on both cells written from sicell_sizes.toml or
+    the sizes given, with one text replacement in both netlists where asked, and give ngspice's output.
+    The deck's includes of build/xschem are pointed at the netlists written into the run folder."""
+    def run(folder, name, text=None, change=None, sizes=None):
         assert shutil.which("ngspice"), "ngspice is not on PATH"
         root = os.environ.get("PDK_ROOT")
         assert root, "PDK_ROOT is not set"
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-        sizes = netlist.read_sizes(cases / "sicell_sizes.toml")
+        sizes = netlist.read_sizes(cases / "sicell_sizes.toml" if sizes is None else sizes)
         cells = {"sicell": netlist.sicell(sizes), "sicell_basic": netlist.sicell_basic(sizes)}
         for cell, netlist_text in cells.items():
             if change:
@@ -53,10 +58,46 @@ def run_bench(cases):
                 netlist_text = netlist_text.replace(*change)
             (folder / f"{cell}.spice").write_text(netlist_text)
         deck = Path(__file__).parent.parent / "benches" / name
-        (folder / name).write_text(deck.read_text() if text is None else text)
+        text = deck.read_text() if text is None else text
+        (folder / name).write_text(LOCAL_INCLUDE.sub(r".include \1", text))
         environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
         result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True, text=True, timeout=300)
         assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
         return result.stdout
 
     return run
+
+
+@pytest.fixture(scope="session")
+def deck_faults():
+    """The header rules that a bench deck breaks: signoff puts its own .temp ahead of the deck and
+    refuses an include that is not there, and sizing.at_condition moves the deck to each condition."""
+    def faults(text):
+        lines = text.splitlines()
+        found = []
+        if not lines or not lines[0].strip() or lines[0].lstrip().startswith((".", "*")):
+            found.append("no title line")
+        for line in (".lib cornerMOSlv.lib mos_tt", ".param vdd=1.2"):
+            if lines.count(line) != 1:
+                found.append(f"{line!r} is not there exactly once")
+        if any(re.match(r"\s*\.temp\b", line, re.I) for line in lines):
+            found.append("a .temp line")
+        if [line for line in lines if "1.2" in line and line != ".param vdd=1.2" and not line.startswith("*")]:
+            found.append("the supply written out of .param vdd")
+
+        # One include of each instantiated cell, from the schematics' netlists
+        cells = sorted({line.split()[-1] for line in lines if re.match(r"x", line, re.I)})
+        includes = sorted(line for line in lines if re.match(r"\s*\.include\b", line, re.I))
+        expected = [f".include ../build/xschem/{cell}.spice" for cell in cells]
+        if not cells or includes != expected:
+            found.append(f"includes {includes} where the cells {cells} need {expected}")
+
+        # One transient run with its maximum step
+        runs = [line.split() for line in lines if re.match(r"\s*\.?tran\b", line, re.I)]
+        if len(runs) != 1 or len(runs[0]) < 5 or not re.fullmatch(r"[\d.]+(e-?\d+)?[a-z]*", runs[0][4], re.I):
+            found.append(f"{len(runs)} tran lines, where one with a maximum step is needed")
+        if not any("breakpoint at every clock edge" in line for line in lines if line.startswith("*")):
+            found.append("no comment on the clock breakpoints")
+        return found
+
+    return faults

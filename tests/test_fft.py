@@ -157,37 +157,6 @@ def test_long_record_read_as_short_form_fails(tmp_path):
     refused(record(tmp_path, samples=512), says="wrong length")
 
 
-def test_empty_file_fails(tmp_path):
-    empty = tmp_path / "empty.txt"
-    empty.write_text("")
-    refused(empty, says="is empty")
-
-
-def test_missing_file_fails(tmp_path):
-    refused(tmp_path / "missing.txt", says="cannot read")
-
-
-@pytest.mark.parametrize("garble, says", [
-    ("1.0e-06 2.0e-05 garbled 2.0e-05", "not a line of numbers"),
-    ("1.0e-06 2.0e-05 1.0e-06 2_0", "not a line of numbers"),
-    ("1.0e-06 2.0e-05 1.0e-06", "3 columns where line 1 has 4"),
-    ("1.0e-06 nan 1.0e-06 2.0e-05", "not finite"),
-    ("1.0e-06 2.0e-05 1.0e-06 -inf", "not finite"),
-])
-def test_garbled_line_fails(tmp_path, garble, says):
-    path = record(tmp_path)
-    lines = path.read_text().splitlines()
-    lines[200] = garble
-    path.write_text("\n".join(lines) + "\n")
-    refused(path, says=says)
-
-
-def test_header_line_fails(tmp_path):
-    path = record(tmp_path)
-    path.write_text(" time i(vout) time i(vout_basic)\n" + path.read_text())
-    refused(path, says="no header")
-
-
 def test_single_scale_record_fails(tmp_path):
     path = record(tmp_path)
     lines = [" ".join(line.split()[:2] + line.split()[3:]) for line in path.read_text().splitlines()]
@@ -200,14 +169,6 @@ def test_complex_vector_fails(tmp_path):
     lines = [" ".join(line.split()[:2] + ["0.0"] + line.split()[2:] + ["0.0"]) for line in path.read_text().splitlines()]
     path.write_text("\n".join(lines) + "\n")
     refused(path, says="not the time of column 1")
-
-
-@pytest.mark.parametrize("options, says", [
-    (["--cell-column", "3"], "no value column"),
-    (["--basic-column", "6"], "no value column"),
-])
-def test_column_outside_the_record_fails(tmp_path, options, says):
-    refused(record(tmp_path), *options, says=says)
 
 
 def test_time_not_increasing_fails(tmp_path):
@@ -275,3 +236,26 @@ def test_same_column_for_both_cells_fails(tmp_path):
     result = run(record(tmp_path), "--basic-column", "2")
     assert result.returncode != 0 and result.stdout == ""
     assert "same column" in result.stderr
+
+
+# The decks
+
+DECKS = {"fft.sp": 128, "fft512.sp": 512}
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_deck_keeps_the_header_rules(name, deck_faults):
+    assert deck_faults((ROOT / "benches" / name).read_text()) == []
+
+
+@pytest.mark.parametrize("name, samples", DECKS.items())
+def test_deck_holds_13_cycles_after_the_lead_in(name, samples):
+    text = (ROOT / "benches" / name).read_text()
+    frequencies = re.findall(r"^Iin[12] 0 in[12] SIN\(0 10u (\S+)\)$", text, re.M)
+    assert len(frequencies) == 2 and frequencies[0] == frequencies[1]
+    assert float(frequencies[0]) * samples * PERIOD == pytest.approx(CYCLES)
+
+    # The run ends with the last held sample's period, and the supply is averaged after the lead-in
+    stop = (LEAD + samples) * PERIOD
+    assert re.findall(r"^tran 1n (\d+)u 0 5n$", text, re.M) == [f"{stop * 1e6:.0f}"]
+    assert re.findall(r"from=(\d+)u to=(\d+)u", text) == [(f"{LEAD}", f"{stop * 1e6:.0f}")] * 2

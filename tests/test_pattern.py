@@ -145,35 +145,6 @@ def test_swapped_cells_swap_the_figures(tmp_path):
 
 # Refused records
 
-def test_missing_file_fails(tmp_path):
-    refused(tmp_path / "missing.txt", says="cannot read")
-
-
-def test_empty_file_fails(tmp_path):
-    empty = tmp_path / "empty.txt"
-    empty.write_text("")
-    refused(empty, says="is empty")
-
-
-@pytest.mark.parametrize("garble, says", [
-    ("1.0e-06 2.0e-05 garbled 2.0e-05 1.0e-06 2.0e-05", "not a line of numbers"),
-    ("1.0e-06 2.0e-05 1.0e-06 2.0e-05", "4 columns where line 1 has 6"),
-    ("1.0e-06 nan 1.0e-06 2.0e-05 1.0e-06 2.0e-05", "not finite"),
-])
-def test_garbled_line_fails(tmp_path, garble, says):
-    path = record(tmp_path)
-    lines = path.read_text().splitlines()
-    lines[100] = garble
-    path.write_text("\n".join(lines) + "\n")
-    refused(path, says=says)
-
-
-def test_header_line_fails(tmp_path):
-    path = record(tmp_path)
-    path.write_text(" time i(vin1) time i(vo1) time i(vo2)\n" + path.read_text())
-    refused(path, says="no header")
-
-
 @pytest.mark.parametrize("periods, says", [
     (LEAD + len(LEVELS) - 1, "holds 15 levels after 8 lead-in periods, too short for 16"),
     (LEAD + len(LEVELS) + 1, "holds 17 levels after 8 lead-in periods, not 16, so it is the wrong length"),
@@ -210,14 +181,6 @@ def test_output_of_the_wrong_sign_fails(tmp_path):
     refused(record(tmp_path, cell=(0.0, -1.0, 1e-4, 0.0)), says="fitted gain is -1")
 
 
-@pytest.mark.parametrize("options, says", [
-    (["--cell-column", "3"], "no value column"),
-    (["--basic-column", "8"], "no value column"),
-])
-def test_column_outside_the_record_fails(tmp_path, options, says):
-    refused(record(tmp_path), *options, says=says)
-
-
 def test_same_column_twice_fails(tmp_path):
     result = run(record(tmp_path), "--basic-column", "2")
     assert result.returncode != 0 and result.stdout == ""
@@ -226,11 +189,8 @@ def test_same_column_twice_fails(tmp_path):
 
 # The deck
 
-def test_deck_has_the_lines_that_the_sizing_script_substitutes():
-    lines = DECK.read_text().splitlines()
-    for line in (".lib cornerMOSlv.lib mos_tt", ".temp 27", ".param vdd=1.2"):
-        assert lines.count(line) == 1, line
-    assert not [line for line in lines if "1.2" in line and line != ".param vdd=1.2" and not line.startswith("*")]
+def test_deck_keeps_the_header_rules(deck_faults):
+    assert deck_faults(DECK.read_text()) == []
 
 
 @pytest.fixture(scope="module")

@@ -37,10 +37,10 @@ def test_memories_keep_the_unit_ratio(sizes):
     found = devices(netlist.sicell(sizes))
     w, l = sizes["unit_n"]
 
-    assert found["XMN0"][4] == 2 and found["XMN1"][4] == 2 and found["XMN2"][4] == 4
+    assert found["XMN0"][4] == 4 and found["XMN1"][4] == 4 and found["XMN2"][4] == 8
     assert float(found["XMN2"][2].removesuffix("u")) == pytest.approx(4 * w)
     assert found["XMN1"][1] == found["XMN2"][1] == "sg13_lv_nmos"
-    assert found["XMP1"][4] == 2 and found["XMP2"][4] == 4
+    assert found["XMP1"][4] == 4 and found["XMP2"][4] == 8
 
 
 def test_basic_cell_shares_the_compensated_cells_devices(sizes):
@@ -55,7 +55,7 @@ def test_basic_cell_shares_the_compensated_cells_devices(sizes):
 
 def test_ratio_1p5_is_one_count(sizes):
     varied = dict(sizes, units_mn2=3)
-    assert devices(netlist.sicell(varied))["XMN2"][4] == 3
+    assert devices(netlist.sicell(varied))["XMN2"][4] == 6
 
 
 @pytest.mark.parametrize("kind, names", [("nmos", {"XMSMP1N"}), ("pmos", {"XMSMP1P"}), ("tgate", {"XMSMP1N", "XMSMP1P"})])

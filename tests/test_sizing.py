@@ -221,25 +221,49 @@ def test_report_names_the_worst_pattern_and_cascade(where, tmp_path):
     assert "0.510 (not met)" in text and "-0.410 (not met)" in text
 
 
+HEADER = ".lib cornerMOSlv.lib mos_tt\n.param vdd=1.2\n"
+INCLUDES = ".include ../build/xschem/sicell.spice\n.include ../build/xschem/sicell_basic.spice\n"
+
+
 def test_deck_moved_to_a_crossing():
-    deck = "title\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\nVdd vdd 0 {vdd}\n"
+    deck = "title\n" + HEADER + INCLUDES + "Vdd vdd 0 {vdd}\n"
     moved = sizing.at_condition(deck, "ss_cold")
-    assert moved == "title\n.lib cornerMOSlv.lib mos_ss\n.temp -40\n.param vdd=1.08\nVdd vdd 0 {vdd}\n"
+    assert moved == ("title\n.lib cornerMOSlv.lib mos_ss\n.temp -40\n.param vdd=1.08\n"
+                     ".include sicell.spice\n.include sicell_basic.spice\nVdd vdd 0 {vdd}\n")
 
 
-@pytest.mark.parametrize("deck", [
-    "title\n.lib cornerMOSlv.lib mos_tt\n.param vdd=1.2\n",
-    "title\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n.temp 27\n.param vdd=1.2\n",
-    "title\n.lib cornerMOSlv.lib mos_ff\n.temp 27\n.param vdd=1.2\n",
-], ids=["missing", "twice", "other-corner"])
-def test_deck_without_its_condition_lines_is_refused(deck):
-    with pytest.raises(sizing.SizingError, match="exactly once"):
+def test_options_follow_the_temperature():
+    deck = "title\n" + HEADER + ".include ../build/xschem/sicell.spice\n"
+    moved = sizing.at_condition(deck, "tt_mismatch", ".option seed=7\n")
+    assert moved == "title\n.lib cornerMOSlv.lib mos_tt_mismatch\n.temp 27\n.option seed=7\n.param vdd=1.2\n.include sicell.spice\n"
+
+
+@pytest.mark.parametrize("deck, says", [
+    ("title\n.param vdd=1.2\n" + INCLUDES, "exactly once"),
+    ("title\n" + HEADER + ".lib cornerMOSlv.lib mos_tt\n" + INCLUDES, "exactly once"),
+    ("title\n.lib cornerMOSlv.lib mos_ff\n.param vdd=1.2\n" + INCLUDES, "exactly once"),
+    ("title\n.lib cornerMOSlv.lib mos_tt\n" + INCLUDES, "exactly once"),
+    ("title\n" + HEADER + ".temp 27\n" + INCLUDES, "own temperature line"),
+    ("title\n" + HEADER + ".TEMP 27\n" + INCLUDES, "own temperature line"),
+    ("title\n" + HEADER, "include each of its cells once"),
+    ("title\n" + HEADER + ".include sicell.spice\n", "include each of its cells once"),
+    ("title\n" + HEADER + INCLUDES + ".include ../build/xschem/sicell.spice\n", "include each of its cells once"),
+], ids=["no-lib", "lib-twice", "other-corner", "no-supply", "temp", "temp-upper-case", "no-include", "local-include",
+        "include-twice"])
+def test_deck_without_its_condition_lines_is_refused(deck, says):
+    with pytest.raises(sizing.SizingError, match=says):
         sizing.at_condition(deck, "ff")
 
 
 def test_benches_hold_their_condition_lines():
-    for name in sizing.BENCH_FIGURES:
+    for name in ["fft", "fft512", "offset", "supply", *sizing.BENCH_FIGURES]:
         sizing.at_condition((ROOT / "benches" / f"{name}.sp").read_text(), "ff_hot")
+
+
+def test_fft_deck_holds_the_clocks_that_the_closed_run_replaces():
+    lines = (ROOT / "benches" / "fft.sp").read_text().splitlines()
+    for line in sizing.CLOCKS:
+        assert lines.count(line) == 1, line
 
 
 def test_primitive_area_grows_with_the_units():

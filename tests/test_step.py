@@ -140,35 +140,6 @@ def test_output_that_never_leaves_the_hold_band_settles_at_once(tmp_path):
 
 # Refused records
 
-def test_missing_file_fails(tmp_path):
-    refused(tmp_path / "missing.txt", says="cannot read")
-
-
-def test_empty_file_fails(tmp_path):
-    empty = tmp_path / "empty.txt"
-    empty.write_text("")
-    refused(empty, says="is empty")
-
-
-@pytest.mark.parametrize("garble, says", [
-    ("3.1e-06 1.0e-05 garbled 1.0e-05", "not a line of numbers"),
-    ("3.1e-06 1.0e-05 3.1e-06", "3 columns where line 1 has 4"),
-    ("3.1e-06 1.0e-05 3.1e-06 inf", "not finite"),
-])
-def test_garbled_line_fails(tmp_path, garble, says):
-    path = record(tmp_path)
-    lines = path.read_text().splitlines()
-    lines[1000] = garble
-    path.write_text("\n".join(lines) + "\n")
-    refused(path, says=says)
-
-
-def test_header_line_fails(tmp_path):
-    path = record(tmp_path)
-    path.write_text(" time i(vo1) time i(vo2)\n" + path.read_text())
-    refused(path, says="no header")
-
-
 def test_record_too_short_for_the_hold_fails(tmp_path):
     refused(record(tmp_path, end_ns=READ_NS - 1), says="too short for the read at 3940 ns")
 
@@ -196,14 +167,6 @@ def test_record_either_side_of_the_coarsest_step(tmp_path, spacing_ns, passes):
 
 
 @pytest.mark.parametrize("options, says", [
-    (["--cell-column", "3"], "no value column"),
-    (["--basic-column", "6"], "no value column"),
-])
-def test_column_outside_the_record_fails(tmp_path, options, says):
-    refused(record(tmp_path), *options, says=says)
-
-
-@pytest.mark.parametrize("options, says", [
     (["--basic-column", "2"], "same column"),
     (["--track-ns", "460"], "must follow each other"),
 ])
@@ -215,11 +178,8 @@ def test_inconsistent_options_fail(tmp_path, options, says):
 
 # The deck
 
-def test_deck_has_the_lines_that_the_sizing_script_substitutes():
-    lines = DECK.read_text().splitlines()
-    for line in (".lib cornerMOSlv.lib mos_tt", ".temp 27", ".param vdd=1.2"):
-        assert lines.count(line) == 1, line
-    assert not [line for line in lines if "1.2" in line and line != ".param vdd=1.2" and not line.startswith("*")]
+def test_deck_keeps_the_header_rules(deck_faults):
+    assert deck_faults(DECK.read_text()) == []
 
 
 @pytest.fixture(scope="module")

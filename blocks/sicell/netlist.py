@@ -6,7 +6,7 @@ from pathlib import Path
 
 from lizprim.files import read_toml
 
-NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+import plan
 
 SIZE_KEYS = [
     "unit_n", "unit_p", "bias_p", "bias_n", "cascode_n_unit", "cascode_p_unit", "cascode_n", "cascode_p",
@@ -18,133 +18,40 @@ INPUT_KINDS = ("diode", "common_gate")
 INPUT_BULKS = ("source", "vdd")
 
 
-def device(name, drain, gate, source, bulk, model, size, units=1):
-    """One kit device of `units` parallel unit fingers, each of size (w, l) in um."""
-    w, l = size
-    return f"X{name} {drain} {gate} {source} {bulk} {model} w={w * units:.4g}u l={l:.4g}u ng={units}"
+def size_values(sizes):
+    keys = SIZE_KEYS + (["common_gate"] if sizes["input_stage"] == "common_gate" else [])
+    return plan.parameters(sizes, keys, COUNT_KEYS)
 
 
-def switch(name, a, b, sizes, kind, phi, phib):
-    """A sampling switch that closes while phi is high: nmos on phi, pmos on phib, or both."""
-    lines = []
-    if kind in ("nmos", "tgate"):
-        lines.append(device(f"{name}N", a, phi, b, "vss", NMOS, sizes["switch_n"]))
-    if kind in ("pmos", "tgate"):
-        lines.append(device(f"{name}P", a, phib, b, "vdd", PMOS, sizes["switch_p"]))
-    return lines
+def render(device, values):
+    w, l, ng = (plan.evaluate(expression, values) for expression in (device.w, device.l, device.ng))
+    return f"X{device.name} {' '.join(device.nets)} {device.model} w={w:.6g}u l={l:.6g}u ng={ng:g}"
 
 
-def bias(sizes):
-    """The bias network: ibias into a cascoded pmos reference, its copies, and both cascode gate voltages."""
-    p, n = sizes["bias_p"], sizes["bias_n"]
-    return [
-        "* bias reference, 20 uA drawn out of ibias",
-        device("MPB", "pb", "ibias", "vdd", "vdd", PMOS, p),
-        device("MPBC", "ibias", "vcp", "pb", "vdd", PMOS, sizes["cascode_p"]),
-        "* nmos reference fed from a pmos copy",
-        device("MPN", "pn", "ibias", "vdd", "vdd", PMOS, p),
-        device("MPNC", "vbn", "vcp", "pn", "vdd", PMOS, sizes["cascode_p"]),
-        device("MNB", "nb", "vbn", "vss", "vss", NMOS, n),
-        device("MNBC", "vbn", "vcn", "nb", "vss", NMOS, sizes["cascode_n"]),
-        "* cascode gate voltages",
-        device("MPCN", "vcn", "ibias", "vdd", "vdd", PMOS, sizes["cascode_bias_source_p"]),
-        device("MNCG", "vcn", "vcn", "vss", "vss", NMOS, sizes["cascode_bias_n"]),
-        "* The pmos cascode gate's sink copies the nmos cascode diode, not vbn, because vbn's branch is",
-        "* cascoded from vcp, and that loop holds a state with no current in it.",
-        device("MNCP", "vcp", "vcn", "vss", "vss", NMOS, sizes["cascode_bias_n"]),
-        device("MPCG", "vcp", "vcp", "vdd", "vdd", PMOS, sizes["cascode_bias_p"]),
-    ]
-
-
-def gate_node(sizes):
-    """The node that the nmos memories sample: iin itself, or M0's gate below the common-gate device."""
-    return "g0" if sizes["input_stage"] == "common_gate" else "iin"
-
-
-def input_stage(sizes):
-    """M0, the cascoded input diode, fed with the bias current by a cascoded pmos source, and the
-    common-gate input device between iin and M0 where the sizes ask for one."""
-    gate = gate_node(sizes)
-    lines = [
-        "* input diode M0 and its feed",
-        device("MPF", "pf", "ibias", "vdd", "vdd", PMOS, sizes["bias_p"]),
-        device("MPFC", "iin", "vcp", "pf", "vdd", PMOS, sizes["cascode_p"]),
-    ]
-    if sizes["input_stage"] == "common_gate":
-        # The gate sits on vss, so iin rests one source-gate voltage up, near the 0.6 V
-        # that a driving cell's output wants (S2, T2). It carries I + i, never less than 10 uA.
-        bulk = "iin" if sizes["common_gate_bulk"] == "source" else "vdd"
-        lines += ["* common-gate input device", device("MPIN", gate, "vss", "iin", bulk, PMOS, sizes["common_gate"])]
-    lines += [
-        device("MN0C", gate, "vcn", "n0", "vss", NMOS, sizes["cascode_n_unit"], sizes["units_n0"]),
-        device("MN0", "n0", gate, "vss", "vss", NMOS, sizes["unit_n"], sizes["units_n0"]),
-    ]
-    return lines
-
-
-def nmos_memory(name, drain, units, sizes, phi, phib):
-    """An nmos memory sampling M0's gate, with its cascode."""
-    gate = f"g{name.lower()}"
-    lines = [f"* nmos memory {name}"]
-    lines += switch(f"MS{name}", gate_node(sizes), gate, sizes, sizes["memory_switch"], phi, phib)
-    lines.append(device(f"{name}", f"d{name.lower()}", gate, "vss", "vss", NMOS, sizes["unit_n"], units))
-    lines.append(device(f"{name}C", drain, "vcn", f"d{name.lower()}", "vss", NMOS, sizes["cascode_n_unit"], units))
-    return lines
-
-
-def pmos_sampler(name, drain, units, sizes, phi, phib):
-    """A pmos current sampler holding MpR's gate voltage, with its cascode."""
-    gate = f"g{name.lower()}"
-    lines = [f"* pmos sampler {name}"]
-    lines += switch(f"MS{name}", "vpr", gate, sizes, sizes["pmos_switch"], phi, phib)
-    lines.append(device(f"{name}", f"d{name.lower()}", gate, "vdd", "vdd", PMOS, sizes["unit_p"], units))
-    lines.append(device(f"{name}C", drain, "vcp", f"d{name.lower()}", "vdd", PMOS, sizes["cascode_p_unit"], units))
-    return lines
-
-
-def sicell(sizes, name="sicell"):
+def subcircuit(name, sizes):
+    values = size_values(sizes)
     lines = [f".subckt {name} iin iout ibias phi1 phi1b vdd vss"]
-    lines += bias(sizes)
-    lines += input_stage(sizes)
-    lines += [
-        "* pmos reference MpR, sunk by an nmos copy of the bias",
-        device("MNR", "nr", "vbn", "vss", "vss", NMOS, sizes["bias_n"]),
-        device("MNRC", "vpr", "vcn", "nr", "vss", NMOS, sizes["cascode_n"]),
-        device("MPRC", "vpr", "vcp", "pr", "vdd", PMOS, sizes["cascode_p_unit"], sizes["units_pr"]),
-        device("MPR", "pr", "vpr", "vdd", "vdd", PMOS, sizes["unit_p"], sizes["units_pr"]),
-    ]
-    half = sizes["units_mn1"]
-    lines += nmos_memory("MN1", "inv_p", half, sizes, "phi1", "phi1b")
-    lines += nmos_memory("MN2", "iout", sizes["units_mn2"], sizes, "phi1", "phi1b")
-    lines += pmos_sampler("MP1", "inv_n", sizes["units_mp1"], sizes, "phi1", "phi1b")
-    lines += pmos_sampler("MP2", "iout", sizes["units_mp2"], sizes, "phi1", "phi1b")
-    lines += [
-        "* pmos inverter of Mn1: a cascoded diode and its copy into iout",
-        device("MPIC", "inv_p", "vcp", "pi", "vdd", PMOS, sizes["cascode_p_unit"], sizes["units_inverter_p"]),
-        device("MPI", "pi", "inv_p", "vdd", "vdd", PMOS, sizes["unit_p"], sizes["units_inverter_p"]),
-        device("MPIOC", "iout", "vcp", "pio", "vdd", PMOS, sizes["cascode_p_unit"], sizes["units_inverter_p"]),
-        device("MPIO", "pio", "inv_p", "vdd", "vdd", PMOS, sizes["unit_p"], sizes["units_inverter_p"]),
-        "* nmos inverter of Mp1: a cascoded diode and its copy out of iout",
-        device("MNIC", "inv_n", "vcn", "ni", "vss", NMOS, sizes["cascode_n_unit"], sizes["units_inverter_n"]),
-        device("MNI", "ni", "inv_n", "vss", "vss", NMOS, sizes["unit_n"], sizes["units_inverter_n"]),
-        device("MNIOC", "iout", "vcn", "nio", "vss", NMOS, sizes["cascode_n_unit"], sizes["units_inverter_n"]),
-        device("MNIO", "nio", "inv_n", "vss", "vss", NMOS, sizes["unit_n"], sizes["units_inverter_n"]),
-    ]
+    for group in plan.CELLS[name](sizes):
+        lines.append(f"* {group.title}")
+        lines += [render(device, values) for device in group.devices]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 
-def sicell_basic(sizes, name="sicell_basic"):
-    lines = [f".subckt {name} iin iout ibias phi1 phi1b vdd vss"]
-    lines += bias(sizes)
-    lines += input_stage(sizes)
-    lines += nmos_memory("MN1", "iout", sizes["units_mn1"], sizes, "phi1", "phi1b")
-    lines += [
-        "* fixed pmos source that takes the bias out of the output",
-        device("MP1", "dmp1", "ibias", "vdd", "vdd", PMOS, sizes["bias_p"]),
-        device("MP1C", "iout", "vcp", "dmp1", "vdd", PMOS, sizes["cascode_p"]),
-    ]
-    lines.append(f".ends {name}")
+def sicell(sizes):
+    return subcircuit("sicell", sizes)
+
+
+def sicell_basic(sizes):
+    return subcircuit("sicell_basic", sizes)
+
+
+def parameter_include(sizes, source):
+    """The .param lines that the schematics read, in um for sizes."""
+    lines = [f"* Generated by python3 blocks/sicell/netlist.py --params from {source}. Do not edit: change the sizes and run it again."]
+    for name, value in size_values(sizes).items():
+        unit = "" if name in COUNT_KEYS else "u"
+        lines.append(f".param {name}={value:g}{unit}")
     return "\n".join(lines) + "\n"
 
 
@@ -187,12 +94,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="blocks/sicell/netlist.py")
     parser.add_argument("sizes", help="TOML file of widths, lengths and unit counts")
     parser.add_argument("-o", "--output", default="build/sicell")
+    parser.add_argument("--params", metavar="FILE", help="write the schematics' parameter include to FILE instead of the netlists")
     args = parser.parse_args(argv)
     try:
         sizes = read_sizes(args.sizes)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    if args.params:
+        Path(args.params).write_text(parameter_include(sizes, args.sizes))
+        return 0
     output = Path(args.output)
     output.mkdir(parents=True, exist_ok=True)
     (output / "sicell.spice").write_text(f"* sicell, written by blocks/sicell/netlist.py from {args.sizes}\n" + sicell(sizes))

@@ -71,7 +71,6 @@ ALIVE_UA = {"idd_mean_ua": 150.0, "basic_idd_mean_ua": 70.0}
 FINGER_UM = 12.0
 
 SAMPLES = 128
-CYCLES = 13
 PERIOD_NS = 1000
 LEAD_PERIODS = 8
 SEEDS = list(range(1, 41))
@@ -393,39 +392,24 @@ def choose_switch(work, sizes, pool):
     raise SizingError(f"no switch up to {SWITCH_WIDTHS_UM[-1]} um gives a step of {LEAST_STEP_MV} mV")
 
 
-FFT = """Vphi phi1 0 {phi}
-Vphib phi1b 0 {phib}
-Iin1 0 in1 SIN(0 10u {frequency})
-Iin2 0 in2 SIN(0 10u {frequency})
-.options reltol=1e-4 method=gear
-.control
-option numdgt=15
-tran 1n {stop}n 0 2n
-wrdata fft.txt i(vo1) i(vo2)
-meas tran supply avg i(vdd1) from={lead}n to={stop}n
-meas tran basic_supply avg i(vdd2) from={lead}n to={stop}n
-let idd = -supply * 1e6
-let basic_idd = -basic_supply * 1e6
-echo "idd_mean_ua = $&idd"
-echo "basic_idd_mean_ua = $&basic_idd"
-.endc
-.end
-"""
-
 FFT_NAMES = ["thd_db", "hd2_dbc", "hd3_dbc", "basic_thd_db", "basic_hd2_dbc", "basic_hd3_dbc", "hd2_below_basic_db"]
+# The clock sources of benches/fft.sp, and what the closed run puts in their place
+CLOCKS = {
+    "Vphi phi1 0 PULSE({vdd} 0 450n 100p 100p 549.9n 1u)": "Vphi phi1 0 {vdd}",
+    "Vphib phi1b 0 PULSE(0 {vdd} 450n 100p 100p 549.9n 1u)": "Vphib phi1b 0 0",
+}
 
 
 def fft_run(folder, sizes, condition, options="", closed=False):
     """The fft short form of both cells; with closed, the switches never open, which leaves the conductance terms alone."""
-    frequency = f"{CYCLES / (SAMPLES * PERIOD_NS * 1e-9):.10g}"
-    stop = (LEAD_PERIODS + SAMPLES) * PERIOD_NS
-    vdd = CONDITIONS[condition][2]
+    deck = at_condition((ROOT / "benches" / "fft.sp").read_text(), condition, options)
     if closed:
-        phi, phib = f"{vdd}", "0"
-    else:
-        phi, phib = f"PULSE({vdd} 0 450n 100p 100p 549.9n 1u)", f"PULSE(0 {vdd} 450n 100p 100p 549.9n 1u)"
-    deck = bench("fft short form", condition, options) + FFT.format(frequency=frequency, stop=stop, phi=phi, phib=phib,
-                                                                    lead=LEAD_PERIODS * PERIOD_NS)
+        lines = deck.splitlines()
+        for line, replacement in CLOCKS.items():
+            if lines.count(line) != 1:
+                raise SizingError(f"benches/fft.sp does not hold the clock source {line!r} exactly once")
+            lines[lines.index(line)] = replacement
+        deck = "\n".join(lines) + "\n"
     check_alive(simulate(folder, deck, sizes, ["idd_mean_ua", "basic_idd_mean_ua"]), Path(folder).name)
     return held_figures(folder)
 
@@ -511,55 +495,48 @@ def window_around(voltages, currents, load_v=0.6, tolerance_a=WINDOW_TOLERANCE_U
     return voltages[first], voltages[last]
 
 
-CASCADE = """cascade of two cells
-.lib cornerMOSlv.lib {library}
-.temp {temp}
-.include sicell.spice
-Vdd vdd 0 {vdd}
-Ib1 ib1 0 20u
-Ib2 ib2 0 20u
-Vphi1 phi1 0 PULSE({vdd} 0 450n 100p 100p 549.9n 1u)
-Vphi1b phi1b 0 PULSE(0 {vdd} 450n 100p 100p 549.9n 1u)
-Vphi2 phi2 0 PULSE(0 {vdd} 500n 100p 100p 450n 1u)
-Vphi2b phi2b 0 PULSE({vdd} 0 500n 100p 100p 450n 1u)
-Iin 0 in SIN(0 10u {frequency})
-Vo out 0 0.6
-XA in middle ib1 phi1 phi1b vdd 0 sicell
-XB middle out ib2 phi2 phi2b vdd 0 sicell
-.options reltol=1e-4 method=gear
-.control
-option numdgt=15
-tran 1n {stop}n 0 2n
-wrdata fft.txt i(vo) i(vo)
-.endc
-.end
-"""
-
-
 def cascade_run(folder, sizes, condition):
     """Cell B samples cell A's held output in phi2 and is read at the end of its own hold, in phi1."""
-    library, temp, vdd = CONDITIONS[condition]
-    frequency = f"{CYCLES / (SAMPLES * PERIOD_NS * 1e-9):.10g}"
-    stop = (LEAD_PERIODS + SAMPLES + 1) * PERIOD_NS
-    simulate(folder, CASCADE.format(library=library, temp=temp, vdd=vdd, frequency=frequency, stop=stop), sizes)
-    return held_figures(folder, instant_ns=440, lead=LEAD_PERIODS + 1)
+    figures = bench_run(folder, sizes, condition, "cascade")
+    return {"thd_db": figures["cascade_thd_db"], "hd2_dbc": figures["cascade_hd2_dbc"], "offset_ua": figures["cascade_offset_ua"]}
 
 
 BENCH_FIGURES = {
     "pattern": ["max_error_ua", "basic_max_error_ua", "static_hd2_dbc", "basic_static_hd2_dbc", "static_hd2_below_basic_db"],
     "step": ["settle_ns", "track_settle_ns", "hold_settle_ns", "basic_settle_ns"],
+    "cascade": ["cascade_thd_db", "cascade_hd2_dbc", "cascade_offset_ua", "cascade_offset_abs_ua"],
 }
+# Each bench deck includes the schematics' netlists, and a run includes the copies in its own folder
+INCLUDES = {f".include ../build/xschem/{cell}.spice": f".include {cell}.spice" for cell in ("sicell", "sicell_basic")}
 
 
-def at_condition(deck, condition):
-    """A bench deck written for tt, moved to another condition through its corner, temperature and supply lines."""
+def at_condition(deck, condition, options=""):
+    """A bench deck written for tt, moved to another condition and onto the netlists in the run folder.
+
+    A bench deck holds no .temp line, because signoff puts its own ahead of the deck and ngspice
+    keeps the last one. The temperature and any options therefore go in after the model line."""
     library, temp, vdd = CONDITIONS[condition]
-    for line, replacement in ((".lib cornerMOSlv.lib mos_tt", f".lib cornerMOSlv.lib {library}"),
-                              (".temp 27", f".temp {temp}"), (".param vdd=1.2", f".param vdd={vdd}")):
-        if deck.splitlines().count(line) != 1:
+    lines = deck.splitlines()
+    for line in (".lib cornerMOSlv.lib mos_tt", ".param vdd=1.2"):
+        if lines.count(line) != 1:
             raise SizingError(f"the deck does not hold the line {line!r} exactly once")
-        deck = deck.replace(line + "\n", replacement + "\n")
-    return deck
+    temperatures = [line for line in lines if re.match(r"\s*\.temp\b", line, re.I)]
+    if temperatures:
+        raise SizingError(f"the deck holds its own temperature line {temperatures[0]!r}, which would override {temp} C")
+    found = [line for line in lines if line in INCLUDES]
+    if not found or len(found) != len(set(found)):
+        raise SizingError(f"the deck does not include each of its cells once from ../build/xschem, as {next(iter(INCLUDES))!r}")
+
+    # Lines rewritten
+    moved = []
+    for line in lines:
+        if line == ".lib cornerMOSlv.lib mos_tt":
+            moved += [f".lib cornerMOSlv.lib {library}", f".temp {temp}", *options.splitlines()]
+        elif line == ".param vdd=1.2":
+            moved.append(f".param vdd={vdd}")
+        else:
+            moved.append(INCLUDES.get(line, line))
+    return "\n".join(moved) + "\n"
 
 
 def bench_run(folder, sizes, condition, name):

@@ -1,23 +1,29 @@
 # lizprim
 
-lizprim is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS process. Each primitive is drawn with klayout.db from our own device code and writes its GDS, its SPICE subcircuit and its LEF from one parameter set. The blocks built from it, a clock-feedthrough-compensated switched-current memory cell with its basic reference cell and a 4:1 analog mux, come in later work. What is not built yet is listed in `signoff/pending`.
+lizprim is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS process. Each primitive is drawn with klayout.db from our own device code and writes its GDS, its SPICE subcircuit and its LEF from one parameter set. The first blocks built from it are a clock-feedthrough-compensated switched-current memory cell and its basic reference cell, now drawn as xschem schematics and signed off on the schematic until their layouts exist. A 4:1 analog mux comes in later work. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make signoff` | the main job: draws every point of the sweep into `build/` and signs it off with `signoff run signoff/primitives.toml` |
-| `make test` | the test command of CI: draws the sweep, runs pytest, `make check-rings`, `make lvs-klayout` and the sign-off whole |
+| `make test` | the test command of CI: draws the sweep, writes the memory cells' netlists, runs pytest, `make check-rings`, `make lvs-klayout` and both sign-offs whole |
+| `make netlists` | writes the parameter include `blocks/sicell/sizing_params.spice` from `sizing.toml`, and the xschem netlists of both cells and the testbench into `build/xschem/` |
+| `make memory` | signs off both memory cells with `signoff run signoff/si_memory.toml` |
+| `make fft512`, `make fft-mc`, `make mc500`, `make crossings` | outside CI: the 512-sample fft at five corners, the fft over the 40 mismatch samples, 500 offset samples (sigma and worst sample with its seed), and the benches at ss, -40 C, 1.08 V and at ff, 125 C, 1.08 V. `JOBS=n` limits the cores |
 | `make check-rings` | checks every swept layout for the closed-guard-ring rule, that each MOS gate lies inside a closed ring of its own type and every tap is a closed ring |
 | `make lvs-klayout` | compares every swept layout with its kit-form netlist (`build/cdl`, with M and C lines, which the kit's deck needs) using the kit's own KLayout LVS runner, and fails on any cell that neither passes nor has an `lvs-klayout:` row in `signoff/pending` |
 | `make sweep-random SEED=n` | draws a random set of legal points into `build/random/n`, checks them and prints a score for each check, outside CI and never as a gate |
 | `python -m lizprim draw KIND --param value ... -o DIR` | draws one point into `DIR/gds`, `DIR/spice`, `DIR/cdl` and `DIR/lef`, or exits non-zero with the rule that refuses it |
 | `python3 analysis/cft.py tests/cases/cft_inputs.toml` | prints the hand analysis of both memory cells per corner (DC error, HD2 and HD3 split into the feedthrough and the conductance terms), what each planted fault of the cell does to the thd, hd2_below_basic, offset and pattern rows, and the threshold-mismatch term of HD2 of each cell at one sigma with the least HD2 improvement over 40 drawn samples (`--seed`) |
 | `python3 blocks/sicell/devices.py --work DIR` | regenerates `blocks/sicell/devices.toml`, the device data of the sizing study, from ngspice runs of the kit models at every corner and crossing, with 100 mismatch seeds per pair (about 40 s at 3 runs); `--quick` runs tt only |
-| `python3 blocks/sicell/netlist.py SIZES.toml -o DIR` | writes plain ngspice netlists of the compensated cell and the basic cell from a file of sizes |
+| `python3 blocks/sicell/netlist.py SIZES.toml -o DIR` | writes plain ngspice netlists of the compensated cell and the basic cell from a file of sizes, or with `--params FILE` the schematics' parameter include |
+| `python3 blocks/sicell/schematic.py` | redraws `blocks/sicell/sicell.sch` and `blocks/sicell_basic/sicell_basic.sch` from the device plan in `blocks/sicell/plan.py`; `--check` compares instead |
+| `python3 benches/samples.py SPEC BENCH FIGURE --worst least` | the mean, sigma and worst sample with its seed of one figure over the mismatch samples of a `signoff sim` run |
 | `python3 benches/fft.py RECORD --samples 128` | the fft bench's post script: THD, HD2 and HD3 of both cells and the HD2 improvement from a wrdata record |
 | `python3 benches/pattern.py RECORD` | the pattern bench's post script: the largest write-and-read error and the static HD2 of both cells from a wrdata record of the input and both outputs |
 | `python3 benches/step.py RECORD` | the step bench's post script: the tracking and hold settling to 0.1 uA of both cells from a wrdata record |
+| `python3 benches/offset.py RECORD`, `python3 benches/cascade.py RECORD` | the post scripts of the offset bench (mean of 16 held samples) and the cascade bench (THD, HD2 and offset of two cells in a chain) |
 | `make sizing` | rewrites `blocks/sicell/sizing.toml` and `doc/sizing.rst` from the device data and schematic-level runs of both memory cells, outside CI |
 | `make lock` | copies the locked specification into `signoff/` (never run by CI) |
 
@@ -50,11 +56,13 @@ Each MOS lies in a closed guard ring of its own type by default. With `ring` off
 
 ## Memory cells
 
-The memory cells are being sized. `make sizing` runs `blocks/sicell/sizing.py`, which chooses every width, length and unit count from the kit's device data in `blocks/sicell/devices.toml`, writes them to `blocks/sicell/sizing.toml`, simulates plain ngspice netlists of both cells from `blocks/sicell/netlist.py` at the five corners, the two crossings and over 40 mismatch samples, and writes the results to `doc/sizing.rst` beside the figures that `analysis/cft.py` predicts from the same run. It takes about half an hour and is not part of CI.
+The compensated cell `sicell` and the basic cell `sicell_basic` are xschem schematics, `blocks/sicell/sicell.sch` and `blocks/sicell_basic/sicell_basic.sch`, drawn by `blocks/sicell/schematic.py` from the device plan in `blocks/sicell/plan.py`. The plan groups the devices as the primitives will draw them, with every dummy that an array adds. Every width, length and unit count is a parameter that the schematics read from `blocks/sicell/sizing_params.spice`, which `make netlists` writes from `blocks/sicell/sizing.toml`. The symbols `sicell.sym` and `sicell_basic.sym` are the hand-over views, and `benches/tb_sicell.sch` places both with the fft stimulus. `doc/design.rst` describes the design and gives the figures of every row.
 
-The benches that the sizing study runs are plain decks under `benches/` with their post scripts: the pattern bench (`pattern.sp`, the write-and-read error and the static HD2 of both cells), the step bench (`step.sp`, settling) and the start-up bench (`startup.sp`, both cells from a power-up ramp). pytest runs each once at tt, and the start-up bench also at ss and at ss, -40 C and 1.08 V.
+`signoff/si_memory.toml` holds both cells against the specification and the project's own rows (the static HD2 improvement in every one of 40 mismatch samples, and the cascade of two cells). Until the layouts exist, signoff judges each row's schematic item on the xschem netlists, at the five corners, with 40 mismatch samples on the offset and pattern benches. The benches are plain decks under `benches/`: `fft.sp` (and `fft512.sp` outside CI), `offset.sp`, `step.sp`, `supply.sp`, `pattern.sp` and `cascade.sp`, with the post scripts `fft.py`, `offset.py`, `step.py`, `pattern.py` and `cascade.py`. A deck has no `.temp` line, because signoff puts its own first and ngspice keeps the last one. The planted cell faults `ratio_1p5` and `inverter_reversed` are patches under `tests/faults/`.
 
-`analysis/cft.py` holds the hand analysis of "New Current Memory Cell with Clock-feedthrough Reduction Scheme" (sections II and III) and its extensions to n units, a signal-dependent step and channel-length modulation. `benches/dv.sp` measures the memory gate steps at switch opening with reltol = 1e-6 and vntol = 1 nV, and pytest holds the analysis's zero-input error of the basic cell to the bench's within 20 %. The tests run on the plan's starting sizes in `tests/cases/sicell_sizes.toml`, so that a new sizing run does not move them.
+`make sizing` runs `blocks/sicell/sizing.py`, which chooses every width, length and unit count from the kit's device data in `blocks/sicell/devices.toml`, writes them to `blocks/sicell/sizing.toml`, simulates both cells through the same bench decks at the five corners, the two crossings and over 40 mismatch samples, and writes the results to `doc/sizing.rst` beside the figures that `analysis/cft.py` predicts from the same run. It takes about a quarter of an hour at 7 runs and is not part of CI.
+
+`analysis/cft.py` holds the hand analysis of "New Current Memory Cell with Clock-feedthrough Reduction Scheme" (sections II and III) and its extensions to n units, a signal-dependent step and channel-length modulation. `benches/dv.sp` measures the memory gate steps at switch opening with reltol = 1e-6 and vntol = 1 nV, and pytest holds the analysis's zero-input error of the basic cell to the bench's within 20 %. These tests, and pytest's runs of the pattern, step and start-up benches, use the plan's starting sizes in `tests/cases/sicell_sizes.toml`, so that a new sizing run does not move them. The comparison of the pattern bench's static HD2 with the fft's (`tests/test_static_hd2.py`) and the testbench run (`tests/test_schematics.py`) use the committed sizes.
 
 ## Sign-off of the primitives
 
