@@ -7,8 +7,10 @@ before any cell was drawn, and two later readings added cases. The plan in
 of every finding in "Design review of the first plan" and of what covers each
 one. So far the primitives (the MOS with edge dummies, the sampling switch
 with its optional half-size dummy, the guard rings, the interdigitated
-mirror, the common-centroid array and the MIM unit) and the sizing study of
-the memory cells at schematic level are built, so most rows are still open.
+mirror, the common-centroid array and the MIM unit), the sizing study and the
+xschem schematics and benches of the memory cells are built. Each row is
+therefore covered on the schematic at best, and stays open for the extracted
+cells.
 An open row names the part that will cover it, with its key in
 ``signoff/pending`` where it has one. The figures quoted from
 ``doc/sizing.rst`` come from the sizing run that wrote it.
@@ -58,7 +60,9 @@ and the nets of the dummies in the netlist, with no simulation.
        lead from the same run's inputs within 1.5 dB at tt, ff, sf and fs,
        and 4.6 dB high at ss.
        Open: the fft bench on the extracted cell
-       (``plan:si_memory:spec:hd2_below_basic``).
+       (``si_memory:spec:hd2_below_basic``). On the schematic the row reads
+       16.6 to 20.8 dB at the five corners, and 16.9 to 21.4 dB in the
+       512-sample form of ``make fft512``.
    * - R2
      - The kit applies A_VT/sqrt(WL) and absolute dw and dl to every device,
        and ten to twelve unit-weight ratio errors reach the output at zero
@@ -74,9 +78,11 @@ and the nets of the dummies in the netlist, with no simulation.
        with switches closed. The rule now counts them, draws them at four
        units' area, and draws both inverters in four half units. It predicts
        0.36 uA for a 10.5/3 um NMOS unit, and the sizing run's 40 samples of
-       the held output gave 0.429 uA. Open: the offset bench on the extracted
-       cell (``plan:si_memory:spec:offset_sigma``) and ``make mc500``
-       (``plan:bench:mc500``).
+       the held output gave 0.429 uA. On the schematic the offset_sigma row
+       of ``signoff/si_memory.toml`` reads 0.433 uA over its 40 samples, and
+       ``make mc500`` gives 0.414 uA over 500, with the worst sample at
+       -1.35 uA (seed 150). Open: the offset bench on the extracted cell
+       (``si_memory:spec:offset_sigma``).
    * - R3
      - With iout held at 0.6 V, neither Mp2 nor the PMOS inverter's output
        device could sit at MpR's drain voltage, which is 0.57 V at tt and
@@ -92,9 +98,10 @@ and the nets of the dummies in the netlist, with no simulation.
        within 12 mV of its reference at the five corners, and the held output
        at zero signal reads -0.09 to -0.15 uA. At ff, 125 C and 1.08 V M0's
        cascode runs out of room, M0's drain sits 47 mV under its copies', and
-       the offset is 0.854 uA. Open: that crossing
-       (``plan:sizing:crossings``) and the offset bench on the extracted cell
-       (``plan:si_memory:spec:offset``).
+       the offset is 0.854 uA. On the schematic the offset row reads 0.06 to
+       0.11 uA at the five corners, and ``make crossings`` gives 0.746 uA at
+       that crossing. Open: that crossing (``plan:sizing:crossings``) and the
+       offset bench on the extracted cell (``si_memory:spec:offset``).
    * - R4
      - A memory of n units has an error of ``2 dV sqrt(K(I+i)) + K dV^2/n``,
        so the signal term cancels at a ratio of 1.5 just as it does at 2. Only
@@ -115,9 +122,14 @@ and the nets of the dummies in the netlist, with no simulation.
        holds every device's centroid to the array's centre. The analysis
        derives the dependence on n, and ``tests/test_cft.py`` checks that the
        signal term cancels for any n and that n = 1.5 gives a gain of 0.5 and
-       an offset of -10 uA. Open: the faults check in
-       ``signoff/si_memory.toml`` (``plan:fault:ratio_1p5``,
-       ``plan:fault:ratio_1p5_rows``).
+       an offset of -10 uA. ``tests/faults/ratio_1p5.patch`` changes 4 to 3
+       in ``sizing.toml``, and the schematic reads it through its parameter
+       include. In the faults check of ``signoff/si_memory.toml`` the entry
+       against the HD2 row is not caught, as the analysis says: the patched
+       schematic keeps 15.1 to 20.3 dB of improvement at the five corners. It
+       stays as the listed miss ``si_memory:faults:ratio_1p5``, and the entry
+       ratio_1p5_rows catches the same patch on the offset row (10.1 uA at
+       every corner). Open: the same on the layout.
    * - R5
      - Both current inverters are 1:1, so swapping a mirror's input and output
        devices gives the same netlist, and the inverter_reversed patch could
@@ -131,8 +143,10 @@ and the nets of the dummies in the netlist, with no simulation.
        the pattern row at every corner, but the offset row only at tt, ss and
        fs, because the turned inverter's gate sits at the 0.6 V load, close to
        its own source-gate voltage. The entry will therefore name the pattern
-       row. Open: faults check in ``signoff/si_memory.toml``
-       (``plan:fault:inverter_reversed``).
+       row. ``tests/faults/inverter_reversed.patch`` moves the gates of MPI and
+       MPIO from inv_p to iout in the schematic, and the faults check of
+       ``signoff/si_memory.toml`` catches it on the pattern row (11.4 to
+       25.5 uA at the five corners). Open: the same patch on the layout.
    * - R6
      - One 520 us fft run of both cells took 2.6 to 9.4 min on one core, with
        about 80 extracted PSP devices at 1 to 5 ns steps. Five corners and two
@@ -146,9 +160,12 @@ and the nets of the dummies in the netlist, with no simulation.
        samples. Every deck sets a maximum time step and puts breakpoints at
        the clock edges, and the CI time budget is rewritten from measured run
        times.
-     - Open: measured CI time in the closing note of each bench's issue
-       (``plan:si_memory``), ``make fft512`` (``plan:bench:fft512``), and the
-       noise row (``plan:si_memory:spec:output_noise``).
+     - Partly covered. ``signoff/si_memory.toml`` runs the short fft form at
+       the five corners and takes mismatch samples on the offset and pattern
+       benches only, and the run times of each bench and of the whole
+       memory sign-off on 2 cores are in ``doc/design.rst``. ``make fft512``
+       runs the long form outside CI. Open: the same times after extraction,
+       and the noise row (``plan:si_memory:noise``).
    * - R7
      - The first switch repeated a port name (``a b clk clkb b``). ngspice
        ties the second b to the first and leaves the bulk open, and the LEF
@@ -176,12 +193,13 @@ and the nets of the dummies in the netlist, with no simulation.
      - Degrades a result (wrong figure).
      - Hold settling is measured from the phi1 falling edge, and each cell has
        its own identical input source.
-     - Partly covered. ``benches/step.sp`` gives each cell its own source
-       and measures the hold settling from the phi1 falling edge, and
+     - Covered on the schematic. ``benches/step.sp`` gives each cell its own
+       source and measures the hold settling from the phi1 falling edge, and
        ``tests/test_step.py`` checks step.py on a single-pole record of known
-       tau and against a swapped edge. The sizing run gives 18 to 34 ns at the
-       five corners. Open: the step row in ``signoff/si_memory.toml``
-       (``plan:si_memory:spec:settling``).
+       tau and against a swapped edge. ``signoff/si_memory.toml`` holds the
+       settling row at the five corners (19 to 33 ns in the sign-off run of
+       ``doc/design.rst``). Open: the extracted cells
+       (``si_memory:spec:settling``).
    * - R9
      - With the dummy in place the gate steps were 2 to 50 uV, below
        ngspice's tolerance at reltol = 1e-4 (44 uV on 0.44 V), so comparing
@@ -210,8 +228,10 @@ and the nets of the dummies in the netlist, with no simulation.
        -40 C and 1.08 V, which is enough there: the cell passes every row at
        that crossing except the cascade's offset. The failure that the first
        sizing run showed there came from a bias that never started (U1 below),
-       not from the switches. Open (``plan:sizing:crossings``,
-       ``plan:bench:crossings``).
+       not from the switches. ``make crossings`` runs the step, offset,
+       supply, pattern and cascade benches of the schematic at both
+       crossings, and every row is met at ss, -40 C and 1.08 V. Open: ff,
+       125 C and 1.08 V (``plan:sizing:crossings``).
 
 Cases from the second review
 ----------------------------
@@ -247,8 +267,11 @@ was checked with hand calculations from the plan's voltages.
        on 10.5/3 um units, least step 13.9 mV), and the worst of 40 schematic
        samples keeps 12.5 dB. ``analysis/cft.py`` now carries the threshold
        offsets and predicts 14.2 dB for the worst of 40 samples of its own.
-       Open: the fft bench over the samples on the extracted cell
-       (``plan:bench:fft_mismatch``).
+       On the schematic, ``signoff/si_memory.toml`` holds the pattern bench's
+       static HD2 improvement in every one of 40 samples (least 12.0 dB,
+       sample 38), and ``make fft-mc`` gives 12.0 dB for the same sample
+       from the fft. Open: both on the extracted cells
+       (``si_memory:spec:static_hd2_below_basic``).
    * - S2
      - In a delay line iout drives the next cell's iin, which sits at the next
        M0's gate voltage (about 0.34 V at the lowest corner with 10 uA in M0).
@@ -261,9 +284,11 @@ was checked with hand calculations from the plan's voltages.
      - Covered at schematic level by ``doc/sizing.rst``. A common-gate PMOS
        input device with its gate on vss holds iin at 0.59 to 0.74 V over the
        five corners, and two cascaded cells keep THD at -60.1 dB or less and
-       the offset within 0.202 uA there. Open: the cascade bench in
-       ``signoff/si_memory.toml`` (``plan:bench:cascade``) and the cascade's
-       offset at ss, -40 C and 1.08 V (``plan:sizing:crossings``).
+       the offset within 0.202 uA there. ``benches/cascade.sp`` now holds the
+       cascade in ``signoff/si_memory.toml`` to the THD and offset limits at
+       the five corners (CASCADE). Open: the extracted cells
+       (``si_memory:spec:cascade_thd``, ``si_memory:spec:cascade_offset``) and
+       the cascade's offset at ss, -40 C and 1.08 V (``plan:sizing:crossings``).
 
 Cases from the review of the changed plan
 -----------------------------------------
@@ -287,11 +312,14 @@ at nominal devices (8/3 um units, 2.8/0.13 um switches) and hand budgets.
        bench (16 written levels and a cubic fit), which is compared once with
        the fft at tt. ``make fft-mc`` runs the fft over the 40 samples outside
        CI.
-     - Partly covered. ``benches/pattern.sp`` and ``pattern.py`` give the
-       static HD2 of both cells, and at tt the sizing run puts it at
-       -62.7 dBc against the fft's -60.0 dBc. Open: the test that holds the
-       two within 1.5 dB (``plan:bench:pattern``) and the samples in CI
-       (``plan:bench:fft_mismatch``).
+     - Covered on the schematic. ``signoff/si_memory.toml`` takes each of the
+       40 samples' HD2 improvement from the pattern bench, and
+       ``tests/test_static_hd2.py`` holds the static HD2 of each cell within
+       1.5 dB of the fft's at tt (-58.16 against -57.92 dBc, and -39.10
+       against -39.14 dBc for the basic cell). The sizing run's netlists of
+       one finger per half unit had put the two 2.7 dB apart. ``make fft-mc``
+       runs the fft over the same samples outside CI. Open: the extracted
+       cells.
    * - T2
      - In a cascade the next cell's iin sits at 0.337 V at tt and 0.301 V at
        ff, Mn2's cascoded drain falls below the knee, and cell 1's error
@@ -301,8 +329,10 @@ at nominal devices (8/3 um units, 2.8/0.13 um switches) and hand budgets.
        iin range, or through a common-gate input device. The cascade bench
        reads cell 2 in its hold phase and is held to the THD and offset
        limits only.
-     - Covered at schematic level by ``doc/sizing.rst`` with the common-gate
-       input device of S2. Open (``plan:bench:cascade``).
+     - Covered on the schematic by the common-gate input device of S2 and by
+       ``benches/cascade.sp``, which reads cell 2 at 440 ns of phi1 and whose
+       cascade_thd and cascade_offset rows bind, while cascade_hd2 is only
+       printed. Open: the extracted cells.
    * - T3
      - The basic cell with a step sized for S1 holds an error of -1.5 to
        -2.5 uA at every corner, so a pattern figure printed for both cells
@@ -310,10 +340,12 @@ at nominal devices (8/3 um units, 2.8/0.13 um switches) and hand budgets.
        reference.
      - The pattern bench prints max_error_ua for the compensated cell and
        basic_max_error_ua for the basic cell, which binds nothing.
-     - Partly covered. ``benches/pattern.py`` prints the two figures under
-       their own names, and the sizing run gives 0.10 to 0.16 uA for the
-       compensated cell and 3.2 to 3.5 uA for the basic cell at the five
-       corners. Open (``plan:si_memory:spec:pattern``).
+     - Covered on the schematic. ``benches/pattern.py`` prints the two
+       figures under their own names, the pattern row binds max_error_ua
+       (0.09 to 0.13 uA at the five corners in the sign-off run of
+       ``doc/design.rst``), and basic_max_error_ua (3.0 to 3.3 uA) is the
+       printed basic_pattern row. Open: the extracted cells
+       (``si_memory:spec:pattern``).
    * - T4
      - At ff the input's low-voltage cascode keeps only 41 mV above a 0.25 V
        drain at the -10 uA peak. With 8 um cascodes the basic cell's
@@ -369,8 +401,8 @@ of the plain netlists of ``blocks/sicell/netlist.py``.
      - The rule counts the bias pairs, which are drawn at four units' area,
        and the NMOS inverter, which carries a constant current, is drawn in
        four half units.
-     - Covered at schematic level by ``doc/sizing.rst`` (0.429 uA over 40
-       samples). Open: ``make mc500`` (``plan:bench:mc500``).
+     - Covered on the schematic: 0.433 uA over the 40 samples of the
+       offset_sigma row, and 0.414 uA over the 500 of ``make mc500``.
 
 Attempts at the crossings
 -------------------------
@@ -378,9 +410,9 @@ Attempts at the crossings
 The sizing run in ``doc/sizing.rst`` meets every row at ss, -40 C and 1.08 V
 except the cascade's offset, and at ff, 125 C and 1.08 V it misses the offset
 and the pattern rows. These crossings lie outside the specification's
-corners, and both misses stay listed in ``signoff/pending``
+corners, and the misses stay listed in ``signoff/pending``
 (``plan:sizing:crossings``). The table gives the attempts. Each row except
-the last comes from study runs of the fft, pattern and cascade decks of
+the last two comes from study runs of the fft, pattern and cascade decks of
 ``blocks/sicell/sizing.py`` on changed sizes, which are not committed.
 
 .. list-table::
@@ -417,6 +449,11 @@ the last comes from study runs of the fft, pattern and cascade decks of
      - 0.854, 0.986
      - -0.494
      - none
+   * - The drawn schematic: two fingers a unit and the arrays' edge dummies
+       (``make crossings``, not a study run)
+     - 0.746, 0.870
+     - 0.015
+     - none; the cascade's offset is 0.516 uA at the ff crossing
 
 Earlier attempts on the cascode bias diode (temperature-tracking diodes at
 L = 0.5 um, a drain target of 0.17 V) made every corner worse, as U2 says.
