@@ -1,13 +1,12 @@
 import math
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from post_scripts import PostScript, thd
+
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "cascade.py"
 DECK = ROOT / "benches" / "cascade.sp"
 
 NAMES = ["cascade_thd_db", "cascade_hd2_dbc", "cascade_offset_ua", "cascade_offset_abs_ua"]
@@ -54,27 +53,9 @@ def record(tmp_path, harmonics=CHAIN, **values):
     return write_record(tmp_path / "record.txt", [held_values(harmonics, **values)])
 
 
-def run(path, *options):
-    return subprocess.run([sys.executable, str(SCRIPT), str(path), *options], capture_output=True, text=True, timeout=60)
+post = PostScript("cascade.py", NAMES)
+figures, refused = post.figures, post.refused
 
-
-def figures(path, *options):
-    result = run(path, *options)
-    assert result.returncode == 0, result.stderr
-    found = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    assert list(found) == NAMES
-    return {name: float(value) for name, value in found.items()}
-
-
-def refused(path, *options, says):
-    result = run(path, *options)
-    assert result.returncode != 0, result.stdout
-    assert result.stdout == ""
-    assert says in result.stderr, result.stderr
-
-
-def thd(harmonics):
-    return 10 * math.log10(sum(10 ** (dbc / 10) for dbc, _ in harmonics.values()))
 
 
 # Known figures

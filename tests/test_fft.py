@@ -1,15 +1,14 @@
 import cmath
 import math
 import re
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from post_scripts import PostScript, thd
+
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "fft.py"
 LIMITS = ROOT / "signoff" / "si_memory.limits.toml"
 
 PERIOD = 1e-6
@@ -56,27 +55,9 @@ def record(tmp_path, cell=CELL, basic=BASIC, samples=128, **values):
     return write_record(tmp_path / "record.txt", [held_values(cell, periods, samples, **values), held_values(basic, periods, samples, **values)], samples)
 
 
-def run(path, *options):
-    return subprocess.run([sys.executable, str(SCRIPT), str(path), *options], capture_output=True, text=True, timeout=60)
+post = PostScript("fft.py", ["thd_db", "hd2_dbc", "hd3_dbc", "basic_thd_db", "basic_hd2_dbc", "basic_hd3_dbc", "hd2_below_basic_db"])
+run, figures, refused = post.run, post.figures, post.refused
 
-
-def figures(path, *options):
-    result = run(path, *options)
-    assert result.returncode == 0, result.stderr
-    found = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    assert list(found) == ["thd_db", "hd2_dbc", "hd3_dbc", "basic_thd_db", "basic_hd2_dbc", "basic_hd3_dbc", "hd2_below_basic_db"]
-    return {name: float(value) for name, value in found.items()}
-
-
-def refused(path, *options, says):
-    result = run(path, *options)
-    assert result.returncode != 0, result.stdout
-    assert result.stdout == ""
-    assert says in result.stderr, result.stderr
-
-
-def thd(harmonics):
-    return 10 * math.log10(sum(10 ** (dbc / 10) for dbc, _ in harmonics.values()))
 
 
 def limit(name, bound):

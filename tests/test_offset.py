@@ -1,12 +1,11 @@
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from post_scripts import PostScript
+
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "offset.py"
 DECKS = [ROOT / "benches" / "offset.sp", ROOT / "benches" / "supply.sp"]
 
 PERIOD = 1e-6
@@ -43,23 +42,8 @@ def record(tmp_path, samples=SAMPLES, shift=0.0, **options):
     return write_record(tmp_path / "record.txt", [held(samples, shift)], samples, **options)
 
 
-def run(path, *options):
-    return subprocess.run([sys.executable, str(SCRIPT), str(path), *options], capture_output=True, text=True, timeout=60)
-
-
-def figures(path, *options):
-    result = run(path, *options)
-    assert result.returncode == 0, result.stderr
-    found = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    assert list(found) == ["offset_ua", "offset_abs_ua"]
-    return {name: float(value) for name, value in found.items()}
-
-
-def refused(path, *options, says):
-    result = run(path, *options)
-    assert result.returncode != 0, result.stdout
-    assert result.stdout == ""
-    assert says in result.stderr, result.stderr
+post = PostScript("offset.py", ["offset_ua", "offset_abs_ua"])
+figures, refused = post.figures, post.refused
 
 
 # Known offsets

@@ -1,14 +1,12 @@
 import math
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from post_scripts import PostScript
+
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "pattern.py"
 DECK = ROOT / "benches" / "pattern.sp"
 
 NAMES = ["max_error_ua", "basic_max_error_ua", "static_hd2_dbc", "basic_static_hd2_dbc", "static_hd2_below_basic_db"]
@@ -60,23 +58,8 @@ def record(tmp_path, levels=LEVELS, cell=CELL, basic=BASIC, errors=None, **optio
     return write_record(tmp_path / "record.txt", levels, [reads(cell, levels, errors), reads(basic, levels)], **options)
 
 
-def run(path, *options):
-    return subprocess.run([sys.executable, str(SCRIPT), str(path), *options], capture_output=True, text=True, timeout=60)
-
-
-def figures(path, *options):
-    result = run(path, *options)
-    assert result.returncode == 0, result.stderr
-    found = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    assert list(found) == NAMES
-    return {name: float(value) for name, value in found.items()}
-
-
-def refused(path, *options, says):
-    result = run(path, *options)
-    assert result.returncode != 0, result.stdout
-    assert result.stdout == ""
-    assert says in result.stderr, result.stderr
+post = PostScript("pattern.py", NAMES)
+run, figures, refused = post.run, post.figures, post.refused
 
 
 def hd2_of_a_sine(coefficients):

@@ -1,14 +1,12 @@
 import math
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from post_scripts import PostScript
+
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "step.py"
 DECK = ROOT / "benches" / "step.sp"
 
 NAMES = ["settle_ns", "track_settle_ns", "hold_settle_ns", "basic_settle_ns"]
@@ -55,23 +53,8 @@ def record(tmp_path, cell=CELL, basic=BASIC, **options):
     return write_record(tmp_path / "record.txt", times, [response(times, *cell), response(times, *basic)])
 
 
-def run(path, *options):
-    return subprocess.run([sys.executable, str(SCRIPT), str(path), *options], capture_output=True, text=True, timeout=60)
-
-
-def figures(path, *options):
-    result = run(path, *options)
-    assert result.returncode == 0, result.stderr
-    found = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    assert list(found) == NAMES
-    return {name: float(value) for name, value in found.items()}
-
-
-def refused(path, *options, says):
-    result = run(path, *options)
-    assert result.returncode != 0, result.stdout
-    assert result.stdout == ""
-    assert says in result.stderr, result.stderr
+post = PostScript("step.py", NAMES)
+run, figures, refused = post.run, post.figures, post.refused
 
 
 def settling(tau, deviation_ua):
