@@ -8,7 +8,7 @@ XSCHEM_BATCH := HOME=$(abspath $(BUILD))/xschem/home xschem --rcfile $(PDK_ROOT)
 	--tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/blocks'
 XSCHEM := $(XSCHEM_BATCH) -n -s
 
-.PHONY: all sweep netlists pictures pytest check-rings lvs-klayout signoff memory sweep-random sizing fft512 fft-mc mc500 crossings test lock clean
+.PHONY: all sweep netlists layouts pictures pytest check-rings check-cell-rings lvs-klayout signoff memory sweep-random sizing fft512 fft-mc mc500 crossings test lock clean
 
 all: sweep
 
@@ -30,6 +30,12 @@ netlists:
 	done
 	grep -q "^X2 .* sicell_basic$$" $(BUILD)/xschem/tb_sicell.spice || { echo "xschem wrote no testbench"; exit 1; }
 
+# Both memory cells from the primitives, at the sizes of sizing.toml
+LAYOUTS := $(BUILD)/gds/sicell.gds $(BUILD)/gds/sicell_basic.gds
+layouts:
+	$(PYTHON) blocks/sicell/layout.py sicell --sizes $(SIZES) -o $(BUILD)
+	$(PYTHON) blocks/sicell_basic/layout.py --sizes $(SIZES) -o $(BUILD)
+
 # Schematic pictures for doc/design.rst, committed
 PICTURES := blocks/sicell/sicell.sch blocks/sicell_basic/sicell_basic.sch benches/tb_sicell.sch
 pictures:
@@ -46,6 +52,10 @@ pytest:
 check-rings: sweep
 	$(PYTHON) -m lizprim.rings $(BUILD)/sweep/cells.toml $(BUILD)/gds
 
+# The memory cells' list is the one that signoff reads
+check-cell-rings: layouts
+	$(PYTHON) -m lizprim.rings signoff/si_memory.toml $(BUILD)/gds
+
 lvs-klayout: sweep
 	$(PYTHON) -m lizprim.lvs_klayout $(BUILD)/sweep/cells.toml --views $(BUILD) -o $(BUILD)/lvs-klayout --pending signoff/pending
 
@@ -55,7 +65,7 @@ signoff: sweep
 # One thread per ngspice run, because the kit's compiled models otherwise take every core each
 memory fft512 fft-mc mc500 crossings: export OMP_NUM_THREADS = 1
 
-memory: netlists
+memory: netlists layouts
 	signoff run signoff/si_memory.toml
 
 # A score outside CI, never a gate
@@ -67,29 +77,29 @@ sweep-random:
 sizing:
 	$(PYTHON) blocks/sicell/sizing.py --work $(BUILD)/sizing
 
-test: sweep netlists pytest check-rings lvs-klayout signoff memory
+test: sweep netlists layouts pytest check-rings check-cell-rings lvs-klayout signoff memory
 
 # Outside CI. signoff/si_memory_outside.toml adds the long fft and the fft over mismatch samples.
 OUTSIDE := signoff/si_memory_outside.toml
 CORES := $(if $(JOBS),-j $(JOBS))
 
-fft512: netlists
-	signoff sim $(CORES) $(OUTSIDE) fft512 --schematic --samples 0 --out $(BUILD)/signoff/fft512
+fft512: netlists layouts
+	signoff sim $(CORES) $(OUTSIDE) fft512 --samples 0 --out $(BUILD)/signoff/fft512
 
-fft-mc: netlists
-	signoff sim $(CORES) $(OUTSIDE) fft --schematic --corner tt --samples 40 --out $(BUILD)/signoff/fft-mc
+fft-mc: netlists layouts
+	signoff sim $(CORES) $(OUTSIDE) fft --corner tt --samples 40 --out $(BUILD)/signoff/fft-mc
 	$(PYTHON) benches/samples.py $(BUILD)/signoff/fft-mc/spec fft hd2_below_basic_db --worst least
 
-mc500: netlists
-	signoff sim $(CORES) signoff/si_memory.toml offset --schematic --corner tt --samples 500 --out $(BUILD)/signoff/mc500
+mc500: netlists layouts
+	signoff sim $(CORES) signoff/si_memory.toml offset --corner tt --samples 500 --out $(BUILD)/signoff/mc500
 	$(PYTHON) benches/samples.py $(BUILD)/signoff/mc500/spec offset offset_ua --worst magnitude
 
 # Both crossings run even when the first misses a row, and the target then fails
-crossings: netlists
+crossings: netlists layouts
 	@echo "MIM corners bcs and wcs: not run, because neither cell holds a cap_cmim or any other passive device"
 	status=0; \
-	signoff sim $(CORES) signoff/si_memory.toml step offset supply pattern cascade --schematic --samples 0 --corner ss --at temp=-40 --at vdd=1.08 --out $(BUILD)/signoff/crossing-ss-cold || status=1; \
-	signoff sim $(CORES) signoff/si_memory.toml step offset supply pattern cascade --schematic --samples 0 --corner ff --at temp=125 --at vdd=1.08 --out $(BUILD)/signoff/crossing-ff-hot || status=1; \
+	signoff sim $(CORES) signoff/si_memory.toml step offset supply pattern cascade --samples 0 --corner ss --at temp=-40 --at vdd=1.08 --out $(BUILD)/signoff/crossing-ss-cold || status=1; \
+	signoff sim $(CORES) signoff/si_memory.toml step offset supply pattern cascade --samples 0 --corner ff --at temp=125 --at vdd=1.08 --out $(BUILD)/signoff/crossing-ff-hot || status=1; \
 	exit $$status
 
 # Copies the locked specification into the repository; never called from CI

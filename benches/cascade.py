@@ -38,7 +38,7 @@ def parse(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", help="wrdata file of the second cell's output current")
     # The second cell holds through phi1, so it is read at the end of phi1, one period later
-    held_options(parser, samples=128, instant_ns=440.0, lead_periods=9)
+    held_options(parser, samples=64, instant_ns=440.0, lead_periods=1, cycles=7)
     parser.add_argument("--column", type=int, default=2, help="1-based value column of the second cell's output")
     arguments = parser.parse_args(argv)
     check_held(parser, arguments)

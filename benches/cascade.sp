@@ -2,7 +2,8 @@ Cascade of two compensated memory cells, as in a delay line
 .lib cornerMOSlv.lib mos_tt
 .param vdd=1.2
 * Cell A samples the input in phi1 and cell B samples A's held output in phi2. B holds through
-* the next phi1, and cascade.py reads it at 440 ns of each period after 9 lead-in periods.
+* the next phi1, and cascade.py reads it at 440 ns of each period after 1 lead-in period. B holds
+* its first sample of A there, so no shorter lead-in can be read.
 
 .include ../build/xschem/sicell.spice
 
@@ -20,8 +21,8 @@ Vphi1b phi1b 0 PULSE(0 {vdd} 450n 100p 100p 549.9n 1u)
 Vphi2 phi2 0 PULSE({vdd} 0 950n 100p 100p 549.9n 1u)
 Vphi2b phi2b 0 PULSE(0 {vdd} 950n 100p 100p 549.9n 1u)
 
-* 13 cycles in 128 periods
-Iin 0 in SIN(0 10u 101562.5)
+* 7 cycles in 64 periods, which puts harmonics 1 to 10 in bins of their own
+Iin 0 in SIN(0 10u 109375)
 
 * cells and load
 Vo out 0 0.6
@@ -32,7 +33,7 @@ XB middle out ib2 phi2 phi2b vdd 0 sicell
 
 .control
 option numdgt=15
-tran 1n 137u 0 2n
+tran 1n 65u 0 2n
 wrdata cascade.txt i(vo)
 .endc
 .end

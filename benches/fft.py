@@ -159,11 +159,11 @@ def measure(arguments):
     return figures
 
 
-def held_options(parser, samples, instant_ns, lead_periods, spectrum=True):
+def held_options(parser, samples, instant_ns, lead_periods, spectrum=True, cycles=13):
     """The options of the held samples, which fft.py, cascade.py and offset.py share."""
-    parser.add_argument("--samples", type=int, default=samples, help="held samples (an FFT takes 128 in the short form, 512 in the long form)")
+    parser.add_argument("--samples", type=int, default=samples, help="held samples")
     if spectrum:
-        parser.add_argument("--cycles", type=int, default=13, help="signal cycles in the held samples")
+        parser.add_argument("--cycles", type=int, default=cycles, help="signal cycles in the held samples")
     parser.add_argument("--period-ns", type=float, default=1000.0, help="clock period")
     parser.add_argument("--instant-ns", type=float, default=instant_ns, help="sampling instant within each period")
     parser.add_argument("--lead-periods", type=int, default=lead_periods, help="periods before the first held sample")

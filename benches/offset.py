@@ -26,7 +26,7 @@ def measure(arguments):
 def parse(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", help="wrdata file of the output current")
-    held_options(parser, samples=16, instant_ns=940.0, lead_periods=8, spectrum=False)
+    held_options(parser, samples=4, instant_ns=940.0, lead_periods=0, spectrum=False)
     parser.add_argument("--column", type=int, default=2, help="1-based value column of the output")
     arguments = parser.parse_args(argv)
     check_held(parser, arguments)

@@ -100,7 +100,7 @@ def parse(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", help="wrdata file of the input current and the two output currents")
     parser.add_argument("--levels", type=int, default=16, help="written levels after the lead-in")
-    parser.add_argument("--lead-periods", type=int, default=8, help="periods before the first level")
+    parser.add_argument("--lead-periods", type=int, default=2, help="periods before the first level")
     parser.add_argument("--period-ns", type=float, default=1000.0, help="clock period")
     parser.add_argument("--write-ns", type=float, default=449.0, help="write instant within each period, just before phi1 falls")
     parser.add_argument("--read-ns", type=float, default=940.0, help="read instant within each period, at the end of phi2")

@@ -17,24 +17,25 @@ Vphib phi1b 0 PULSE(0 {vdd} 450n 100p 100p 549.9n 1u)
 Ib1 ib1 0 20u
 Ib2 ib2 0 20u
 
-* 8 lead-in periods at zero, then 16 levels, each changed where phi1 rises
+* 2 lead-in periods at zero, then 16 levels, each changed where phi1 rises. With none or one,
+* the static HD2 at tt read 0.5 dB above its figure after 8, so 2 are kept.
 Iin1 0 written PWL(0 0
-+ 8u 0u 8.0001u -10u
-+ 9u -10u 9.0001u 10u
-+ 10u 10u 10.0001u -10u
-+ 11u -10u 11.0001u -9u
-+ 12u -9u 12.0001u -7u
-+ 13u -7u 13.0001u -5u
-+ 14u -5u 14.0001u -3u
-+ 15u -3u 15.0001u -1u
-+ 16u -1u 16.0001u 0u
-+ 17u 0u 17.0001u 1u
-+ 18u 1u 18.0001u 3u
-+ 19u 3u 19.0001u 5u
-+ 20u 5u 20.0001u 7u
-+ 21u 7u 21.0001u 9u
-+ 22u 9u 22.0001u 10u
-+ 23u 10u 23.0001u -10u)
++ 2u 0u 2.0001u -10u
++ 3u -10u 3.0001u 10u
++ 4u 10u 4.0001u -10u
++ 5u -10u 5.0001u -9u
++ 6u -9u 6.0001u -7u
++ 7u -7u 7.0001u -5u
++ 8u -5u 8.0001u -3u
++ 9u -3u 9.0001u -1u
++ 10u -1u 10.0001u 0u
++ 11u 0u 11.0001u 1u
++ 12u 1u 12.0001u 3u
++ 13u 3u 13.0001u 5u
++ 14u 5u 14.0001u 7u
++ 15u 7u 15.0001u 9u
++ 16u 9u 16.0001u 10u
++ 17u 10u 17.0001u -10u)
 Vin1 written in1 0
 
 * The basic cell's own source copies the ammeter's current exactly, so the levels are
@@ -54,7 +55,7 @@ X2 in2 o2 ib2 phi1 phi1b vdd 0 sicell_basic
 
 .control
 option numdgt=15
-tran 1n 24u 0 2n
+tran 1n 18u 0 2n
 wrdata pattern.txt i(vin1) i(vo1) i(vo2)
 .endc
 .end

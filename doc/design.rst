@@ -170,7 +170,7 @@ the ``run_bench`` fixture on netlists written by ``blocks/sicell/netlist.py``.
        samples of 13 cycles, each cell with its own identical source
    * - offset
      - ``offset.sp``, ``offset.py``
-     - the mean of 16 held samples at zero input, signed and as a magnitude
+     - the mean of 4 held samples at zero input, signed and as a magnitude
    * - step
      - ``step.sp``, ``step.py``
      - the larger of the tracking and the hold settling to 0.1 uA after a

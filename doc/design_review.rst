@@ -460,3 +460,101 @@ L = 0.5 um, a drain target of 0.17 V) made every corner worse, as U2 says.
 At the ff crossing M0's gate sits at 0.27 V at -10 uA, which leaves too
 little room for M0 and its low-voltage cascode together, and no bias of that
 cascode recovers it.
+
+Found in the layout
+-------------------
+
+Drawing both cells from the primitives turned up four more cases. L1 and L2
+were found in ngspice runs of the fft and offset benches at tt on netlists
+that ``signoff extract`` wrote from the drawn cells, and L3 and L4 in the
+router's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The first routing ran both memory gates from switches on the left of
+       the memory array to the middle of their gate tracks, side by side over
+       35 um. The extracted cell had 13.5 fF between gmn1 and gmn2, and
+       4.1 fF between MN1's drain and gmn2. Its offset was -0.33 uA at tt
+       (-0.37 uA at fs) against -0.08 uA on the schematic, and its HD2
+       improvement 13.2 dB against 18.6 dB. Removing the two gate-to-gate
+       couplings from that netlist gave back 1.8 dB, and removing every
+       memory gate's wiring capacitance 3.7 dB.
+     - Blocks a binding row (offset, with 0.03 uA left at fs).
+     - The two switches of an array sit at its two ends, so that the memory
+       gates never run side by side outside it. The router keeps every other
+       net's wiring 1 um from a memory gate's, and only the net on the other
+       side of a gate's own switch may come closer, inside that switch.
+     - Covered by ``tests/test_layout.py`` (the clearance from clocks and
+       output, and the channels of the memory gates) and by the sign-off run
+       on the extracted cells in ``doc/design.rst``.
+   * - L2
+     - With L1 mended, the gate tracks inside the arrays still coupled M0's
+       gate to gmn1 by 6.2 fF and to gmn2 by 2.5 fF, and gmn1 to gmn2 by
+       5.0 fF, because the centroid array draws its gate tracks at the
+       Metal2 pitch. M0's gate follows the input while the memories hold, so
+       unequal couplings leave a signal-dependent error. The offset was
+       -0.19 uA at tt, and +0.10 uA with those couplings taken out of the
+       netlist.
+     - Lowers margins (offset).
+     - The centroid array has a gate_space option, and both memory arrays
+       spread their gate tracks 0.82 um further apart. The couplings drop to
+       2.3, 1.7 and 1.1 fF, and the offset at tt to -0.002 uA.
+     - Covered by ``tests/test_arrays.py`` (the track gap with and without
+       the option) and by the sign-off run.
+   * - L3
+     - Under the ratio_1p5 patch the router found no free place for the
+       stack of inv_n on MP1C, because a memory gate's clearance blocked the
+       riser's first x positions and the jog reached only 3.3 um. signoff
+       counts a build that fails as a fault that was not caught.
+     - Blocks a fault entry.
+     - A riser may jog up to 24 Metal2 pitches (9.8 um) along Metal4 from
+       its stack.
+     - Covered by ``tests/test_layout.py``, which draws the cell with Mn2 in
+       three half units, and by the fault runs.
+   * - L4
+     - The inverter_reversed patch changed only the schematic. On the
+       extracted cells it would be caught by lvs, not by the pattern row
+       that it is planted for.
+     - Weakens a fault entry.
+     - The patch changes the device plan that the layout is drawn from as
+       well, so the cell stays LVS-clean and only the pattern row can catch
+       it.
+     - Covered by ``tests/test_schematics.py`` and by the fault run.
+
+Attempts at the area
+--------------------
+
+The stretch rows ask for sicell within 60 by 60 um and 3600 um2. Three
+placements were drawn and routed, each DRC- and LVS-clean in signoff. The
+placed primitives with their rings alone cover 4901 um2 in the last one, and
+their gates 1526 um2, so at the sizes of ``sizing.toml`` no placement meets
+the row. The lengths of 3 um (NMOS units) and 6 um (NMOS bias) that take the
+room are the ones that hold the offset sigma under 0.5 uA (R2, U3). The row
+stays listed as ``plan:si_memory:area``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Placement
+     - Width by height (um)
+     - Area (um2)
+   * - Every primitive in its own ring, five rows
+     - 116.35 by 83.61
+     - 9728
+   * - Cascodes and bias devices in shared rings, the tall PMOS cascodes
+       beside the samplers
+     - 113.29 by 88.91
+     - 10073
+   * - Shared rings, every tall PMOS device in one group beside the NMOS bias
+       array (as committed)
+     - 113.29 by 83.20
+     - 9426

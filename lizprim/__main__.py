@@ -4,15 +4,16 @@ from dataclasses import fields
 from pathlib import Path
 
 from .files import read_toml
-from .primitives import KINDS
+from .primitives import GROUPS, KINDS
 
 TRUE_WORDS = {"1", "true", "on", "yes"}
 FALSE_WORDS = {"0", "false", "off", "no"}
+MAKERS = {**KINDS, **GROUPS}
 
 
 def convert(kind, name, text):
     """Turn a command-line word into the type of a primitive's field."""
-    types = {f.name: f.type for f in fields(KINDS[kind])}
+    types = {f.name: f.type for f in fields(MAKERS[kind])}
     if name not in types:
         raise ValueError(f"{kind}: there is no parameter {name} (parameters: {', '.join(types)})")
     wanted = types[name]
@@ -35,14 +36,28 @@ def convert(kind, name, text):
             return float(text)
         except ValueError:
             raise ValueError(f"{kind}: {name}={text} is not a number") from None
+    if wanted in (tuple, "tuple"):
+        return members(kind, name, text)
     return str(text)
 
 
+def members(kind, name, entries):
+    """The primitives of a group, given in a sweep file as a list of tables with a kind each."""
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise ValueError(f"{kind}: {name} is not a list of tables with a kind each")
+    built = []
+    for number, entry in enumerate(entries):
+        if "kind" not in entry:
+            raise ValueError(f"{kind}: {name} entry {number} has no kind")
+        built.append(build(entry["kind"], {k: v for k, v in entry.items() if k != "kind"}))
+    return tuple(built)
+
+
 def build(kind, params):
-    if kind not in KINDS:
-        raise ValueError(f"unknown primitive {kind} (kinds: {', '.join(KINDS)})")
+    if kind not in MAKERS:
+        raise ValueError(f"unknown primitive {kind} (kinds: {', '.join(MAKERS)})")
     values = {name: convert(kind, name, value) for name, value in params.items()}
-    return KINDS[kind](**values)
+    return MAKERS[kind](**values)
 
 
 def read_sweep(path):

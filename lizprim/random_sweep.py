@@ -86,6 +86,8 @@ TABLE = {
         # A MOS without its ring belongs inside a block's ring, and alone it fails check-rings
         "ring": Fixed(True),
         "ring_width": RING_WIDTH,
+        # A MOS drawn for a group's shared ring has no ring of its own either
+        "shared": Fixed(False),
     },
     "switch": {
         "type": Choice(("nmos", "pmos", "tgate")),
@@ -106,6 +108,8 @@ TABLE = {
         "l": LENGTH,
         "ratio": Counts(Count(2, 2), Count(1, 8)),
         "dummies": Count(0, 3),
+        # Without its ring an array belongs inside a group's shared ring
+        "ring": Fixed(True),
         "ring_width": RING_WIDTH,
     },
     # Counts that leave no centre slot for an odd device are refused and drawn again
@@ -116,7 +120,9 @@ TABLE = {
         "counts": Counts(Count(2, 3), Count(1, 4)),
         "rows": Count(1, 2),
         "dummies": Count(0, 3),
+        "ring": Fixed(True),
         "ring_width": RING_WIDTH,
+        "gate_space": Choice((0.0, 0.205, 0.41)),
     },
     # Plates up to 75 um a side stay within MIM.g, and 1.14 by 1.14 um is refused by MIM.f
     "mim": {

@@ -25,6 +25,8 @@ LAYERS = {
     "MIM": (36, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
     "Via4": (66, 0),
     "Metal5": (67, 0),
     "Metal5.pin": (67, 2),

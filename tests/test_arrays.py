@@ -69,6 +69,7 @@ CENTROIDS = [
     Centroid(type="pmos", w=2.0, l=1.0, counts="2:2:4", rows=2),
     Centroid(counts="2:2:4"),
     Centroid(w=2.695, l=0.785, counts="2:2:3"),
+    Centroid(type="pmos", w=2.0, l=1.0, counts="2:2:4", rows=2, ring=False),
 ]
 
 
@@ -122,3 +123,27 @@ def test_mirror_netlist_carries_the_ratio(ratio):
     assert devices["M2"].nets == ("out", "in", "s", "b")
     assert devices["M1"].fingers == 2 * first
     assert devices["M2"].fingers == 2 * second
+
+
+def gate_track_gap(space):
+    cell = Centroid("nmos", 2.0, 1.0, "2:2:4", gate_space=space).draw()
+    pins = {p.name: p.box for p in cell.ports}
+    return pins["g2"].bottom - pins["g3"].top, pins["g1"].bottom - pins["g2"].top
+
+
+def test_gate_space_widens_every_gap_between_gate_tracks():
+    plain = gate_track_gap(0.0)
+    spaced = gate_track_gap(0.41)
+    assert plain == (tech.rule("Mn.b"), tech.rule("Mn.b"))
+    assert spaced == (tech.rule("Mn.b") + 410, tech.rule("Mn.b") + 410)
+
+
+def test_gate_space_keeps_the_name_when_zero():
+    assert Centroid("nmos", 2.0, 1.0, "2:2:4").name == Centroid("nmos", 2.0, 1.0, "2:2:4", gate_space=0.0).name
+    assert Centroid("nmos", 2.0, 1.0, "2:2:4", gate_space=0.41).name.endswith("_gs0u41")
+
+
+@pytest.mark.parametrize("space", [-0.005, 0.0025])
+def test_gate_space_below_zero_or_off_grid_is_refused(space):
+    with pytest.raises(ValueError, match="gate_space"):
+        Centroid("nmos", 2.0, 1.0, "2:2:4", gate_space=space)

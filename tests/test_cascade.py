@@ -11,14 +11,14 @@ DECK = ROOT / "benches" / "cascade.sp"
 
 NAMES = ["cascade_thd_db", "cascade_hd2_dbc", "cascade_offset_ua", "cascade_offset_abs_ua"]
 PERIOD = 1e-6
-LEAD = 9
-SAMPLES = 128
-CYCLES = 13
+LEAD = 1
+SAMPLES = 64
+CYCLES = 7
 AMPLITUDE_UA = 10.0
 # The second cell tracks the first's held output in phi2, far from its own held value
 TRACK_UA = 25.0
 
-# Harmonic levels in dBc, with phases. Harmonic 5 folds past Nyquist to bin 63.
+# Harmonic levels in dBc, with phases. Harmonic 5 folds past Nyquist to bin 29.
 CHAIN = {2: (-70.0, 0.9), 3: (-60.0, 2.4), 5: (-80.0, 1.1)}
 OTHER = {2: (-45.0, 0.2), 3: (-50.0, 1.7)}
 
@@ -111,16 +111,16 @@ def test_harmonic_either_side_of_the_fundamental(tmp_path, level, passes):
 
 
 @pytest.mark.parametrize("samples, says", [
-    (SAMPLES - 1, "holds 127 samples after 9 lead-in periods, too short for 128"),
-    (SAMPLES + 1, "holds 129 samples after 9 lead-in periods, not 128, so it is the wrong length"),
+    (SAMPLES - 1, "holds 63 samples after 1 lead-in periods, too short for 64"),
+    (SAMPLES + 1, "holds 65 samples after 1 lead-in periods, not 64, so it is the wrong length"),
 ])
 def test_wrong_length_fails(tmp_path, samples, says):
     refused(record(tmp_path, samples=samples), says=says)
 
 
 @pytest.mark.parametrize("options, says", [
-    (["--lead-periods", "8"], "holds 129 samples after 8 lead-in periods"),
-    (["--lead-periods", "10"], "holds 127 samples after 10 lead-in periods"),
+    (["--lead-periods", "0"], "holds 65 samples after 0 lead-in periods"),
+    (["--lead-periods", "2"], "holds 63 samples after 2 lead-in periods"),
 ])
 def test_lead_in_option_is_honoured(tmp_path, options, says):
     refused(record(tmp_path), *options, says=says)
@@ -134,7 +134,7 @@ def test_record_starting_late_fails(tmp_path):
 
 
 def test_harmonics_sharing_a_bin_fail(tmp_path):
-    refused(record(tmp_path), "--cycles", "16", says="harmonic 4 of 16 cycles in 128 samples falls on the Nyquist bin")
+    refused(record(tmp_path), "--cycles", "8", says="harmonic 4 of 8 cycles in 64 samples falls on the Nyquist bin")
 
 
 # The deck

@@ -9,25 +9,26 @@ ROOT = Path(__file__).resolve().parents[1]
 DECKS = [ROOT / "benches" / "offset.sp", ROOT / "benches" / "supply.sp"]
 
 PERIOD = 1e-6
-LEAD = 8
-SAMPLES = 16
+LEAD = 0
+SAMPLES = 4
+SUPPLY_LEAD = 8
 # The output tracks this far off in phi1, and the lead-in periods hold this, so that a read of either shows
 TRACK_UA = 7.0
 LEAD_UA = 5.0
 # Unequal held outputs, sink positive, whose mean is 0.25 uA
-HELD_UA = [0.25 + 0.01 * ((5 * k) % SAMPLES - 7.5) for k in range(SAMPLES)]
+HELD_UA = [0.25 + 0.01 * ((3 * k) % SAMPLES - (SAMPLES - 1) / 2) for k in range(SAMPLES)]
 
 
-def write_record(path, outputs, samples=SAMPLES, lead_ua=LEAD_UA):
+def write_record(path, outputs, samples=SAMPLES, lead_ua=LEAD_UA, lead=LEAD):
     """A wrdata record of i(vo) of each output, which sink their held value from 500 ns of each period and TRACK_UA in phi1."""
-    periods = LEAD + samples
+    periods = lead + samples
     lines = []
     for period in range(periods):
         start = period * PERIOD
         for offset, held in ((1e-9 if period else 0.0, False), (450e-9, False), (500e-9, True), (PERIOD, True)):
             columns = []
             for values in outputs:
-                sunk = (values[period - LEAD] if period >= LEAD else lead_ua) if held else TRACK_UA
+                sunk = (values[period - lead] if period >= lead else lead_ua) if held else TRACK_UA
                 columns += [start + offset, -sunk * 1e-6]
             lines.append("".join(f"{value: .15e} " for value in columns))
     path.write_text("\n".join(lines) + "\n")
@@ -63,7 +64,7 @@ def test_sign_is_sink_positive_and_the_magnitude_is_its_own(tmp_path, shift, exp
 
 
 def test_lead_in_and_tracking_values_are_not_read(tmp_path):
-    assert figures(record(tmp_path, lead_ua=-40.0)) == figures(record(tmp_path))
+    assert figures(record(tmp_path, lead_ua=-40.0, lead=2), "--lead-periods", "2") == figures(record(tmp_path))
 
 
 @pytest.mark.parametrize("options, column", [([], 0), (["--column", "4"], 1)])
@@ -83,19 +84,19 @@ def test_samples_option_is_honoured(tmp_path):
 # Refused records
 
 @pytest.mark.parametrize("samples, says", [
-    (SAMPLES - 1, "holds 15 samples after 8 lead-in periods, too short for 16"),
-    (SAMPLES + 1, "holds 17 samples after 8 lead-in periods, not 16, so it is the wrong length"),
+    (SAMPLES - 1, "holds 3 samples after 0 lead-in periods, too short for 4"),
+    (SAMPLES + 1, "holds 5 samples after 0 lead-in periods, not 4, so it is the wrong length"),
 ])
 def test_wrong_length_fails(tmp_path, samples, says):
     refused(record(tmp_path, samples=samples), says=says)
 
 
-@pytest.mark.parametrize("options, says", [
-    (["--lead-periods", "7"], "holds 17 samples after 7 lead-in periods"),
-    (["--lead-periods", "9"], "holds 15 samples after 9 lead-in periods"),
+@pytest.mark.parametrize("lead, options, says", [
+    (1, ["--lead-periods", "0"], "holds 5 samples after 0 lead-in periods"),
+    (0, ["--lead-periods", "1"], "holds 3 samples after 1 lead-in periods"),
 ])
-def test_lead_in_option_is_honoured(tmp_path, options, says):
-    refused(record(tmp_path), *options, says=says)
+def test_lead_in_option_is_honoured(tmp_path, lead, options, says):
+    refused(record(tmp_path, lead=lead), *options, says=says)
 
 
 def test_record_starting_late_fails(tmp_path):
@@ -129,8 +130,8 @@ def test_offset_deck_ends_with_the_last_held_sample():
 
 def test_supply_deck_averages_8_periods_after_the_lead_in():
     text = DECKS[1].read_text()
-    assert re.findall(r"^meas tran supply avg i\(vdd\) from=(\d+)u to=(\d+)u$", text, re.M) == [(f"{LEAD}", f"{2 * LEAD}")]
-    assert re.findall(r"^tran 1n (\d+)u 0 2n$", text, re.M) == [f"{2 * LEAD}"]
+    assert re.findall(r"^meas tran supply avg i\(vdd\) from=(\d+)u to=(\d+)u$", text, re.M) == [(f"{SUPPLY_LEAD}", f"{2 * SUPPLY_LEAD}")]
+    assert re.findall(r"^tran 1n (\d+)u 0 2n$", text, re.M) == [f"{2 * SUPPLY_LEAD}"]
     assert re.findall(r"^Iin 0 in (\S+)$", text, re.M) == ["0"]
 
 
@@ -141,8 +142,8 @@ def test_supply_deck_averages_8_periods_after_the_lead_in():
     ((".include ../build/xschem/sicell.spice", ".include sicell.spice"), "includes"),
     ((".include ../build/xschem/sicell.spice\n", ""), "includes"),
     (("\nX1 in o ib", "\nX2 in o2 ib 0 0 0 0 sicell_basic\nX1 in o ib"), "includes"),
-    (("tran 1n 24u 0 2n", "tran 1n 24u"), "tran lines"),
-    (("tran 1n 24u 0 2n", "tran 1n 24u 0 uic"), "tran lines"),
+    (("tran 1n 4u 0 2n", "tran 1n 4u"), "tran lines"),
+    (("tran 1n 4u 0 2n", "tran 1n 4u 0 uic"), "tran lines"),
     (("Offset of the compensated memory cell at zero input\n", ""), "no title line"),
     (("Vdd vdd 0 {vdd}", "Vdd vdd 0 1.2"), "the supply written out"),
     (("put a breakpoint at every clock edge", "are clocks"), "no comment on the clock breakpoints"),

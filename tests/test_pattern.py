@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +12,7 @@ DECK = ROOT / "benches" / "pattern.sp"
 
 NAMES = ["max_error_ua", "basic_max_error_ua", "static_hd2_dbc", "basic_static_hd2_dbc", "static_hd2_below_basic_db"]
 PERIOD = 1e-6
-LEAD = 8
+LEAD = 2
 AMPLITUDE = 10.0
 LEVELS = [-10, 10, -10, -9, -7, -5, -3, -1, 0, 1, 3, 5, 7, 9, 10, -10]
 # Tracking values sit this far from the level, so a read in phi1 shows
@@ -129,8 +130,8 @@ def test_swapped_cells_swap_the_figures(tmp_path):
 # Refused records
 
 @pytest.mark.parametrize("periods, says", [
-    (LEAD + len(LEVELS) - 1, "holds 15 levels after 8 lead-in periods, too short for 16"),
-    (LEAD + len(LEVELS) + 1, "holds 17 levels after 8 lead-in periods, not 16, so it is the wrong length"),
+    (LEAD + len(LEVELS) - 1, "holds 15 levels after 2 lead-in periods, too short for 16"),
+    (LEAD + len(LEVELS) + 1, "holds 17 levels after 2 lead-in periods, not 16, so it is the wrong length"),
 ])
 def test_wrong_length_fails(tmp_path, periods, says):
     refused(record(tmp_path, periods=periods), says=says)
@@ -174,6 +175,16 @@ def test_same_column_twice_fails(tmp_path):
 
 def test_deck_keeps_the_header_rules(deck_faults):
     assert deck_faults(DECK.read_text()) == []
+
+
+def test_deck_writes_the_levels_after_the_lead_in_and_ends_with_the_last():
+    text = DECK.read_text()
+    steps = re.findall(r"^\+ (\d+)u (\S+)u (\d+)\.0001u (\S+)u\)?$", text, re.M)
+    assert [int(start) for start, _, _, _ in steps] == [LEAD + k for k in range(len(LEVELS))]
+    assert all(start == again for start, _, again, _ in steps)
+    assert [float(level) for _, _, _, level in steps] == LEVELS
+    assert [float(before) for _, before, _, _ in steps] == [0.0] + LEVELS[:-1]
+    assert re.findall(r"^tran 1n (\d+)u 0 2n$", text, re.M) == [f"{LEAD + len(LEVELS)}"]
 
 
 @pytest.fixture(scope="module")

@@ -108,11 +108,12 @@ def test_symbols_list_the_ports_in_the_subcircuits_order():
 
 
 def patched(tmp_path, part, fault):
-    """A copy of one committed file with a planted fault's patch applied."""
-    (tmp_path / part).parent.mkdir(parents=True)
-    shutil.copy(ROOT / part, tmp_path / part)
+    """A copy of the files that a planted fault's patch touches, with the patch applied; returns the copy of `part`."""
     patch = ROOT / "tests" / "faults" / f"{fault}.patch"
     assert patch.read_text().startswith("This is a deliberate test bug")
+    for touched in re.findall(r"^--- a/(\S+)$", patch.read_text(), re.MULTILINE):
+        (tmp_path / touched).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / touched, tmp_path / touched)
     result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
     return tmp_path / part
@@ -122,6 +123,12 @@ def test_reversed_inverter_patch_moves_both_gates_to_iout(tmp_path):
     drawn = patched(tmp_path, "blocks/sicell/sicell.sch", "inverter_reversed").read_text()
     gates = re.findall(r"^C \{lab_pin.sym\} (\d+) (-?\d+) 0 0 \{name=l\d+ sig_type=std_logic lab=iout\}", drawn, re.MULTILINE)
     assert len(gates) == 2
+
+
+def test_reversed_inverter_patch_moves_the_layouts_gates_too(tmp_path):
+    patched(tmp_path, "blocks/sicell/plan.py", "inverter_reversed")
+    text = (tmp_path / "blocks" / "sicell" / "plan.py").read_text()
+    assert '("MPI", "pi", "iout", "units_inverter_p"), ("MPIO", "pio", "iout", "units_inverter_p")' in text
 
 
 def test_ratio_patch_changes_one_count(tmp_path):

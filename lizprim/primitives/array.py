@@ -2,9 +2,9 @@
 
 from .. import tech
 from ..cell import Cell
-from ..geometry import box
+from ..geometry import bounding, box, grown
 from .ring import check_ring_width, draw_ring
-from .rows import CONTACT, M1_SPACE, MODELS, Row, bus, check_size, gate_bar, levels, ring_inner, wells, whole
+from .rows import CONTACT, M1_SPACE, MODELS, STRIP, Row, bus, check_size, gate_bar, levels, moved_ties, ring_inner, wells, whole
 from .wires import METAL2, PITCH2
 
 VIA1 = tech.rule("V1.a")
@@ -77,7 +77,7 @@ class Array:
     A unit is two fingers around one drain, so neighbouring units share a source. Every row
     has its own edge dummies, with their gates strapped sideways to the ring."""
 
-    def __init__(self, type_, w, l, pattern, nets, dummies):
+    def __init__(self, type_, w, l, pattern, nets, dummies, gate_space=0):
         self.type = type_
         self.cell = Cell("array")
         cell = self.cell
@@ -90,6 +90,7 @@ class Array:
         gate_nets = sorted({nets[key][1] for row in pattern for key in row})
         self.tracks = {}
         self.rows = []
+        self.ties = []
         straps = []
         y0 = 0
         previous_top = None
@@ -98,7 +99,7 @@ class Array:
             drains_here = [net for net in drain_nets if any(nets[key][0] == net for key in keys)]
             gate_tracks = {}
             for k, net in enumerate(gates_here):
-                top = track["gate_strip"][0] - M1_SPACE - OVERHANG - k * PITCH2
+                top = track["gate_strip"][0] - M1_SPACE - OVERHANG - k * (PITCH2 + gate_space)
                 gate_tracks[net] = (top - METAL2, top)
             drain_tracks = {}
             for k, net in enumerate(drains_here):
@@ -161,6 +162,39 @@ class Array:
         tap = "ptap" if self.type == "nmos" else "ntap"
         _, outer = draw_ring(self.cell, tap, inner, tech.to_dbu(ring_width))
         self.tie(inner, outer)
+
+    def leave_open(self):
+        """Run the dummy straps out to a Metal1 rail on each side, where a ring of its own would be.
+
+        A group that shares one ring stretches these rails, its ties, down to the ring."""
+        cell = self.cell
+        inner = ring_inner(cell, self.type, [cell.region("Metal1").bbox()])
+        self.inner, self.outer, self.bulk = None, None, None
+        self.ties = []
+        for side in ("left", "right"):
+            pads = [pad for where, pad in self.straps if where == side]
+            if not pads:
+                continue
+            low, high = min(pad.bottom for pad in pads), max(pad.top for pad in pads)
+            if side == "left":
+                rail = box(inner.left - STRIP, low, inner.left, high)
+            else:
+                rail = box(inner.right, low, inner.right + STRIP, high)
+            for pad in pads:
+                cell.add("Metal1", box(min(pad.left, rail.left), pad.bottom, max(pad.right, rail.right), pad.top))
+            cell.add("Metal1", rail)
+            self.ties.append((rail, "down"))
+
+        # One NWell over every row, since rows closer than NW.b would leave a gap between wells
+        if self.type == "pmos":
+            outlines = [row.outline for row in self.rows]
+            for outline in outlines:
+                cell.add("pSD", grown(outline, tech.rule("pSD.i")))
+            cell.add("NWell", grown(bounding(outlines), tech.rule("NW.c")))
+
+    def placed_ties(self):
+        """The ties, moved with the array as finish puts its lower left corner at the origin."""
+        return moved_ties(self.ties, self.cell.bbox().p1)
 
     def tie(self, inner, outer):
         """Run the dummy straps out to a ring's hole, and put the bulk pin and the wells to it."""
@@ -243,7 +277,8 @@ def finish(array, name, type_, ports, devices, w_um, l_um, dummies):
     for port in ports:
         layer, shape = array.pins[port]
         cell.port(port, layer, shape)
-    cell.port("b", "Metal1", array.bulk, "GROUND" if type_ == "nmos" else "POWER")
+    if array.bulk is not None:
+        cell.port("b", "Metal1", array.bulk, "GROUND" if type_ == "nmos" else "POWER")
     model = MODELS[type_]
     for device_name, drain, gate, units in devices:
         cell.device(device_name, model, drain, gate, "s", "b", w_um * 2 * units, l_um, 2 * units)

@@ -40,7 +40,10 @@ class Centroid:
     counts: str = "1:2"
     rows: int = 1
     dummies: int = 1
+    ring: bool = True
     ring_width: float = 0.3
+    # Extra room between neighbouring gate tracks, which cuts the coupling between the gates
+    gate_space: float = 0.0
 
     def __post_init__(self):
         check_common("centroid", self)
@@ -51,7 +54,12 @@ class Centroid:
             place(counts, self.rows)
         except ValueError as error:
             raise ValueError(f"centroid: counts={self.counts} with rows={self.rows}: {error}") from None
-        check_reach("centroid", self)
+        if not isinstance(self.ring, bool):
+            raise ValueError(f"centroid: ring={self.ring} is not on or off")
+        if not tech.on_grid(self.gate_space) or self.gate_space < 0:
+            raise ValueError(f"centroid: gate_space={self.gate_space} um must be 0 or more, on the {tech.GRID} nm grid")
+        if self.ring:
+            check_reach("centroid", self)
 
     @property
     def units(self):
@@ -65,18 +73,35 @@ class Centroid:
     def name(self):
         counts = "x".join(str(count) for count in self.units)
         text = f"centroid_{self.type}_w{size_word(self.w)}_l{size_word(self.l)}_{counts}_rows{self.rows}_d{self.dummies}"
+        if self.gate_space:
+            text += f"_gs{size_word(self.gate_space)}"
+        if not self.ring:
+            return text + "_noring"
         if abs(self.ring_width - 0.3) > 1e-9:
             text += f"_r{size_word(self.ring_width)}"
         return text
 
     def array(self):
         nets = {KEYS[k]: (f"d{k + 1}", f"g{k + 1}") for k in range(len(self.units))}
-        array = Array(self.type, tech.to_dbu(self.w), tech.to_dbu(self.l), self.pattern, nets, self.dummies)
+        array = Array(self.type, tech.to_dbu(self.w), tech.to_dbu(self.l), self.pattern, nets, self.dummies, tech.to_dbu(self.gate_space))
         array.enclose(self.ring_width)
         return array
 
     def draw(self):
+        return self.draw_with_ties()[0]
+
+    def open_array(self):
+        """The array without a ring of its own, its dummies run out to rails for a group's shared ring."""
+        nets = {KEYS[k]: (f"d{k + 1}", f"g{k + 1}") for k in range(len(self.units))}
+        array = Array(self.type, tech.to_dbu(self.w), tech.to_dbu(self.l), self.pattern, nets, self.dummies, tech.to_dbu(self.gate_space))
+        array.leave_open()
+        return array
+
+    def draw_with_ties(self):
+        """The cell, and the Metal1 ties that a group stretches to its shared ring (none with a ring of its own)."""
         count = len(self.units)
         ports = [f"d{k + 1}" for k in range(count)] + [f"g{k + 1}" for k in range(count)] + ["s"]
         devices = [(f"M{k + 1}", f"d{k + 1}", f"g{k + 1}", units) for k, units in enumerate(self.units)]
-        return finish(self.array(), self.name, self.type, ports, devices, self.w, self.l, self.dummies)
+        array = self.array() if self.ring else self.open_array()
+        cell = finish(array, self.name, self.type, ports, devices, self.w, self.l, self.dummies)
+        return cell, array.placed_ties()

@@ -38,12 +38,16 @@ class Mirror:
     l: float = 0.5
     ratio: str = "1:1"
     dummies: int = 1
+    ring: bool = True
     ring_width: float = 0.3
 
     def __post_init__(self):
         check_common("mirror", self)
         parse_counts("mirror", "ratio", self.ratio, 2, 2)
-        check_reach("mirror", self)
+        if not isinstance(self.ring, bool):
+            raise ValueError(f"mirror: ring={self.ring} is not on or off")
+        if self.ring:
+            check_reach("mirror", self)
 
     @property
     def counts(self):
@@ -58,6 +62,8 @@ class Mirror:
     def name(self):
         first, second = self.counts
         text = f"mirror_{self.type}_w{size_word(self.w)}_l{size_word(self.l)}_{first}to{second}_d{self.dummies}"
+        if not self.ring:
+            return text + "_noring"
         if abs(self.ring_width - 0.3) > 1e-9:
             text += f"_r{size_word(self.ring_width)}"
         return text
@@ -69,6 +75,19 @@ class Mirror:
         return array
 
     def draw(self):
+        return self.draw_with_ties()[0]
+
+    def open_array(self):
+        """The array without a ring of its own, its dummies run out to rails for a group's shared ring."""
+        nets = {"A": ("in", "in"), "B": ("out", "in")}
+        array = Array(self.type, tech.to_dbu(self.w), tech.to_dbu(self.l), [self.pattern], nets, self.dummies)
+        array.leave_open()
+        return array
+
+    def draw_with_ties(self):
+        """The cell, and the Metal1 ties that a group stretches to its shared ring (none with a ring of its own)."""
         first, second = self.counts
         devices = [("M1", "in", "in", first), ("M2", "out", "in", second)]
-        return finish(self.array(), self.name, self.type, ["in", "out", "s"], devices, self.w, self.l, self.dummies)
+        array = self.array() if self.ring else self.open_array()
+        cell = finish(array, self.name, self.type, ["in", "out", "s"], devices, self.w, self.l, self.dummies)
+        return cell, array.placed_ties()

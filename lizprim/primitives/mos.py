@@ -6,7 +6,7 @@ from .. import tech
 from ..cell import Cell, size_word
 from ..geometry import box, bounding
 from .ring import check_ring_width, draw_ring
-from .rows import MODELS, Row, bus, check_latchup, check_size, gate_bar, gate_pad, levels, ring_inner, wells, whole
+from .rows import MODELS, Row, bus, check_latchup, check_size, gate_bar, gate_pad, levels, moved_ties, ring_inner, wells, whole
 
 TYPES = ("nmos", "pmos")
 
@@ -20,6 +20,7 @@ class Mos:
     dummies: int = 1
     ring: bool = True
     ring_width: float = 0.3
+    shared: bool = False
 
     def __post_init__(self):
         if self.type not in TYPES:
@@ -29,8 +30,10 @@ class Mos:
             raise ValueError(f"mos: fingers={self.fingers} must be a whole number of at least 1")
         if not whole(self.dummies) or self.dummies < 0:
             raise ValueError(f"mos: dummies={self.dummies} must be a whole number of at least 0")
-        if not self.ring and self.dummies == 0:
-            raise ValueError("mos: ring=off with dummies=0 leaves no metal for the b pin")
+        if self.shared and self.ring:
+            raise ValueError("mos: shared=on draws the device for a group's ring, which needs ring=off")
+        if not self.ring and not self.shared and self.dummies == 0:
+            raise ValueError("mos: ring=off with dummies=0 leaves no metal for the b pin (shared=on draws it without one)")
         check_ring_width("mos", self.ring_width)
         if self.ring:
             check_latchup("mos", self.type, self.w, self.l)
@@ -38,6 +41,8 @@ class Mos:
     @property
     def name(self):
         text = f"{self.type}_w{size_word(self.w)}_l{size_word(self.l)}_f{self.fingers}_d{self.dummies}"
+        if self.shared:
+            return text + "_shared"
         if not self.ring:
             return text + "_noring"
         if abs(self.ring_width - 0.3) > 1e-9:
@@ -45,6 +50,10 @@ class Mos:
         return text
 
     def draw(self):
+        return self.draw_with_ties()[0]
+
+    def draw_with_ties(self):
+        """The cell, and the Metal1 ties that a group stretches to its shared ring (none with a ring of its own)."""
         cell = Cell(self.name)
         w, l = tech.to_dbu(self.w), tech.to_dbu(self.l)
         count = self.fingers + 2 * self.dummies
@@ -74,15 +83,18 @@ class Mos:
                 pads.append(strap)
 
         ring_outer = None
+        bulk = None
+        ties = []
         if self.ring:
             inner = ring_inner(cell, self.type, [source, drain, gate])
             _, ring_outer = draw_ring(cell, "ptap" if self.type == "nmos" else "ntap", inner, tech.to_dbu(self.ring_width))
             for p in pads:
                 cell.add("Metal1", box(p.left, p.top, p.right, inner.top))
             bulk = box(ring_outer.left, ring_outer.bottom, ring_outer.right, inner.bottom)
-        else:
+        elif pads:
             bulk = box(pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)
             cell.add("Metal1", bulk)
+            ties = [(p, "up") for p in pads]
         wells(cell, self.type, row.outline, ring_outer)
 
         model = MODELS[self.type]
@@ -90,11 +102,13 @@ class Mos:
         cell.port("d", "Metal1", drain)
         cell.port("g", "Metal1", gate)
         cell.port("s", "Metal1", source)
-        cell.port("b", "Metal1", bulk, use)
+        if not self.shared:
+            cell.port("b", "Metal1", bulk, use)
         cell.device("M1", model, "d", "g", "s", "b", self.w * self.fingers, self.l, self.fingers)
         for k in range(self.dummies):
             cell.device(f"MDL{k + 1}", model, nets[0], "b", nets[0], "b", self.w, self.l, 1)
         for k in range(self.dummies):
             cell.device(f"MDR{k + 1}", model, nets[-1], "b", nets[-1], "b", self.w, self.l, 1)
+        corner = cell.bbox().p1
         cell.move_to_origin()
-        return cell
+        return cell, moved_ties(ties, corner)

@@ -171,6 +171,11 @@ def check_latchup(owner, type_, w, l):
         raise ValueError(f"{owner}: w={w} um puts the middle of the finger {reach:.2f} um from the ring, over {rule} ({tech.RULES_UM[rule]} um)")
 
 
+def moved_ties(ties, corner):
+    """Ties, as (Metal1 box, "up" or "down"), moved with a cell whose lower left corner went to the origin."""
+    return [(tie.moved(-corner.x, -corner.y), direction) for tie, direction in ties]
+
+
 def ring_clearance(type_):
     """Space from device Activ to the inner edge of its guard ring's Activ."""
     if type_ == "nmos":

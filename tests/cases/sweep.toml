@@ -843,3 +843,16 @@ l = 75.0
 kind = "mim"
 w = 150.0
 l = 37.5
+
+# A group of PMOS primitives in one shared ring: a two-row centroid and a mirror, whose dummies
+# are tied down to the ring, and a MOS without dummies, at odd multiples of the grid
+
+[[point]]
+kind = "shared"
+type = "pmos"
+ring_width = 0.305
+members = [
+  { kind = "centroid", type = "pmos", w = 1.0, l = 0.5, counts = "2:2:4", rows = 2, ring = false },
+  { kind = "mos", type = "pmos", w = 1.005, l = 0.135, fingers = 3, dummies = 0, ring = false, shared = true },
+  { kind = "mirror", type = "pmos", w = 0.295, l = 0.785, ratio = "1:2", ring = false },
+]

@@ -1,17 +1,18 @@
 # lizprim
 
-lizprim is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS process. Each primitive is drawn with klayout.db from our own device code and writes its GDS, its SPICE subcircuit and its LEF from one parameter set. The first blocks built from it are a clock-feedthrough-compensated switched-current memory cell and its basic reference cell, now drawn as xschem schematics and signed off on the schematic until their layouts exist. A 4:1 analog mux comes in later work. What is not built yet is listed in `signoff/pending`.
+lizprim is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS process. Each primitive is drawn with klayout.db from our own device code and writes its GDS, its SPICE subcircuit and its LEF from one parameter set. The first blocks built from it are a clock-feedthrough-compensated switched-current memory cell and its basic reference cell, drawn as xschem schematics and as layouts from the primitives, and signed off on their extracted netlists. A 4:1 analog mux comes in later work. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make signoff` | the main job: draws every point of the sweep into `build/` and signs it off with `signoff run signoff/primitives.toml` |
-| `make test` | the test command of CI: draws the sweep, writes the memory cells' netlists, runs pytest, `make check-rings`, `make lvs-klayout` and both sign-offs whole |
+| `make test` | the test command of CI: draws the sweep, writes the memory cells' netlists and layouts, runs pytest, `make check-rings`, `make check-cell-rings`, `make lvs-klayout` and both sign-offs whole |
 | `make netlists` | writes the parameter include `blocks/sicell/sizing_params.spice` from `sizing.toml`, and the xschem netlists of both cells and the testbench into `build/xschem/` |
+| `make layouts` | draws both memory cells from the primitives at the sizes of `sizing.toml` into `build/gds/` and `build/lef/` |
 | `make memory` | signs off both memory cells with `signoff run signoff/si_memory.toml` |
 | `make fft512`, `make fft-mc`, `make mc500`, `make crossings` | outside CI: the 512-sample fft at five corners, the fft over the 40 mismatch samples, 500 offset samples (sigma and worst sample with its seed), and the benches at ss, -40 C, 1.08 V and at ff, 125 C, 1.08 V. `JOBS=n` limits the cores |
-| `make check-rings` | checks every swept layout for the closed-guard-ring rule, that each MOS gate lies inside a closed ring of its own type and every tap is a closed ring |
+| `make check-rings`, `make check-cell-rings` | check every swept layout, or both memory cells, for the closed-guard-ring rule, that each MOS gate lies inside a closed ring of its own type and every tap is a closed ring |
 | `make lvs-klayout` | compares every swept layout with its kit-form netlist (`build/cdl`, with M and C lines, which the kit's deck needs) using the kit's own KLayout LVS runner, and fails on any cell that neither passes nor has an `lvs-klayout:` row in `signoff/pending` |
 | `make sweep-random SEED=n` | draws a random set of legal points into `build/random/n`, checks them and prints a score for each check, outside CI and never as a gate |
 | `python -m lizprim draw KIND --param value ... -o DIR` | draws one point into `DIR/gds`, `DIR/spice`, `DIR/cdl` and `DIR/lef`, or exits non-zero with the rule that refuses it |
@@ -23,7 +24,7 @@ lizprim is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS p
 | `python3 benches/fft.py RECORD --samples 128` | the fft bench's post script: THD, HD2 and HD3 of both cells and the HD2 improvement from a wrdata record |
 | `python3 benches/pattern.py RECORD` | the pattern bench's post script: the largest write-and-read error and the static HD2 of both cells from a wrdata record of the input and both outputs |
 | `python3 benches/step.py RECORD` | the step bench's post script: the tracking and hold settling to 0.1 uA of both cells from a wrdata record |
-| `python3 benches/offset.py RECORD`, `python3 benches/cascade.py RECORD` | the post scripts of the offset bench (mean of 16 held samples) and the cascade bench (THD, HD2 and offset of two cells in a chain) |
+| `python3 benches/offset.py RECORD`, `python3 benches/cascade.py RECORD` | the post scripts of the offset bench (mean of 4 held samples) and the cascade bench (THD, HD2 and offset of two cells in a chain) |
 | `make sizing` | rewrites `blocks/sicell/sizing.toml` and `doc/sizing.rst` from the device data and schematic-level runs of both memory cells, outside CI |
 | `make lock` | copies the locked specification into `signoff/` (never run by CI) |
 
@@ -40,9 +41,10 @@ The project needs the kit `ihp-sg13g2` under `$PDK_ROOT`, KLayout's Python modul
 | `mos` | one `sg13_lv_nmos` or `sg13_lv_pmos` with edge dummies | type, w (per finger), l, fingers, dummies (per side), ring, ring_width | d g s b |
 | `switch` | sampling switch with an optional half-size dummy | type (nmos, pmos, tgate), w, l, dummy, ring_width | nmos: in out clk [clkb] b, pmos: in out [clk] clkb b, tgate: in out clk clkb b well |
 | `ring` | closed ptap or ntap guard ring around a hole | type, width, height, ring_width | ring |
-| `mirror` | interdigitated current mirror in one row | type, w, l, ratio (input units:output units), dummies (per side), ring_width | in out s b |
+| `mirror` | interdigitated current mirror in one row | type, w, l, ratio (input units:output units), dummies (per side), ring, ring_width | in out s b |
 | `mim` | one `cap_cmim` MIM capacitor over a Metal5 bottom plate, its top plate joined to TopMetal1 by Vmim | w, l (of the MIM plate) | plus minus |
-| `centroid` | common-centroid array of two or three devices | type, w, l, counts (units per device, as 2:2:4), rows, dummies (per side and row), ring_width | d1 d2 [d3] g1 g2 [g3] s b |
+| `centroid` | common-centroid array of two or three devices | type, w, l, counts (units per device, as 2:2:4), rows, dummies (per side and row), ring, ring_width | d1 d2 [d3] g1 g2 [g3] s b |
+| `shared` | several `mos`, `mirror` and `centroid` primitives of one type in one row inside one shared ring | type, members (each drawn with `ring` off, a `mos` with `shared` on), ring_width | each member's ports as m0_d, m1_g1 and so on, and b |
 
 Lengths are in micrometres and must lie on the 5 nm grid, and every vertex that a primitive draws lies on it too, odd multiples of the grid included. A constructor refuses a point that the rules cannot draw, before anything is drawn, with a message that names the parameter, the value and the rule of "SG13G2 Layout Rules". The rules and their values are kept in `lizprim/tech.py`. The rows of fingers with their Metal1 tracks, gate pads and buses are drawn by `lizprim/primitives/rows.py`, and the vias and Metal2 wires that join rows by `lizprim/primitives/wires.py`.
 
@@ -50,15 +52,19 @@ Every switch closes while clk is high. The main device of a pmos switch therefor
 
 A MIM capacitor's w runs along x and its l along y, as both LVS decks read them. Its plus pin is the TopMetal1 plate over the whole MIM, and its minus pin is the Metal5 strip below the MIM. Neither LVS deck tells w from l, so pytest reads the plate back from the GDS.
 
-A unit of the mirror and the centroid array is two fingers around one drain, so neighbouring units share a source and a device of n units has 2n fingers. The mirror places its units mirror-symmetrically along the row where the counts allow it, and spreads them evenly otherwise. The centroid array places every unit opposite a unit of the same device through the array's centre, so all devices share one centroid in x and in y. That needs a centre slot for a device with an odd count, so at most one count may be odd, and only with an odd number of slots (2:2:3 is drawn in one row of seven). Drains run up to Metal2 tracks above each row and gates down to tracks below it, and a net on more than one track is joined by a Metal3 column on the right, which carries its pin. The arrays are always drawn in their own ring.
+A unit of the mirror and the centroid array is two fingers around one drain, so neighbouring units share a source and a device of n units has 2n fingers. The mirror places its units mirror-symmetrically along the row where the counts allow it, and spreads them evenly otherwise. The centroid array places every unit opposite a unit of the same device through the array's centre, so all devices share one centroid in x and in y. That needs a centre slot for a device with an odd count, so at most one count may be odd, and only with an odd number of slots (2:2:3 is drawn in one row of seven). Drains run up to Metal2 tracks above each row and gates down to tracks below it, and a net on more than one track is joined by a Metal3 column on the right, which carries its pin. An array drawn with `ring` off has no ring and no b pin, and its dummy straps run out to Metal1 rails at its sides, which a shared ring ties.
 
-Each MOS lies in a closed guard ring of its own type by default. With `ring` off, a MOS needs at least one dummy per side, whose gate strap then carries the b pin, and the body is tied by the ring that the block draws around it. A finger narrower than 0.30 um cannot hold a contact, so its source and drain are widened around the contacts into a dog-bone, down to the 0.15 um of Act.a. The widening keeps Gat.d from the gate's end caps, which moves each contact 30 nm further from its gate.
+Each MOS lies in a closed guard ring of its own type by default. With `ring` off, a MOS needs at least one dummy per side, whose gate strap then carries the b pin, and the body is tied by the ring that the block draws around it. With `shared` on as well, it may have no dummies, and it is meant as a member of a `shared` group.
+
+A `shared` group places its members left to right, each centred on the row, and draws one closed ring around them all. It refuses a group whose farthest finger lies beyond the latch-up distance from the ring (LU.b for NMOS, LU.a for PMOS), a member of the other type, and a member that still has its own ring. Each member's pins stay where the member draws them, and the dummy ties run straight to the ring. A finger narrower than 0.30 um cannot hold a contact, so its source and drain are widened around the contacts into a dog-bone, down to the 0.15 um of Act.a. The widening keeps Gat.d from the gate's end caps, which moves each contact 30 nm further from its gate.
 
 ## Memory cells
 
 The compensated cell `sicell` and the basic cell `sicell_basic` are xschem schematics, `blocks/sicell/sicell.sch` and `blocks/sicell_basic/sicell_basic.sch`, drawn by `blocks/sicell/schematic.py` from the device plan in `blocks/sicell/plan.py`. The plan groups the devices as the primitives will draw them, with every dummy that an array adds. Every width, length and unit count is a parameter that the schematics read from `blocks/sicell/sizing_params.spice`, which `make netlists` writes from `blocks/sicell/sizing.toml`. The symbols `sicell.sym` and `sicell_basic.sym` are the hand-over views, and `benches/tb_sicell.sch` places both with the fft stimulus. `doc/design.rst` describes the design and gives the figures of every row.
 
-`signoff/si_memory.toml` holds both cells against the specification and the project's own rows (the static HD2 improvement in every one of 40 mismatch samples, and the cascade of two cells). Until the layouts exist, signoff judges each row's schematic item on the xschem netlists, at the five corners, with 40 mismatch samples on the offset and pattern benches. The benches are plain decks under `benches/`: `fft.sp` (and `fft512.sp` outside CI), `offset.sp`, `step.sp`, `supply.sp`, `pattern.sp` and `cascade.sp`, with the post scripts `fft.py`, `offset.py`, `step.py`, `pattern.py` and `cascade.py`. A deck has no `.temp` line, because signoff puts its own first and ngspice keeps the last one. The planted cell faults `ratio_1p5` and `inverter_reversed` are patches under `tests/faults/`.
+`blocks/sicell/layout.py` draws both cells from the primitives at the sizes of `sizing.toml` (`blocks/sicell_basic/layout.py` calls it for the basic cell). It places them in rows, the cascodes and bias devices in shared rings and each memory array in its own, and routes every net with `lizprim/route.py`: a via stack from each pin up to Metal5, a Metal5 riser and a Metal4 trunk in a channel between the rows. The memory gates keep 1 um from every other signal's wiring, and the clocks and the output stay off the memory arrays. Every port is labelled on a Metal4 trunk in the top cell.
+
+`signoff/si_memory.toml` holds both cells against the specification and the project's own rows (the static HD2 improvement in every one of 40 mismatch samples, and the cascade of two cells). signoff runs drc, lvs, pex and lef on both layouts and judges every row on the extracted netlists, at the five corners, with 40 mismatch samples on the offset and pattern benches. The benches are plain decks under `benches/`: `fft.sp` (and `fft512.sp` outside CI), `offset.sp`, `step.sp`, `supply.sp`, `pattern.sp` and `cascade.sp`, with the post scripts `fft.py`, `offset.py`, `step.py`, `pattern.py` and `cascade.py`. A deck has no `.temp` line, because signoff puts its own first and ngspice keeps the last one. The planted cell faults `ratio_1p5`, `inverter_reversed`, `switch_gate_spacing` and `ring_deleted` are patches under `tests/faults/`.
 
 `make sizing` runs `blocks/sicell/sizing.py`, which chooses every width, length and unit count from the kit's device data in `blocks/sicell/devices.toml`, writes them to `blocks/sicell/sizing.toml`, simulates both cells through the same bench decks at the five corners, the two crossings and over 40 mismatch samples, and writes the results to `doc/sizing.rst` beside the figures that `analysis/cft.py` predicts from the same run. It takes about a quarter of an hour at 7 runs and is not part of CI.
 
