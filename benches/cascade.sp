@@ -29,11 +29,14 @@ Vo out 0 0.6
 XA in middle ib1 phi1 phi1b vdd 0 sicell
 XB middle out ib2 phi2 phi2b vdd 0 sicell
 
-.options reltol=1e-4 method=gear
+* The truncation tolerance is tightened as in the fft bench. With a 5 ns step the extracted
+* cascade then lies within 0.25 dB of a run at reltol 1e-6, where the default at 2 ns was
+* 0.5 dB off, in less time (doc/design.rst).
+.options reltol=1e-4 trtol=1 method=gear
 
 .control
 option numdgt=15
-tran 1n 65u 0 2n
+tran 1n 65u 0 5n
 wrdata cascade.txt i(vo)
 .endc
 .end

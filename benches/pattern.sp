@@ -49,13 +49,14 @@ X1 in1 o1 ib1 phi1 phi1b vdd 0 sicell
 X2 in2 o2 ib2 phi1 phi1b vdd 0 sicell_basic
 
 * At reltol 1e-4 alone the compensated cell's static HD2 moved by 0.8 dB between maximum
-* steps of 2 and 0.5 ns, so the truncation tolerance is tightened from its default of 7.
-* Both steps then agree with a run at reltol 1e-6 within 0.05 dB, at almost no cost in time.
+* steps of 2 and 0.5 ns, so the truncation tolerance is tightened from its default of 7. On the
+* extracted cell a 3 ns step agrees with a run at reltol 1e-6 and 0.5 ns within 0.1 dB, and
+* takes 40 % less time than 2 ns (doc/design.rst).
 .options reltol=1e-4 trtol=1 method=gear
 
 .control
 option numdgt=15
-tran 1n 18u 0 2n
+tran 1n 18u 0 3n
 wrdata pattern.txt i(vin1) i(vo1) i(vo2)
 .endc
 .end

@@ -1,14 +1,13 @@
 Memory cells
 ============
 
-This page describes the two switched-current memory cells as they stand on
-the schematic: ``sicell``, the clock-feedthrough-compensated cell of "New
-Current Memory Cell with Clock-feedthrough Reduction Scheme" (section III,
-Fig. 1(c)), and ``sicell_basic``, the single-memory cell that we measure it
-against. Both are first-generation current memories. Their layouts are not
-drawn yet, so every figure here is a schematic-level figure, and the rows of
-the specification stay open in ``signoff/pending`` until the extracted cells
-meet them.
+This page describes the two switched-current memory cells: ``sicell``, the
+clock-feedthrough-compensated cell of "New Current Memory Cell with
+Clock-feedthrough Reduction Scheme" (section III, Fig. 1(c)), and
+``sicell_basic``, the single-memory cell that we measure it against. Both are
+first-generation current memories. Both are drawn as xschem schematics and as
+layouts from the primitives, and signoff judges every row of the
+specification on the netlists that it extracts from the layouts.
 
 The design
 ----------
@@ -149,6 +148,81 @@ The basic cell has the same bias network, common-gate device, M0 and Mn1 with
 their cascodes and switch, and the fixed source MP1 12/3 with its cascode
 MP1C 24/1. MP1 takes MPN's place in the PMOS bias array, because it must
 match MPF, which feeds M0.
+
+Layout
+------
+
+``blocks/sicell/layout.py`` draws both cells from the device plan at the sizes
+of ``sizing.toml``, and ``make layouts`` writes ``build/gds/sicell.gds`` and
+``build/gds/sicell_basic.gds`` with their LEF views. Each array of the plan is
+one centroid primitive, each single device a MOS primitive without dummies,
+and each sampling switch a switch primitive. The cascodes and the bias
+devices of one type share a guard ring (the ``shared`` primitive), while each
+memory array keeps a ring of its own. M0, Mn1 and Mn2 lie in one
+common-centroid row of 2:2:4 units, and MpR, Mp1 and Mp2 in another, so that
+each set shares one gradient.
+
+.. list-table:: Rows of ``sicell``, from the bottom
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Row
+     - Instances (a group in brackets shares one ring)
+   * - 1
+     - [MNIA, MNIC, MNIOC], [MNCG, MNCP]
+   * - 2
+     - MSMN1N, MNA, MSMN2N, [MN0C, MN1C, MN2C]
+   * - 3
+     - [MNBA, MNBC, MNRC], [MPBC, MPNC, MPFC, MPCN, MPCG, MPIN]
+   * - 4
+     - MSMP1N, MPA, MSMP2N, [MPRC, MP1C, MP2C]
+   * - 5
+     - [MPIA, MPIC, MPIOC], MPBA
+
+``lizprim/route.py`` wires the cell. Every pin gets a via stack up to
+Metal5, and a Metal5 riser runs from it to its net's Metal4 trunk in a
+channel between the rows. vdd and vss have a trunk in every channel, joined
+by a Metal5 spine at the cell's edge, and phi1 has one above each row of
+switches, joined the same way. Every port is labelled on its Metal4 trunk
+in the top cell.
+
+The memory gates gmn1, gmn2, gmp1 and gmp2 are the most sensitive nets. Each
+array has one switch at each end, so the two gates of an array meet only
+inside it. The router keeps every other signal's wiring 1 um away from a
+memory gate's on every layer, where only the net on the other side of the
+gate's own switch may come closer, inside that switch. phi1, phi1b and iout
+also stay off both memory arrays. The arrays' gate tracks are spread 0.82 um
+further apart than the Metal2 pitch (the centroid's ``gate_space``), because
+M0's gate follows the input while the memories hold. The two couplings from
+M0's gate to the memory gates are then 2.3 and 1.7 fF, and the one between
+the memory gates 1.1 fF, in the extraction of ``signoff extract``. Design
+review L1 and L2 give the figures of the first routings.
+
+The compensation cancels an error only where it is equal in both memories
+of a pair, so the wiring on each memory gate matters in two ways. A coupling
+from a moving net cancels when it is the same on both gates, as the
+switches' own overlap does. A load to a rail cancels when Mn2's is twice
+Mn1's. In the committed layout gmn1 has 17.5 fF to vss and gmn2 26.8 fF,
+and gmp1 6.9 fF to the rails and gmp2 13.7 fF.
+
+.. list-table:: Size of the drawn cells (signoff's figures)
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Cell
+     - Width by height (um)
+     - Area (um2)
+   * - sicell
+     - 113.29 by 83.20
+     - 9426
+   * - sicell_basic
+     - 98.42 by 40.65
+     - 4001
+
+The stretch rows ask for sicell within 60 by 60 um. The placed primitives
+with their rings alone cover 4901 um2, so the rows are missed at these sizes
+and stay listed as ``plan:si_memory:area`` (design review, attempts at the
+area).
 
 Benches
 -------
@@ -441,75 +515,110 @@ Corner crossings
 ----------------
 
 ``make crossings`` runs the step, offset, supply, pattern and cascade benches
-once at ss, -40 C and 1.08 V and once at ff, 125 C and 1.08 V. The MIM
-corners bcs and wcs are not run, because neither cell holds a cap_cmim or
-any other passive device, and the memories hold their charge on MOS gates.
+on the extracted cells once at ss, -40 C and 1.08 V and once at ff, 125 C
+and 1.08 V. The run of 2026-12-22 on the layouts of commit 6da5a30 gave the
+figures below, beside the schematic's from the earlier run of the same
+target. The MIM corners bcs and wcs are not run, because neither cell holds
+a cap_cmim or any other passive device, and the memories hold their charge
+on MOS gates.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 30 14 14 14 14 14
 
    * - Row
      - Limit
-     - ss, -40 C, 1.08 V
-     - ff, 125 C, 1.08 V
+     - ss, -40 C, extracted
+     - ss, -40 C, schematic
+     - ff, 125 C, extracted
+     - ff, 125 C, schematic
    * - offset (uA)
      - 0.4
+     - 0.077
      - 0.009
+     - 0.804 (missed)
      - 0.746 (missed)
    * - settling (ns)
      - 200
+     - 26.7
      - 24.8
+     - 38.9
      - 37.5
    * - supply current (uA)
      - 200
+     - 191.0
      - 191.4
+     - 191.6
      - 191.9
    * - pattern (uA)
      - 0.5
+     - 0.150
      - 0.066
+     - 0.936 (missed)
      - 0.870 (missed)
    * - cascade THD (dB)
      - -46
+     - -61.6
      - -62.8
+     - -47.0
      - -47.4
    * - cascade offset (uA)
      - 0.4
+     - 0.017
      - 0.015
+     - 0.496 (missed)
      - 0.516 (missed)
    * - static HD2 improvement (dB)
      - 8
+     - 16.0
      - 20.9
+     - 6.7 (missed)
      - 8.3
 
 At ff, 125 C and 1.08 V M0's low-voltage cascode runs out of room, and M0's
-drain sits under its copies'. That gives the three misses, which stay in
-``signoff/pending`` as ``plan:sizing:crossings``. The attempts to mend it are
-recorded in ``doc/design_review.rst``.
+drain sits under its copies'. That gives the misses, which stay in
+``signoff/pending`` as ``plan:sizing:crossings``. The extracted cell adds a
+fourth, the static HD2 improvement, which falls 1.3 dB short of the 8 dB
+that the specification asks at its own corners. The attempts to mend the
+crossing are recorded in ``doc/design_review.rst``.
 
 Planted faults
 --------------
 
-Both cell faults are patches under ``tests/faults/`` that signoff applies to a
-copy of the project before ``make netlists``.
+The cell faults are patches under ``tests/faults/`` that signoff applies to a
+copy of the project before the entry's build. Each is judged on the
+extracted cells.
 
 .. list-table::
    :header-rows: 1
    :widths: 20 40 40
 
    * - Fault
-     - Patch
-     - Result in the sign-off run
+     - Patch, build
+     - Caught by
    * - ratio_1p5
-     - Mn2 with three half units in ``sizing.toml``
-     - not caught on hd2_below_basic: the patched cell keeps 15.1 to 20.3 dB,
-       as the analysis predicts (R4). Listed as ``si_memory:faults:ratio_1p5``
+     - Mn2 with three half units in ``sizing.toml``, ``make netlists
+       layouts``
+     - not caught on hd2_below_basic, as the analysis predicts (R4). Listed
+       as ``si_memory:faults:ratio_1p5``
    * - ratio_1p5_rows
      - the same patch
-     - caught on offset: 10.05 to 10.09 uA at the five corners
+     - the offset row
    * - inverter_reversed
      - the gates of MPI and MPIO moved from inv_p to iout in the schematic
-     - caught on pattern: 11.4 to 25.5 uA at the five corners
+       and in the device plan, ``make netlists layouts``
+     - the pattern row
+   * - switch_gate_spacing
+     - MSMN1N pushed towards the memory array after routing, its gate finger
+       0.10 um from the array's poly, in ``layout.py`` only, ``make
+       layouts``
+     - drc (Gat.b)
+   * - ring_deleted
+     - the centroid array drawn without its ring, ``make layouts``
+     - ``make check-cell-rings``: the memory arrays' gates lie in no closed
+       ptap ring
+
+FAULTS_TABLE_PLACEHOLDER
 
 Checks of the benches
 ---------------------

@@ -146,4 +146,4 @@ def test_deck_keeps_the_header_rules(deck_faults):
 def test_deck_ends_with_the_last_held_sample():
     text = DECK.read_text()
     assert float(re.findall(r"^Iin 0 in SIN\(0 10u (\S+)\)$", text, re.M)[0]) * SAMPLES * PERIOD == pytest.approx(CYCLES)
-    assert re.findall(r"^tran 1n (\d+)u 0 2n$", text, re.M) == [f"{LEAD + SAMPLES}"]
+    assert re.findall(r"^tran 1n (\d+)u 0 5n$", text, re.M) == [f"{LEAD + SAMPLES}"]

@@ -150,10 +150,10 @@ def widest_latchup_finger():
 def test_latchup_limit_of_the_cascodes():
     finger = widest_latchup_finger()
     sizes = netlist.read_sizes(SIZES)
-    # A cascode of two units is drawn in four fingers of half the unit width
-    primitives_at(sizes, cascode_n_unit=(round(2 * finger, 3), 1.0))
+    # A cascode is drawn in one finger of the unit width for each unit
+    primitives_at(sizes, cascode_n_unit=(finger, 1.0))
     with pytest.raises(ValueError, match=r"MN0C: .*LU\.b"):
-        primitives_at(sizes, cascode_n_unit=(round(2 * (finger + 0.005), 3), 1.0))
+        primitives_at(sizes, cascode_n_unit=(round(finger + 0.005, 3), 1.0))
 
 
 def test_rows_must_name_every_device(sizes, monkeypatch):

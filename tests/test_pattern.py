@@ -184,7 +184,7 @@ def test_deck_writes_the_levels_after_the_lead_in_and_ends_with_the_last():
     assert all(start == again for start, _, again, _ in steps)
     assert [float(level) for _, _, _, level in steps] == LEVELS
     assert [float(before) for _, before, _, _ in steps] == [0.0] + LEVELS[:-1]
-    assert re.findall(r"^tran 1n (\d+)u 0 2n$", text, re.M) == [f"{LEAD + len(LEVELS)}"]
+    assert re.findall(r"^tran 1n (\d+)u 0 3n$", text, re.M) == [f"{LEAD + len(LEVELS)}"]
 
 
 @pytest.fixture(scope="module")

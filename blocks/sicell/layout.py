@@ -26,11 +26,10 @@ NOISY = ("phi1", "phi1b", "iout")
 # away from the channel that their memory gate is wired in.
 ROWS = {
     "sicell": [
-        [("MNIA", "MNIC", "MNIOC"), ("MNCG", "MNCP")],
-        ["MSMN1N", "MNA", "MSMN2N", ("MN0C", "MN1C", "MN2C")],
-        [("MNBA", "MNBC", "MNRC"), ("MPBC", "MPNC", "MPFC", "MPCN", "MPCG", "MPIN")],
-        ["MSMP1N", "MPA", "MSMP2N", ("MPRC", "MP1C", "MP2C")],
-        [("MPIA", "MPIC", "MPIOC"), "MPBA"],
+        ["MNIA", "MPIA", ("MNCG", "MNCP"), ("MPCN", "MPCG")],
+        ["MSMN1N", "MNA", "MSMN2N", ("MN0C", "MN1C", "MN2C", "MNIC", "MNIOC", "MNBC", "MNRC")],
+        ["MNBA", "MPBA"],
+        ["MSMP1N", "MPA", "MSMP2N", ("MPRC", "MP1C", "MP2C", "MPIC", "MPIOC", "MPBC", "MPNC", "MPFC", "MPIN")],
     ],
     "sicell_basic": [
         ["MSMN1N", "MNA", ("MN0C", "MN1C"), ("MNB", "MNBC"), ("MNCG", "MNCP")],

@@ -10,7 +10,7 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 # fingers of half the unit width for each unit, as the array primitives draw a unit. The bias
 # copies sit in arrays of two units each, so they have four fingers.
 FINGERS = {
-    "bias_p": 4, "bias_n": 4, "cascode_n": 4, "cascode_p": 2,
+    "bias_p": 4, "bias_n": 4, "cascode_n": 2, "cascode_p": 2,
     "cascode_bias_source_p": 1, "cascode_bias_n": 1, "cascode_bias_p": 1, "common_gate": 2,
 }
 
@@ -71,8 +71,10 @@ def bias_array(name, model, key, members):
 
 
 def cascode(name, drain, gate, source, model, key, count):
-    """A cascode in units, drawn as a single MOS primitive whose fingers all share one gate."""
-    return Device(name, drain, gate, source, rail(model), model, f"{key}_w*{count}", f"{key}_l", f"2*{count}")
+    """A cascode in units, drawn as a single MOS primitive with one finger of the unit width for
+    each unit. A cascode sets no ratio, so it is not split into half units like the devices it
+    cascodes, and every finger that it saves is one device less in each extracted run."""
+    return Device(name, drain, gate, source, rail(model), model, f"{key}_w*{count}", f"{key}_l", f"{count}")
 
 
 def switch(name, a, b, kind, phi, phib):
