@@ -93,8 +93,10 @@ device by device, and the committed schematics to what the drawer writes.
    ``benches/tb_sicell.sch``, both symbols with the fft stimulus.
 
 A device in units has two fingers of half the unit width for each unit, as
-the arrays draw a unit. The bias copies sit in arrays of two units each, so
-they have four fingers. Only the matched arrays carry edge dummies, one at
+the arrays draw a unit. A cascode sets no ratio, so it has one finger of the
+unit width for each unit, which keeps the number of devices in the extracted
+netlists, and so the time of each run, down. The bias copies sit in arrays
+of two units each, so they have four fingers. Only the matched arrays carry edge dummies, one at
 each end of the row with its gate and diffusions on the rail. A lone bias or
 cascode device sets no ratio, so it has none. The sampling switches come from
 the switch primitive without its half-size dummy, because the compensation is
@@ -115,7 +117,7 @@ the cell's replacement for that dummy.
      - MNB, MNR 21/6 in 4 fingers; dummies 5.25/6
    * - bias and sink cascodes
      - mos
-     - MPBC, MPNC, MPFC 24/1 in 2 fingers; MNBC, MNRC 42/1 in 4
+     - MPBC, MPNC, MPFC 24/1 in 2 fingers; MNBC, MNRC 42/1 in 2
    * - cascode gates
      - mos
      - MPCN 3/3, MNCG and MNCP 1.135/3, MPCG 1/3, one finger each
@@ -127,22 +129,22 @@ the cell's replacement for that dummy.
      - M0, Mn1 10.5/3 (2 units), Mn2 21/3 (4 units); dummies 2.625/3
    * - nmos cascodes
      - mos
-     - MN0C, MN1C 42/1, MN2C 84/1
+     - MN0C, MN1C 42/1, MN2C 84/1, one 21 um finger a unit
    * - pmos sampler array
      - centroid
      - MpR, Mp1 6/1.5 (2 units), Mp2 12/1.5 (4 units); dummies 1.5/1.5
    * - pmos cascodes
      - mos
-     - MPRC, MP1C 24/1, MP2C 48/1
+     - MPRC, MP1C 24/1, MP2C 48/1, one 12 um finger a unit
    * - switches
      - switch
      - MSMN1N, MSMN2N, MSMP1N, MSMP2N, NMOS 4.5/0.13 on phi1
    * - pmos inverter of Mn1
      - centroid
-     - MPI, MPIO 12/1.5 (4 units each); cascodes MPIC, MPIOC 48/1
+     - MPI, MPIO 12/1.5 (4 units each); cascodes MPIC, MPIOC 48/1 in 4
    * - nmos inverter of Mp1
      - centroid
-     - MNI, MNIO 21/3 (4 units each); cascodes MNIC, MNIOC 84/1
+     - MNI, MNIO 21/3 (4 units each); cascodes MNIC, MNIOC 84/1 in 4
 
 The basic cell has the same bias network, common-gate device, M0 and Mn1 with
 their cascodes and switch, and the fixed source MP1 12/3 with its cascode
@@ -169,15 +171,14 @@ each set shares one gradient.
    * - Row
      - Instances (a group in brackets shares one ring)
    * - 1
-     - [MNIA, MNIC, MNIOC], [MNCG, MNCP]
+     - MNIA, MPIA, [MNCG, MNCP], [MPCN, MPCG]
    * - 2
-     - MSMN1N, MNA, MSMN2N, [MN0C, MN1C, MN2C]
+     - MSMN1N, MNA, MSMN2N, [MN0C, MN1C, MN2C, MNIC, MNIOC, MNBC, MNRC]
    * - 3
-     - [MNBA, MNBC, MNRC], [MPBC, MPNC, MPFC, MPCN, MPCG, MPIN]
+     - MNBA, MPBA
    * - 4
-     - MSMP1N, MPA, MSMP2N, [MPRC, MP1C, MP2C]
-   * - 5
-     - [MPIA, MPIC, MPIOC], MPBA
+     - MSMP1N, MPA, MSMP2N, [MPRC, MP1C, MP2C, MPIC, MPIOC, MPBC, MPNC, MPFC,
+       MPIN]
 
 ``lizprim/route.py`` wires the cell. Every pin gets a via stack up to
 Metal5, and a Metal5 riser runs from it to its net's Metal4 trunk in a
@@ -202,8 +203,10 @@ The compensation cancels an error only where it is equal in both memories
 of a pair, so the wiring on each memory gate matters in two ways. A coupling
 from a moving net cancels when it is the same on both gates, as the
 switches' own overlap does. A load to a rail cancels when Mn2's is twice
-Mn1's. In the committed layout gmn1 has 17.5 fF to vss and gmn2 26.8 fF,
-and gmp1 6.9 fF to the rails and gmp2 13.7 fF.
+Mn1's. In the committed layout gmn1 has 17.5 fF to vss and gmn2 26.6 fF,
+and gmp1 10.5 fF to the rails and gmp2 15.3 fF, so the loads are not yet
+in that ratio. Drawing gmn2's and gmp2's extra load on purpose is left for a
+later step.
 
 .. list-table:: Size of the drawn cells (signoff's figures)
    :header-rows: 1
@@ -213,14 +216,14 @@ and gmp1 6.9 fF to the rails and gmp2 13.7 fF.
      - Width by height (um)
      - Area (um2)
    * - sicell
-     - 113.29 by 83.20
-     - 9426
+     - 122.11 by 75.91
+     - 9269
    * - sicell_basic
-     - 98.42 by 40.65
-     - 4001
+     - 98.00 by 51.26
+     - 5024
 
 The stretch rows ask for sicell within 60 by 60 um. The placed primitives
-with their rings alone cover 4901 um2, so the rows are missed at these sizes
+with their rings alone cover 3967 um2, so the rows are missed at these sizes
 and stay listed as ``plan:si_memory:area`` (design review, attempts at the
 area).
 
@@ -258,8 +261,8 @@ the ``run_bench`` fixture on netlists written by ``blocks/sicell/netlist.py``.
        static HD2 of each cell from a cubic fit of read against written
    * - cascade
      - ``cascade.sp``, ``cascade.py``
-     - THD, HD2 and offset of two cells on phi1 and phi2, read in the second
-       cell's hold
+     - THD, HD2 and offset of two cells on phi1 and phi2, from 64 samples of
+       7 cycles read in the second cell's hold
    * - fft512
      - ``fft512.sp``, ``fft.py``
      - the fft's figures from 512 samples of 13 cycles, outside CI
@@ -267,11 +270,14 @@ the ``run_bench`` fixture on netlists written by ``blocks/sicell/netlist.py``.
 Results at the five corners
 ---------------------------
 
-The figures below come from the sign-off run ``HOME=$(mktemp -d) taskset -c
-0,1 make memory`` of 2026-12-22 on the sources of commit ed0dec3, read from
-its ``build/signoff/si_memory/spec/values.csv``. Every row is met on the
-schematic at the five corners, at 1.2 V and 27 C. The specification's rows
-stay open in ``signoff/pending`` until the extracted cells meet them.
+The extracted figures below come from the memory sign-off inside the CI run
+``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` of 2026-12-22 on a fresh
+clone of commit 4c952df, read from its
+``build/signoff/si_memory/spec/values.csv``. signoff judged every row on the
+netlists that it extracted from the layouts. The figures in brackets are the
+schematic's at the same commit, from ``signoff sim signoff/si_memory.toml
+fft offset step supply pattern cascade --schematic --samples 0``. Every row
+is met on the extracted cells at the five corners, at 1.2 V and 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -286,146 +292,148 @@ stay open in ``signoff/pending`` until the extracted cells meet them.
      - fs
    * - THD (dB)
      - at most -46
-     - -57.4
-     - -58.2
-     - -54.9
-     - -59.7
-     - -55.2
+     - -60.8 (-61.3)
+     - -61.6 (-63.4)
+     - -57.5 (-57.3)
+     - -64.0 (-65.4)
+     - -57.7 (-58.0)
    * - HD2 below the basic cell (dB)
      - at least 8
-     - 18.6
-     - 18.7
-     - 16.6
-     - 20.8
-     - 16.6
+     - 17.4 (20.3)
+     - 17.6 (21.9)
+     - 15.4 (17.4)
+     - 20.4 (24.6)
+     - 14.9 (17.4)
    * - offset magnitude (uA)
      - at most 0.4
-     - 0.083
-     - 0.080
-     - 0.095
-     - 0.060
-     - 0.112
+     - 0.081 (0.087)
+     - 0.081 (0.089)
+     - 0.071 (0.083)
+     - 0.063 (0.066)
+     - 0.112 (0.125)
    * - settling (ns)
      - at most 200
-     - 30.0
-     - 29.0
-     - 19.0
-     - 19.7
-     - 32.8
+     - 20.3 (18.5)
+     - 20.6 (18.8)
+     - 20.8 (18.8)
+     - 21.1 (19.3)
+     - 20.1 (18.2)
    * - supply current (uA)
      - at most 200
-     - 192.1
-     - 192.0
-     - 192.2
-     - 192.0
-     - 192.2
+     - 191.6 (192.1)
+     - 191.4 (191.9)
+     - 191.7 (192.1)
+     - 191.5 (191.9)
+     - 191.7 (192.2)
    * - pattern error (uA)
      - at most 0.5
-     - 0.102
-     - 0.093
-     - 0.108
-     - 0.087
-     - 0.131
+     - 0.075 (0.095)
+     - 0.075 (0.096)
+     - 0.062 (0.082)
+     - 0.066 (0.086)
+     - 0.097 (0.119)
    * - cascade THD (dB)
      - at most -46
-     - -58.9
-     - -59.7
-     - -59.2
-     - -59.5
-     - -57.0
+     - -61.7 (-61.5)
+     - -62.0 (-62.3)
+     - -60.8 (-61.3)
+     - -60.9 (-61.8)
+     - -61.4 (-60.8)
    * - cascade offset (uA)
      - at most 0.4
-     - 0.064
-     - 0.019
-     - 0.106
-     - 0.084
-     - 0.043
-   * - THD, stretch (dB)
-     - at most -56
-     - -57.4
-     - -58.2
-     - -54.9
-     - -59.7
-     - -55.2
+     - 0.060 (0.061)
+     - 0.019 (0.019)
+     - 0.099 (0.099)
+     - 0.078 (0.079)
+     - 0.041 (0.041)
    * - HD2 (dBc)
      - printed
-     - -57.8
-     - -58.4
-     - -55.0
-     - -60.2
-     - -55.4
+     - -60.9 (-61.5)
+     - -62.0 (-63.8)
+     - -57.6 (-57.5)
+     - -64.5 (-66.2)
+     - -57.9 (-58.1)
    * - HD3 (dBc)
      - printed
-     - -69.9
-     - -71.5
-     - -75.2
-     - -69.9
-     - -70.6
+     - -76.8 (-78.2)
+     - -73.4 (-76.5)
+     - -78.8 (-82.7)
+     - -74.3 (-73.6)
+     - -75.1 (-79.2)
    * - basic cell HD2 (dBc)
      - printed
-     - -39.1
-     - -39.7
-     - -38.3
-     - -39.4
-     - -38.8
+     - -43.6 (-41.2)
+     - -44.4 (-41.9)
+     - -42.2 (-40.0)
+     - -44.0 (-41.6)
+     - -43.0 (-40.7)
    * - basic cell HD3 (dBc)
      - printed
-     - -64.3
-     - -64.4
-     - -66.1
-     - -64.2
-     - -64.9
+     - -80.4 (-80.3)
+     - -84.2 (-85.6)
+     - -70.8 (-70.7)
+     - -84.5 (-86.5)
+     - -74.6 (-75.0)
    * - static HD2 (dBc)
      - printed
-     - -58.2
-     - -59.5
-     - -55.4
-     - -60.8
-     - -56.1
+     - -62.2 (-62.5)
+     - -63.8 (-64.6)
+     - -57.8 (-57.3)
+     - -66.8 (-68.6)
+     - -58.0 (-58.3)
    * - basic cell static HD2 (dBc)
      - printed
-     - -39.1
-     - -39.6
-     - -38.3
-     - -39.4
-     - -38.7
+     - -43.6 (-41.1)
+     - -44.4 (-41.9)
+     - -42.2 (-40.0)
+     - -44.1 (-41.5)
+     - -43.0 (-40.6)
    * - basic cell pattern error (uA)
      - printed
-     - 3.1
-     - 3.0
-     - 3.3
-     - 3.1
-     - 3.2
+     - 2.45 (3.27)
+     - 2.35 (3.13)
+     - 2.57 (3.45)
+     - 2.40 (3.20)
+     - 2.51 (3.36)
    * - cascade HD2 (dBc)
      - printed
-     - -59.7
-     - -61.0
-     - -59.6
-     - -60.0
-     - -58.2
+     - -61.8 (-62.2)
+     - -62.5 (-63.1)
+     - -61.9 (-62.6)
+     - -61.2 (-62.3)
+     - -61.8 (-61.3)
 
-The least margins are 8.6 dB on the HD2 improvement (fs), 8.9 dB on THD
-(ff), 0.29 uA on the offset (fs) and 7.8 uA on the supply current (fs). The
-stretch THD of -56 dB is missed at ff and fs, and stays listed as
-``plan:si_memory:thd_stretch``. The basic cell's feedthrough makes its HD2
-about 17 to 21 dB worse than the compensated cell's at every corner, and its
-held error of 3.0 to 3.3 uA is the reason that its pattern row is only
-printed (design review T3).
+The least margins are 6.9 dB on the HD2 improvement (fs), 11.5 dB on THD
+(ff), 0.29 uA on the offset (fs) and 8.3 uA on the supply current (ff and
+fs). The stretch THD of -56 dB is met at every corner, with -57.5 dB at ff.
+
+Two printed rows and one binding row move by more than 3 dB. The basic
+cell's memory gate carries 16.1 fF of wiring to vss and 1.7 fF to M0's gate,
+which lowers its feedthrough step, and its HD2 falls by 2.2 to 2.5 dB. In
+the compensated cell the loads of the two memories of a pair are not in the
+2:1 ratio that cancels them (gmn1 17.5 fF and gmn2 26.6 fF, gmp1 10.5 fF and
+gmp2 15.3 fF, see Layout), and its HD2 rises by up to 1.8 dB at ss and sf.
+Together they take 2.0 to 4.2 dB off the HD2 improvement, which still has
+6.9 dB of margin. HD3 moves by up to 4.1 dB, at -73 to -79 dBc, where a
+small change of a small term shows.
+
+The schematic itself changed in the layout step, because each cascode is
+now drawn in one finger a unit. The sign-off run of commit ed0dec3, with two
+fingers a unit, had given a THD of -54.9 to -59.7 dB, an HD2 improvement of
+16.6 to 20.8 dB and settling of 19.0 to 32.8 ns on the schematic. The less
+drain area on the cascoded nodes brings the schematic's THD to -57.3 to
+-65.3 dB and its settling to 18.2 to 19.3 ns.
 
 The compensated cell draws 192 uA at every corner, because every branch is
-set by ratio from ibias, and the basic cell 90 uA (fft bench). The hold and
-tracking settling to 0.1 uA take 19 to 33 ns, far inside the 200 ns row, so
-the 450 ns phases leave a wide margin for the extracted cell.
+set by ratio from ibias, and the basic cell 90 uA (fft bench).
 
 Run times
 ---------
 
-The sign-off run named above took 27 min 38 s of wall time held to two cores
-with ``taskset -c 0,1``, of which the spec check took 1371 s and the faults
-check 284 s. The times of single runs come from the timestamps of its run
-folders, with two runs going at once. The cascade's runs ended after the
-timestamps were read, so its time comes from an earlier run of the same deck
-on two cores, which was slower by a loaded machine.
+The CI run named above took 30 min 39 s on two cores. Its memory sign-off
+took 25 min 02 s, of which drc took 101 s, the spec check 1070 s and the
+faults check 432 s. The times of single runs come from the timestamps of the
+run folders, with two runs going at once.
 
 .. list-table::
    :header-rows: 1
@@ -437,32 +445,35 @@ on two cores, which was slower by a loaded machine.
      - Longest (s)
    * - fft
      - 5 corners
-     - 57
-     - 63
+     - 96
+     - 97
    * - offset
      - 5 corners, 40 samples
-     - 11
-     - 15
+     - 4
+     - 5
    * - pattern
      - 5 corners, 40 samples
-     - 20
-     - 26
+     - 17
+     - 19
    * - step
      - 5 corners
-     - 10
-     - 12
+     - 15
+     - 15
    * - supply
      - 5 corners
-     - 8
-     - 9
+     - 12
+     - 12
    * - cascade
      - 5 corners
-     - 147 (earlier run)
-     - 151 (earlier run)
+     - 100
+     - 107
 
-The faults check runs each entry's row alone on one core: ratio_1p5 (the fft
-at five corners) took 280 s, inverter_reversed (pattern) 94 s and
-ratio_1p5_rows (offset) 62 s.
+The faults check runs each entry's rows alone on one core, and ratio_1p5
+(the fft at five corners) sets its length. An earlier CI run of commit
+6da5a30, with the cascodes in two fingers a unit, the pattern bench at 2 ns
+and the cascade bench at its default truncation tolerance, took 37 min 20 s
+for the memory sign-off on the same two cores while four other cores ran
+``make crossings`` and ``make fft-mc`` (design review L5).
 
 Mismatch
 --------
@@ -471,8 +482,12 @@ Mismatch samples use the kit's mismatch library with signoff's fixed seeds,
 at tt. The sign-off run takes 40 samples on the offset bench (the
 offset_sigma row) and on the pattern bench (the project's
 static_hd2_below_basic row, which every sample must hold, design review S1
-and T1). The runs outside CI were made on 2026-12-22 with ``make fft-mc``,
-``make mc500`` and ``make fft512`` on the same netlists and decks.
+and T1). The sign-off figures come from the CI run named under Results, and
+``make fft-mc`` was run once outside CI on 2026-12-22 on the same extracted
+cells. ``make mc500`` and ``make fft512`` were not run on the extracted
+cells. Their schematic figures from before the layout step were a sigma of
+0.414 uA over 500 offset samples and a worst THD of -55.2 dB in the long
+form.
 
 .. list-table::
    :header-rows: 1
@@ -484,39 +499,37 @@ and T1). The runs outside CI were made on 2026-12-22 with ``make fft-mc``,
      - Worst sample (seed)
    * - offset sigma, offset bench (sign-off run)
      - 40
-     - 0.433 uA, mean -0.049 uA
-     - -0.96 uA (18)
+     - 0.377 uA, mean -0.111 uA
+     - -0.76 uA (9)
    * - static HD2 improvement, pattern bench (sign-off run)
      - 40
-     - least 12.02 dB, mean 21.6 dB
-     - 12.02 dB (38)
+     - least 8.68 dB, mean 20.2 dB
+     - 8.68 dB (9)
    * - HD2 improvement, fft short form (``make fft-mc``)
      - 40
-     - least 12.02 dB, mean 19.8 dB
-     - 12.02 dB (38)
-   * - offset sigma, offset bench (``make mc500``)
-     - 500
-     - 0.414 uA, mean -0.041 uA
-     - -1.35 uA (150)
+     - least 8.70 dB, mean 17.6 dB
+     - 8.70 dB (9)
 
 The static HD2 from the pattern bench is the figure that CI holds in every
 sample, in place of the fft, which would take CI past its time (T1). For the
-five samples with the least fft improvement (seeds 38, 22, 33, 24 and 23)
-the static figure lies within 0.26 dB of the fft's. Where the improvement is
-large the static figure reads higher, by up to 21 dB in seed 10, because the
-fft then sees a floor of other terms that a static transfer does not have.
-The row that binds is the least sample, and there the two agree.
+five samples with the least fft improvement (seeds 9, 23, 32, 33 and 1) the
+static figure lies within 0.64 dB of the fft's, and within 0.02 dB in
+seed 9, which binds. Where the improvement is large the static figure reads
+higher, by up to 14.3 dB in seed 4, because the fft then sees a floor of
+other terms that a static transfer does not have.
 
-The 512-sample form of the fft (``make fft512``) meets the THD and HD2
-improvement rows at the five corners. Its worst THD is -55.2 dB and its
-least HD2 improvement 16.9 dB, both at ff.
+Seed 9 keeps 0.7 dB over the 8 dB row, against 4.0 dB on the schematic
+before the layout step (seed 38 at 12.02 dB). The memory gates' loads, which
+are not yet in the 2:1 ratio of their devices (see Layout), take the
+margin, and balancing them is the first thing to try when the row needs
+room.
 
 Corner crossings
 ----------------
 
 ``make crossings`` runs the step, offset, supply, pattern and cascade benches
 on the extracted cells once at ss, -40 C and 1.08 V and once at ff, 125 C
-and 1.08 V. The run of 2026-12-22 on the layouts of commit 6da5a30 gave the
+and 1.08 V. The run of 2026-12-22 on the layouts of commit 4c952df gave the
 figures below, beside the schematic's from the earlier run of the same
 target. The MIM corners bcs and wcs are not run, because neither cell holds
 a cap_cmim or any other passive device, and the memories hold their charge
@@ -534,51 +547,51 @@ on MOS gates.
      - ff, 125 C, schematic
    * - offset (uA)
      - 0.4
-     - 0.077
+     - 0.007
      - 0.009
-     - 0.804 (missed)
+     - 0.843 (missed)
      - 0.746 (missed)
    * - settling (ns)
      - 200
-     - 26.7
+     - 26.8
      - 24.8
-     - 38.9
+     - 40.4
      - 37.5
    * - supply current (uA)
      - 200
-     - 191.0
+     - 190.9
      - 191.4
-     - 191.6
+     - 191.7
      - 191.9
    * - pattern (uA)
      - 0.5
-     - 0.150
+     - 0.035
      - 0.066
-     - 0.936 (missed)
+     - 0.986 (missed)
      - 0.870 (missed)
    * - cascade THD (dB)
      - -46
-     - -61.6
+     - -65.3
      - -62.8
-     - -47.0
+     - -47.3
      - -47.4
    * - cascade offset (uA)
      - 0.4
-     - 0.017
      - 0.015
-     - 0.496 (missed)
+     - 0.015
+     - 0.502 (missed)
      - 0.516 (missed)
    * - static HD2 improvement (dB)
      - 8
-     - 16.0
+     - 19.8
      - 20.9
-     - 6.7 (missed)
+     - 6.9 (missed)
      - 8.3
 
 At ff, 125 C and 1.08 V M0's low-voltage cascode runs out of room, and M0's
 drain sits under its copies'. That gives the misses, which stay in
 ``signoff/pending`` as ``plan:sizing:crossings``. The extracted cell adds a
-fourth, the static HD2 improvement, which falls 1.3 dB short of the 8 dB
+fourth, the static HD2 improvement, which falls 1.1 dB short of the 8 dB
 that the specification asks at its own corners. The attempts to mend the
 crossing are recorded in ``doc/design_review.rst``.
 
@@ -618,30 +631,47 @@ extracted cells.
      - ``make check-cell-rings``: the memory arrays' gates lie in no closed
        ptap ring
 
-FAULTS_TABLE_PLACEHOLDER
+In the CI run named under Results, ratio_1p5_rows read 10.01 to 10.06 uA of
+offset and inverter_reversed a pattern error of 10.8 to 24.9 uA at the five
+corners. ratio_1p5 kept an HD2 improvement of 14.8 to 23.3 dB. drc reported
+Gat.b twice under switch_gate_spacing, beside Act.c, Gat.f, pSD.d, pSD.j and
+Cnt.f errors where the moved switch overlaps the array's ring, and
+``make check-cell-rings`` reported 106 problems in the two cells under
+ring_deleted: 56 NMOS gates in no closed ptap ring, and 50 PMOS gates that
+lost the NWell which their ring had drawn.
 
 Checks of the benches
 ---------------------
 
-The post scripts have tests on synthetic records with known answers. Three
-figures were also checked against a second simulation or computation.
+The post scripts have tests on synthetic records with known answers. The
+figures were also checked against a second simulation or computation, first
+on the schematic and then, for the benches that changed in the layout step,
+on the extracted cells of the layout before the cascodes went to one finger
+a unit (the layout of commit 6da5a30 with spread gate tracks).
 
 - The static HD2 of the pattern bench lies within 1.5 dB of the fft's at tt
-  (``tests/test_static_hd2.py``): -58.16 against -57.92 dBc for the
-  compensated cell, and -39.10 against -39.14 dBc for the basic cell.
-- The fft bench at tt was run once more at reltol = 1e-6, vntol = 1 nV,
-  trtol = 1 and a 0.5 ns maximum step, which gave HD2 -57.71 dBc, HD3
-  -70.28 dBc and an HD2 improvement of 18.57 dB. The bench as committed
-  (trtol = 1, 5 ns) gave -57.76 dBc, -69.93 dBc and 18.63 dB, and the
-  default truncation tolerance at 2 ns had given -57.92 dBc, -69.25 dBc and
-  18.78 dB in 1.5 times the time. The basic cell's HD2 agreed within 0.01 dB
-  in all three.
-- The pattern bench at tt, run the same way at reltol = 1e-6 and 0.5 ns,
-  gave a static HD2 of -58.21 dBc and a largest error of 0.100 uA, against
-  the bench's -58.16 dBc and 0.102 uA. A 5 ns step would have moved the
-  static HD2 by 0.9 dB, so this bench keeps 2 ns.
-- The offset bench at tt gave -0.083 uA, and -0.070 uA at reltol = 1e-6 and
-  0.5 ns. The 13 nA difference is 3 % of the offset limit.
-- ``benches/samples.py`` gives the same offset sigma (0.433 uA) and least
-  static HD2 improvement (12.02 dB, seed 38) over the 40 samples as signoff
-  does.
+  (``tests/test_static_hd2.py``), on the schematic.
+- The fft bench at tt on the schematic was run once more at reltol = 1e-6,
+  vntol = 1 nV, trtol = 1 and a 0.5 ns maximum step, which gave HD2
+  -57.71 dBc, HD3 -70.28 dBc and an HD2 improvement of 18.57 dB. The bench
+  (trtol = 1, 5 ns) gave -57.76 dBc, -69.93 dBc and 18.63 dB.
+- The pattern bench at tt on the extracted cell, at reltol = 1e-6 and
+  0.5 ns, gave a static HD2 of -58.23 dBc and a largest error of 0.0718 uA.
+  At the bench's reltol = 1e-4 and trtol = 1, a 2 ns step gave -58.68 dBc
+  and 0.0714 uA in 37 s, 3 ns gave -58.18 dBc and 0.0695 uA in 21 s, and
+  4 ns gave -58.80 dBc and 0.0698 uA in 19 s, on one core each with four
+  runs going at once. The bench steps at 3 ns. The lead-in of 2 periods
+  instead of 8 moved the static HD2 by 0.25 dB and the largest error by
+  less than 1 nA there.
+- The cascade bench at tt on the extracted cells, at reltol = 1e-6 and
+  vntol = 1 nV, gave a THD of -58.47 dB, an HD2 of -58.78 dBc and an offset
+  of 0.0650 uA in the form of 13 cycles in 128 samples, and -58.36 dB,
+  -58.68 dBc and 0.0651 uA in the form of 7 cycles in 64, so the two forms
+  agree within 0.11 dB. At reltol = 1e-4 the short form read -57.84 dB with
+  the default truncation tolerance at 2 ns, -58.44 dB with trtol = 1 at
+  2 ns in 212 s, and -58.55 dB with trtol = 1 at 5 ns in 128 s. The bench
+  takes the last.
+- The offset bench at tt on the extracted cell gave -0.0015 uA both from 16
+  held samples after 8 lead-in periods and from 4 samples with none.
+- ``benches/samples.py`` gives the same offset sigma and least static HD2
+  improvement over the 40 samples as signoff does, on the schematic.

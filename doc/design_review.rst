@@ -7,10 +7,10 @@ before any cell was drawn, and two later readings added cases. The plan in
 of every finding in "Design review of the first plan" and of what covers each
 one. So far the primitives (the MOS with edge dummies, the sampling switch
 with its optional half-size dummy, the guard rings, the interdigitated
-mirror, the common-centroid array and the MIM unit), the sizing study and the
-xschem schematics and benches of the memory cells are built. Each row is
-therefore covered on the schematic at best, and stays open for the extracted
-cells.
+mirror, the common-centroid array, the shared ring and the MIM unit), the
+sizing study, and the schematics, benches and layouts of the memory cells are
+built, and the rows of the memory cells are judged on their extracted
+netlists.
 An open row names the part that will cover it, with its key in
 ``signoff/pending`` where it has one. The figures quoted from
 ``doc/sizing.rst`` come from the sizing run that wrote it.
@@ -59,10 +59,10 @@ and the nets of the dummies in the netlist, with no simulation.
        by 12.1 dB at ff, 125 C and 1.08 V. ``analysis/cft.py`` predicts the
        lead from the same run's inputs within 1.5 dB at tt, ff, sf and fs,
        and 4.6 dB high at ss.
-       Open: the fft bench on the extracted cell
-       (``si_memory:spec:hd2_below_basic``). On the schematic the row reads
-       16.6 to 20.8 dB at the five corners, and 16.9 to 21.4 dB in the
-       512-sample form of ``make fft512``.
+       On the extracted cells the row reads 14.9 to 20.4 dB at the five
+       corners (the CI run of ``doc/design.rst``). The 512-sample form of
+       ``make fft512`` was run on the schematic before the layout step
+       (16.9 to 21.4 dB), and not on the extracted cells.
    * - R2
      - The kit applies A_VT/sqrt(WL) and absolute dw and dl to every device,
        and ten to twelve unit-weight ratio errors reach the output at zero
@@ -81,8 +81,9 @@ and the nets of the dummies in the netlist, with no simulation.
        the held output gave 0.429 uA. On the schematic the offset_sigma row
        of ``signoff/si_memory.toml`` reads 0.433 uA over its 40 samples, and
        ``make mc500`` gives 0.414 uA over 500, with the worst sample at
-       -1.35 uA (seed 150). Open: the offset bench on the extracted cell
-       (``si_memory:spec:offset_sigma``).
+       -1.35 uA (seed 150). On the extracted cell the row reads 0.377 uA
+       over its 40 samples. ``make mc500`` was not run on the extracted
+       cell.
    * - R3
      - With iout held at 0.6 V, neither Mp2 nor the PMOS inverter's output
        device could sit at MpR's drain voltage, which is 0.57 V at tt and
@@ -100,8 +101,9 @@ and the nets of the dummies in the netlist, with no simulation.
        cascode runs out of room, M0's drain sits 47 mV under its copies', and
        the offset is 0.854 uA. On the schematic the offset row reads 0.06 to
        0.11 uA at the five corners, and ``make crossings`` gives 0.746 uA at
-       that crossing. Open: that crossing (``plan:sizing:crossings``) and the
-       offset bench on the extracted cell (``si_memory:spec:offset``).
+       that crossing. The extracted cell reads 0.06 to 0.11 uA at the five
+       corners and 0.843 uA at that crossing. Open: that crossing
+       (``plan:sizing:crossings``).
    * - R4
      - A memory of n units has an error of ``2 dV sqrt(K(I+i)) + K dV^2/n``,
        so the signal term cancels at a ratio of 1.5 just as it does at 2. Only
@@ -129,7 +131,9 @@ and the nets of the dummies in the netlist, with no simulation.
        schematic keeps 15.1 to 20.3 dB of improvement at the five corners. It
        stays as the listed miss ``si_memory:faults:ratio_1p5``, and the entry
        ratio_1p5_rows catches the same patch on the offset row (10.1 uA at
-       every corner). Open: the same on the layout.
+       every corner). On the extracted cells, with the patch drawn into the
+       layout too, the improvement stays at 14.8 to 23.3 dB and
+       ratio_1p5_rows reads 10.0 uA.
    * - R5
      - Both current inverters are 1:1, so swapping a mirror's input and output
        devices gives the same netlist, and the inverter_reversed patch could
@@ -146,7 +150,8 @@ and the nets of the dummies in the netlist, with no simulation.
        row. ``tests/faults/inverter_reversed.patch`` moves the gates of MPI and
        MPIO from inv_p to iout in the schematic, and the faults check of
        ``signoff/si_memory.toml`` catches it on the pattern row (11.4 to
-       25.5 uA at the five corners). Open: the same patch on the layout.
+       25.5 uA at the five corners). The patch now changes the device plan
+       as well (L4), and the extracted cells read 10.8 to 24.9 uA.
    * - R6
      - One 520 us fft run of both cells took 2.6 to 9.4 min on one core, with
        about 80 extracted PSP devices at 1 to 5 ns steps. Five corners and two
@@ -164,8 +169,9 @@ and the nets of the dummies in the netlist, with no simulation.
        the five corners and takes mismatch samples on the offset and pattern
        benches only, and the run times of each bench and of the whole
        memory sign-off on 2 cores are in ``doc/design.rst``. ``make fft512``
-       runs the long form outside CI. Open: the same times after extraction,
-       and the noise row (``plan:si_memory:noise``).
+       runs the long form outside CI. The times on the extracted cells are
+       in ``doc/design.rst`` (L5). Open: the noise row
+       (``plan:si_memory:noise``).
    * - R7
      - The first switch repeated a port name (``a b clk clkb b``). ngspice
        ties the second b to the first and leaves the bulk open, and the LEF
@@ -198,8 +204,8 @@ and the nets of the dummies in the netlist, with no simulation.
        ``tests/test_step.py`` checks step.py on a single-pole record of known
        tau and against a swapped edge. ``signoff/si_memory.toml`` holds the
        settling row at the five corners (19 to 33 ns in the sign-off run of
-       ``doc/design.rst``). Open: the extracted cells
-       (``si_memory:spec:settling``).
+       ``doc/design.rst`` before the layout step), and 20.1 to 21.1 ns on
+       the extracted cell.
    * - R9
      - With the dummy in place the gate steps were 2 to 50 uV, below
        ngspice's tolerance at reltol = 1e-4 (44 uV on 0.44 V), so comparing
@@ -270,8 +276,8 @@ was checked with hand calculations from the plan's voltages.
        On the schematic, ``signoff/si_memory.toml`` holds the pattern bench's
        static HD2 improvement in every one of 40 samples (least 12.0 dB,
        sample 38), and ``make fft-mc`` gives 12.0 dB for the same sample
-       from the fft. Open: both on the extracted cells
-       (``si_memory:spec:static_hd2_below_basic``).
+       from the fft. On the extracted cells the least sample reads 8.68 dB
+       (sample 9), and ``make fft-mc`` gives 8.70 dB for the same sample.
    * - S2
      - In a delay line iout drives the next cell's iin, which sits at the next
        M0's gate voltage (about 0.34 V at the lowest corner with 10 uA in M0).
@@ -286,9 +292,9 @@ was checked with hand calculations from the plan's voltages.
        five corners, and two cascaded cells keep THD at -60.1 dB or less and
        the offset within 0.202 uA there. ``benches/cascade.sp`` now holds the
        cascade in ``signoff/si_memory.toml`` to the THD and offset limits at
-       the five corners (CASCADE). Open: the extracted cells
-       (``si_memory:spec:cascade_thd``, ``si_memory:spec:cascade_offset``) and
-       the cascade's offset at ss, -40 C and 1.08 V (``plan:sizing:crossings``).
+       the five corners (CASCADE). On the extracted cells the cascade keeps
+       THD at -60.8 dB or less and the offset within 0.099 uA, and at ss,
+       -40 C and 1.08 V its offset is 0.015 uA.
 
 Cases from the review of the changed plan
 -----------------------------------------
@@ -318,8 +324,8 @@ at nominal devices (8/3 um units, 2.8/0.13 um switches) and hand budgets.
        1.5 dB of the fft's at tt (-58.16 against -57.92 dBc, and -39.10
        against -39.14 dBc for the basic cell). The sizing run's netlists of
        one finger per half unit had put the two 2.7 dB apart. ``make fft-mc``
-       runs the fft over the same samples outside CI. Open: the extracted
-       cells.
+       runs the fft over the same samples outside CI, on the extracted cells
+       since the layout step.
    * - T2
      - In a cascade the next cell's iin sits at 0.337 V at tt and 0.301 V at
        ff, Mn2's cascoded drain falls below the knee, and cell 1's error
@@ -332,7 +338,8 @@ at nominal devices (8/3 um units, 2.8/0.13 um switches) and hand budgets.
      - Covered on the schematic by the common-gate input device of S2 and by
        ``benches/cascade.sp``, which reads cell 2 at 440 ns of phi1 and whose
        cascade_thd and cascade_offset rows bind, while cascade_hd2 is only
-       printed. Open: the extracted cells.
+       printed. The extracted cells read a cascade THD of -60.8 to
+       -62.0 dB.
    * - T3
      - The basic cell with a step sized for S1 holds an error of -1.5 to
        -2.5 uA at every corner, so a pattern figure printed for both cells
@@ -344,8 +351,8 @@ at nominal devices (8/3 um units, 2.8/0.13 um switches) and hand budgets.
        figures under their own names, the pattern row binds max_error_ua
        (0.09 to 0.13 uA at the five corners in the sign-off run of
        ``doc/design.rst``), and basic_max_error_ua (3.0 to 3.3 uA) is the
-       printed basic_pattern row. Open: the extracted cells
-       (``si_memory:spec:pattern``).
+       printed basic_pattern row. The extracted cells read 0.062 to
+       0.097 uA and 2.35 to 2.57 uA.
    * - T4
      - At ff the input's low-voltage cascode keeps only 41 mV above a 0.25 V
        drain at the -10 uA peak. With 8 um cascodes the basic cell's
@@ -464,10 +471,11 @@ cascode recovers it.
 Found in the layout
 -------------------
 
-Drawing both cells from the primitives turned up four more cases. L1 and L2
+Drawing both cells from the primitives turned up five more cases. L1 and L2
 were found in ngspice runs of the fft and offset benches at tt on netlists
-that ``signoff extract`` wrote from the drawn cells, and L3 and L4 in the
-router's own runs.
+that ``signoff extract`` wrote from the drawn cells, L3 in the router's own
+runs, L4 by reading the fault's patch against a layout that the plan
+draws, and L5 in timed sign-off runs on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -528,13 +536,28 @@ router's own runs.
        well, so the cell stays LVS-clean and only the pattern row can catch
        it.
      - Covered by ``tests/test_schematics.py`` and by the fault run.
+   * - L5
+     - Magic extracts one device for each finger, so the extracted cells
+       held 243 devices where the schematics hold 75, and an fft run took
+       119 s against 43 s on one core. The memory sign-off of commit 6da5a30
+       took 37 min 20 s on two cores, over its 35 minutes, with the spec
+       check at 1670 s and the faults check at 570 s.
+     - Blocks CI.
+     - Each cascode is drawn in one finger of the unit width for each unit
+       (201 devices). The pattern bench steps at 3 ns and the cascade bench
+       at 5 ns with trtol = 1, each closer to a run at reltol 1e-6 than the
+       form before. The cascade reads 7 cycles in 64 samples, and the
+       pattern and offset benches have shorter lead-ins.
+     - Covered by the CI run of commit 4c952df held to two cores, which took
+       30 min 39 s in all and 25 min 02 s for the memory sign-off
+       (``doc/design.rst``, run times).
 
 Attempts at the area
 --------------------
 
-The stretch rows ask for sicell within 60 by 60 um and 3600 um2. Three
+The stretch rows ask for sicell within 60 by 60 um and 3600 um2. Four
 placements were drawn and routed, each DRC- and LVS-clean in signoff. The
-placed primitives with their rings alone cover 4901 um2 in the last one, and
+placed primitives with their rings alone cover 3967 um2 in the last one, and
 their gates 1526 um2, so at the sizes of ``sizing.toml`` no placement meets
 the row. The lengths of 3 um (NMOS units) and 6 um (NMOS bias) that take the
 room are the ones that hold the offset sigma under 0.5 uA (R2, U3). The row
@@ -555,6 +578,11 @@ stays listed as ``plan:si_memory:area``.
      - 113.29 by 88.91
      - 10073
    * - Shared rings, every tall PMOS device in one group beside the NMOS bias
-       array (as committed)
+       array
      - 113.29 by 83.20
      - 9426
+   * - Cascodes in one finger a unit, all NMOS cascodes in one ring beside
+       the memory array and all tall PMOS devices in one ring beside the
+       samplers, four rows (as committed)
+     - 122.11 by 75.91
+     - 9269

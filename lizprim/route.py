@@ -22,11 +22,11 @@ SPACE = {"Metal1": tech.rule("M1.b"), "Metal2": tech.rule("Mn.b"), "Metal3": tec
 MARGIN = tech.to_dbu(0.8)
 GAP = tech.to_dbu(1.0)
 STEP = tech.to_dbu(0.05)
-# Riser offsets from a stack, nearest first
 # Room for a stack to move along its pin beyond the trunk's planned ends
 SLACK = tech.to_dbu(2.0)
 # Tracks of a net with a spine are kept whole, out to this far beyond the rows
 RESERVE = tech.to_dbu(20.0)
+# Riser offsets from a stack, nearest first
 JOGS = [0] + [sign * k * PITCH for k in range(1, 25) for sign in (1, -1)]
 
 
@@ -169,7 +169,6 @@ class Block:
         quiet one where their spans come within the clearance."""
         width = max(i.bbox().right for i in self.instances)
         self.tracks = {}
-        self.channel_of = {}
         occupied = {c: [] for c in range(len(self.rows) + 1)}
         order = sorted(nets, key=lambda n: (n not in self.rails, n not in self.spined, n not in self.quiet, n in self.noisy, n))
         for net in order:
