@@ -8,7 +8,7 @@ XSCHEM_BATCH := HOME=$(abspath $(BUILD))/xschem/home xschem --rcfile $(PDK_ROOT)
 	--tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/blocks'
 XSCHEM := $(XSCHEM_BATCH) -n -s
 
-.PHONY: all sweep netlists layouts pictures pytest check-rings check-cell-rings lvs-klayout signoff memory sweep-random sizing fft512 fft-mc mc500 crossings test lock clean
+.PHONY: all sweep netlists layouts pex pictures pytest check-rings check-cell-rings lvs-klayout signoff memory sweep-random sizing fft512 fft-mc mc500 crossings test lock clean
 
 all: sweep
 
@@ -35,6 +35,13 @@ LAYOUTS := $(BUILD)/gds/sicell.gds $(BUILD)/gds/sicell_basic.gds
 layouts:
 	$(PYTHON) blocks/sicell/layout.py sicell --sizes $(SIZES) -o $(BUILD)
 	$(PYTHON) blocks/sicell_basic/layout.py --sizes $(SIZES) -o $(BUILD)
+
+# Our own extraction of both cells, which si_memory signs off on
+pex: netlists layouts
+	for cell in sicell sicell_basic; do \
+	  $(PYTHON) -m lizprim.pex extract $(BUILD)/gds/$$cell.gds --schematic $(BUILD)/xschem/$$cell.spice \
+	    --nets $(BUILD)/gds/$$cell.nets.toml -o $(BUILD)/pex/$$cell.spice || exit 1; \
+	done
 
 # Schematic pictures for doc/design.rst, committed
 PICTURES := blocks/sicell/sicell.sch blocks/sicell_basic/sicell_basic.sch benches/tb_sicell.sch
@@ -65,7 +72,7 @@ signoff: sweep
 # One thread per ngspice run, because the kit's compiled models otherwise take every core each
 memory fft512 fft-mc mc500 crossings: export OMP_NUM_THREADS = 1
 
-memory: netlists layouts
+memory: pex
 	signoff run signoff/si_memory.toml
 
 # A score outside CI, never a gate
@@ -77,25 +84,25 @@ sweep-random:
 sizing:
 	$(PYTHON) blocks/sicell/sizing.py --work $(BUILD)/sizing
 
-test: sweep netlists layouts pytest check-rings check-cell-rings lvs-klayout signoff memory
+test: sweep netlists layouts pex pytest check-rings check-cell-rings lvs-klayout signoff memory
 
 # Outside CI. signoff/si_memory_outside.toml adds the long fft and the fft over mismatch samples.
 OUTSIDE := signoff/si_memory_outside.toml
 CORES := $(if $(JOBS),-j $(JOBS))
 
-fft512: netlists layouts
+fft512: pex
 	signoff sim $(CORES) $(OUTSIDE) fft512 --samples 0 --out $(BUILD)/signoff/fft512
 
-fft-mc: netlists layouts
+fft-mc: pex
 	signoff sim $(CORES) $(OUTSIDE) fft --corner tt --samples 40 --out $(BUILD)/signoff/fft-mc
 	$(PYTHON) benches/samples.py $(BUILD)/signoff/fft-mc/spec fft hd2_below_basic_db --worst least
 
-mc500: netlists layouts
+mc500: pex
 	signoff sim $(CORES) signoff/si_memory.toml offset --corner tt --samples 500 --out $(BUILD)/signoff/mc500
 	$(PYTHON) benches/samples.py $(BUILD)/signoff/mc500/spec offset offset_ua --worst magnitude
 
 # Both crossings run even when the first misses a row, and the target then fails
-crossings: netlists layouts
+crossings: pex
 	@echo "MIM corners bcs and wcs: not run, because neither cell holds a cap_cmim or any other passive device"
 	status=0; \
 	signoff sim $(CORES) signoff/si_memory.toml step offset supply pattern cascade --samples 0 --corner ss --at temp=-40 --at vdd=1.08 --out $(BUILD)/signoff/crossing-ss-cold || status=1; \

@@ -7,7 +7,8 @@ Clock-feedthrough Reduction Scheme" (section III, Fig. 1(c)), and
 ``sicell_basic``, the single-memory cell that we measure it against. Both are
 first-generation current memories. Both are drawn as xschem schematics and as
 layouts from the primitives, and signoff judges every row of the
-specification on the netlists that it extracts from the layouts.
+specification on the netlists that our own extraction takes from the
+layouts.
 
 The design
 ----------
@@ -203,9 +204,10 @@ The compensation cancels an error only where it is equal in both memories
 of a pair, so the wiring on each memory gate matters in two ways. A coupling
 from a moving net cancels when it is the same on both gates, as the
 switches' own overlap does. A load to a rail cancels when Mn2's is twice
-Mn1's. In the committed layout gmn1 has 17.5 fF to vss and gmn2 26.6 fF,
-and gmp1 10.5 fF to the rails and gmp2 15.3 fF, so the loads are not yet
-in that ratio. Drawing gmn2's and gmp2's extra load on purpose is left for a
+Mn1's. In Magic's extraction of the committed layout gmn1 has 17.5 fF to
+vss and gmn2 26.6 fF, and gmp1 10.5 fF to the rails and gmp2 15.3 fF (ours
+gives 16.6, 23.0, 11.1 and 15.1 fF), so the loads are not yet in that
+ratio. Drawing gmn2's and gmp2's extra load on purpose is left for a
 later step.
 
 .. list-table:: Size of the drawn cells (signoff's figures)
@@ -226,6 +228,142 @@ The stretch rows ask for sicell within 60 by 60 um. The placed primitives
 with their rings alone cover 3967 um2, so the rows are missed at these sizes
 and stay listed as ``plan:si_memory:area`` (design review, attempts at the
 area).
+
+Extraction
+----------
+
+signoff judges the rows on our own extraction. ``lizprim/pex.py`` reads a
+cell's GDS, finds its MOS devices and nets with klayout.db's
+LayoutToNetlist, and computes each net's capacitance from the kit's layer
+capacitances, which it reads at run time from the nominal section of the
+kit's Magic extraction rules (``ihp-sg13g2-extract.tech`` under
+``$PDK_ROOT``). ``make pex`` writes ``build/pex/sicell.spice`` and
+``build/pex/sicell_basic.spice`` with the schematic's port order, one
+device per finger with its diffusion areas and perimeters, and a capacitor
+for each pair of nets of 0.01 fF or more. Each device carries
+pre_layout=0, so that the kit's model leaves out the gate overlap that it
+otherwise adds for wiring not yet drawn (design review P4).
+``signoff/si_memory.toml`` points ``extracted`` at them, and signoff checks
+that they match the schematic and hold at least half of Magic's capacitance
+before it simulates them.
+
+The nets take their names from the port labels and from one point on each
+routed net, which ``layout.py`` writes beside the GDS
+(``build/gds/CELL.nets.toml``). A net that no label or point names is
+written as ``unnamed`` with a number, and an unlabelled substrate as the
+ground.
+
+.. list-table:: Capacitance terms
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Term
+     - What it covers
+   * - Area
+     - Each wire's area over the nearest conductor below it goes to that
+       conductor's net, and the rest to the substrate or to the n-well
+       under it. Only field poly counts as a wire of its own.
+   * - Fringe down
+     - Each edge's fringe goes to what lies just outside it below, or to the
+       substrate.
+   * - Fringe up
+     - An edge under a wire of a higher level couples up to that wire. A
+       gate's edges count here too.
+   * - Sidewall
+     - Facing edges of two nets on one level couple by the kit's value over
+       their distance plus its offset, out to the rules' side halo of 8 um,
+       and a wire between them shields them.
+
+We leave the gates out of the area and the down fringe, because the
+device model already holds a gate's capacitance to its channel and its
+diffusions. The kit's Magic rules count them, since their poly type
+includes the transistors. ``python -m lizprim.pex extract --gates`` counts
+them in the same way, for the comparison below and nothing else.
+
+The tables compare each net's total capacitance with Magic's
+(``signoff extract signoff/si_memory.toml``) for every net over 1 fF, from
+``python -m lizprim.pex compare`` on the layouts of this commit. Our total
+is 0.96 and 0.95 of Magic's. Every net lies within a factor of 1.5 of
+Magic's except the gate nets of the cascodes and the NMOS bias, vcn, vcp and
+vbn (0.41 to 0.64), whose gates are large. With the gates counted as Magic
+counts them, every net lies within 0.86 to 1.38, and the nets without gates
+are unchanged, so the gates are the whole of that difference.
+
+.. csv-table:: Total capacitance of each net of ``sicell`` over 1 fF
+   :header: Net, Ours (fF), Magic (fF), Ratio, Ours with gates (fF), Ratio with gates
+   :widths: 16 16 16 14 20 18
+
+   vss, 357.1, 356.8, 1.00, 493.1, 1.38
+   vdd, 156.6, 179.0, 0.88, 231.8, 1.30
+   vcn, 38.3, 92.6, 0.41, 113.2, 1.22
+   vbn, 63.5, 81.6, 0.78, 89.2, 1.09
+   vcp, 49.4, 76.7, 0.64, 96.4, 1.26
+   inv_n, 73.3, 73.8, 0.99, 88.1, 1.19
+   g0, 66.9, 56.3, 1.19, 70.6, 1.25
+   ibias, 52.0, 54.8, 0.95, 65.7, 1.20
+   phi1, 56.1, 47.1, 1.19, 57.9, 1.23
+   inv_p, 50.6, 46.1, 1.10, 55.9, 1.21
+   ni, 39.8, 37.9, 1.05, 39.8, 1.05
+   vpr, 43.6, 37.9, 1.15, 44.9, 1.19
+   iout, 31.5, 35.5, 0.89, 31.5, 0.89
+   nb, 38.7, 34.2, 1.13, 38.7, 1.13
+   dmn1, 36.0, 33.1, 1.09, 36.0, 1.09
+   nio, 35.0, 32.8, 1.07, 35.0, 1.07
+   nr, 39.2, 32.7, 1.20, 39.2, 1.20
+   dmn2, 32.2, 31.7, 1.02, 32.2, 1.02
+   gmn2, 28.1, 31.6, 0.89, 35.5, 1.12
+   n0, 39.0, 30.6, 1.27, 39.0, 1.27
+   pio, 28.2, 25.1, 1.12, 28.2, 1.12
+   pi, 27.1, 23.4, 1.16, 27.1, 1.16
+   gmn1, 20.5, 21.8, 0.94, 24.2, 1.11
+   dmp2, 22.3, 20.8, 1.07, 22.3, 1.07
+   pr, 22.9, 19.6, 1.17, 22.9, 1.17
+   dmp1, 22.3, 19.5, 1.14, 22.3, 1.14
+   gmp2, 18.1, 18.3, 0.99, 20.8, 1.13
+   pb, 14.5, 14.0, 1.03, 14.5, 1.03
+   pf, 13.7, 13.7, 1.00, 13.7, 1.00
+   gmp1, 13.9, 13.4, 1.04, 15.2, 1.14
+   pn, 11.2, 11.0, 1.02, 11.2, 1.02
+   iin, 9.9, 10.6, 0.93, 9.9, 0.93
+   all nets, 775.8, 807.1, 0.96, 983.1, 1.22
+
+.. csv-table:: Total capacitance of each net of ``sicell_basic`` over 1 fF
+   :header: Net, Ours (fF), Magic (fF), Ratio, Ours with gates (fF), Ratio with gates
+   :widths: 16 16 16 14 20 18
+
+   vss, 158.5, 158.4, 1.00, 206.3, 1.30
+   vdd, 91.9, 103.8, 0.89, 131.1, 1.26
+   ibias, 75.0, 80.1, 0.94, 93.0, 1.16
+   g0, 71.8, 60.6, 1.19, 75.5, 1.25
+   vcn, 26.8, 41.7, 0.64, 49.8, 1.19
+   vcp, 28.4, 38.2, 0.74, 45.7, 1.20
+   vbn, 23.1, 35.9, 0.64, 36.0, 1.00
+   dmp1, 35.9, 33.7, 1.06, 35.9, 1.06
+   pb, 26.9, 25.4, 1.06, 26.9, 1.06
+   pf, 30.2, 25.2, 1.20, 30.2, 1.20
+   gmn1, 16.4, 18.8, 0.87, 20.1, 1.07
+   dmn1, 18.4, 18.5, 0.99, 18.4, 0.99
+   n0, 14.6, 14.8, 0.98, 14.6, 0.98
+   iin, 14.3, 13.5, 1.07, 14.3, 1.07
+   nb, 11.2, 13.0, 0.86, 11.2, 0.86
+   iout, 12.4, 11.0, 1.13, 12.4, 1.13
+   pn, 9.2, 9.5, 0.97, 9.2, 0.97
+   phi1, 4.0, 3.7, 1.10, 4.5, 1.22
+   all nets, 334.7, 353.0, 0.95, 417.7, 1.18
+
+The couplings that the layout was drawn to control agree closely. M0's gate
+has 2.0 and 1.8 fF to gmn1 and gmn2 in ours against 2.3 and 1.7 fF in
+Magic's, the two memory gates 1.2 fF against 1.1 fF, and the memory gates'
+loads to the rails lie within 14 % of Magic's. The largest difference on a
+single pair is from iout to vcn, 0.4 fF in ours against 5.0 fF in Magic's.
+Magic spreads an edge's fringe over the rules' 8 um halo, so the cascode's
+gate edges reach the drain straps a few tenths of a micron away, while ours
+ends on what lies just outside the edge (design review P3).
+
+A test compares the extraction with a hand calculation from the kit's values
+of a 100 um Metal1 wire over field and a Metal2 wire crossing it, which
+agree within rounding, and ``tests/test_pex.py`` holds the cases of
+each term.
 
 Benches
 -------
@@ -270,18 +408,21 @@ the ``run_bench`` fixture on netlists written by ``blocks/sicell/netlist.py``.
 Results at the five corners
 ---------------------------
 
-The extracted figures below come from the memory sign-off inside the CI run
-``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` of 2026-12-22 on a fresh
-clone of commit 4c952df, read from its
-``build/signoff/si_memory/spec/values.csv``. signoff judged every row on the
-netlists that it extracted from the layouts. The figures in brackets are the
-schematic's at the same commit, from ``signoff sim signoff/si_memory.toml
-fft offset step supply pattern cascade --schematic --samples 0``. Every row
-is met on the extracted cells at the five corners, at 1.2 V and 27 C.
+Each cell of the table gives three figures. The first is on our extraction,
+from the memory sign-off ``taskset -c 0,1 signoff run
+signoff/si_memory.toml`` of 2026-12-22 on the layouts and netlists of the
+commit that added ``lizprim/pex.py``, read from its ``spec/values.csv``. The
+second is on Magic's extraction of the same layouts, from the memory
+sign-off inside the CI run ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
+of 2026-12-22 on a fresh clone of commit 4c952df, whose layouts are the
+same shapes. The third is the schematic's at commit 4c952df, from
+``signoff sim signoff/si_memory.toml fft offset step supply pattern cascade
+--schematic --samples 0``. Every row is met on both extractions at the five
+corners, at 1.2 V and 27 C.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 11 11 11 11 12
+   :widths: 22 12 13 13 13 13 14
 
    * - Row
      - Limit
@@ -292,130 +433,135 @@ is met on the extracted cells at the five corners, at 1.2 V and 27 C.
      - fs
    * - THD (dB)
      - at most -46
-     - -60.8 (-61.3)
-     - -61.6 (-63.4)
-     - -57.5 (-57.3)
-     - -64.0 (-65.4)
-     - -57.7 (-58.0)
+     - -60.9 / -60.8 / -61.3
+     - -62.0 / -61.6 / -63.4
+     - -57.3 / -57.5 / -57.3
+     - -64.4 / -64.0 / -65.4
+     - -57.6 / -57.7 / -58.0
    * - HD2 below the basic cell (dB)
      - at least 8
-     - 17.4 (20.3)
-     - 17.6 (21.9)
-     - 15.4 (17.4)
-     - 20.4 (24.6)
-     - 14.9 (17.4)
+     - 17.4 / 17.4 / 20.3
+     - 17.9 / 17.6 / 21.9
+     - 15.2 / 15.4 / 17.4
+     - 20.6 / 20.4 / 24.6
+     - 14.7 / 14.9 / 17.4
    * - offset magnitude (uA)
      - at most 0.4
-     - 0.081 (0.087)
-     - 0.081 (0.089)
-     - 0.071 (0.083)
-     - 0.063 (0.066)
-     - 0.112 (0.125)
+     - 0.065 / 0.081 / 0.087
+     - 0.062 / 0.081 / 0.089
+     - 0.056 / 0.071 / 0.083
+     - 0.047 / 0.063 / 0.066
+     - 0.098 / 0.112 / 0.125
    * - settling (ns)
      - at most 200
-     - 20.3 (18.5)
-     - 20.6 (18.8)
-     - 20.8 (18.8)
-     - 21.1 (19.3)
-     - 20.1 (18.2)
+     - 20.1 / 20.3 / 18.5
+     - 20.4 / 20.6 / 18.8
+     - 20.6 / 20.8 / 18.8
+     - 20.9 / 21.1 / 19.3
+     - 19.9 / 20.1 / 18.2
    * - supply current (uA)
      - at most 200
-     - 191.6 (192.1)
-     - 191.4 (191.9)
-     - 191.7 (192.1)
-     - 191.5 (191.9)
-     - 191.7 (192.2)
+     - 191.6 / 191.6 / 192.1
+     - 191.4 / 191.4 / 191.9
+     - 191.7 / 191.7 / 192.1
+     - 191.5 / 191.5 / 191.9
+     - 191.6 / 191.7 / 192.2
    * - pattern error (uA)
      - at most 0.5
-     - 0.075 (0.095)
-     - 0.075 (0.096)
-     - 0.062 (0.082)
-     - 0.066 (0.086)
-     - 0.097 (0.119)
+     - 0.060 / 0.075 / 0.095
+     - 0.062 / 0.075 / 0.096
+     - 0.048 / 0.062 / 0.082
+     - 0.053 / 0.066 / 0.086
+     - 0.084 / 0.097 / 0.119
    * - cascade THD (dB)
      - at most -46
-     - -61.7 (-61.5)
-     - -62.0 (-62.3)
-     - -60.8 (-61.3)
-     - -60.9 (-61.8)
-     - -61.4 (-60.8)
+     - -60.7 / -61.7 / -61.5
+     - -61.9 / -62.0 / -62.3
+     - -60.0 / -60.8 / -61.3
+     - -60.7 / -60.9 / -61.8
+     - -61.6 / -61.4 / -60.8
    * - cascade offset (uA)
      - at most 0.4
-     - 0.060 (0.061)
-     - 0.019 (0.019)
-     - 0.099 (0.099)
-     - 0.078 (0.079)
-     - 0.041 (0.041)
+     - 0.060 / 0.060 / 0.061
+     - 0.019 / 0.019 / 0.019
+     - 0.098 / 0.099 / 0.099
+     - 0.078 / 0.078 / 0.079
+     - 0.041 / 0.041 / 0.041
    * - HD2 (dBc)
      - printed
-     - -60.9 (-61.5)
-     - -62.0 (-63.8)
-     - -57.6 (-57.5)
-     - -64.5 (-66.2)
-     - -57.9 (-58.1)
+     - -61.1 / -60.9 / -61.5
+     - -62.3 / -62.0 / -63.8
+     - -57.4 / -57.6 / -57.5
+     - -64.7 / -64.5 / -66.2
+     - -57.7 / -57.9 / -58.1
    * - HD3 (dBc)
      - printed
-     - -76.8 (-78.2)
-     - -73.4 (-76.5)
-     - -78.8 (-82.7)
-     - -74.3 (-73.6)
-     - -75.1 (-79.2)
+     - -80.1 / -76.8 / -78.2
+     - -75.7 / -73.4 / -76.5
+     - -76.4 / -78.8 / -82.7
+     - -76.1 / -74.3 / -73.6
+     - -78.0 / -75.1 / -79.2
    * - basic cell HD2 (dBc)
      - printed
-     - -43.6 (-41.2)
-     - -44.4 (-41.9)
-     - -42.2 (-40.0)
-     - -44.0 (-41.6)
-     - -43.0 (-40.7)
+     - -43.6 / -43.6 / -41.2
+     - -44.5 / -44.4 / -41.9
+     - -42.3 / -42.2 / -40.0
+     - -44.1 / -44.0 / -41.6
+     - -43.0 / -43.0 / -40.7
    * - basic cell HD3 (dBc)
      - printed
-     - -80.4 (-80.3)
-     - -84.2 (-85.6)
-     - -70.8 (-70.7)
-     - -84.5 (-86.5)
-     - -74.6 (-75.0)
+     - -80.8 / -80.4 / -80.3
+     - -83.8 / -84.2 / -85.6
+     - -70.8 / -70.8 / -70.7
+     - -84.9 / -84.5 / -86.5
+     - -75.2 / -74.6 / -75.0
    * - static HD2 (dBc)
      - printed
-     - -62.2 (-62.5)
-     - -63.8 (-64.6)
-     - -57.8 (-57.3)
-     - -66.8 (-68.6)
-     - -58.0 (-58.3)
+     - -62.5 / -62.2 / -62.5
+     - -64.3 / -63.8 / -64.6
+     - -58.4 / -57.8 / -57.3
+     - -67.2 / -66.8 / -68.6
+     - -57.4 / -58.0 / -58.3
    * - basic cell static HD2 (dBc)
      - printed
-     - -43.6 (-41.1)
-     - -44.4 (-41.9)
-     - -42.2 (-40.0)
-     - -44.1 (-41.5)
-     - -43.0 (-40.6)
+     - -43.7 / -43.6 / -41.1
+     - -44.5 / -44.4 / -41.9
+     - -42.3 / -42.2 / -40.0
+     - -44.1 / -44.1 / -41.5
+     - -43.0 / -43.0 / -40.6
    * - basic cell pattern error (uA)
      - printed
-     - 2.45 (3.27)
-     - 2.35 (3.13)
-     - 2.57 (3.45)
-     - 2.40 (3.20)
-     - 2.51 (3.36)
+     - 2.42 / 2.45 / 3.27
+     - 2.33 / 2.35 / 3.13
+     - 2.55 / 2.57 / 3.45
+     - 2.37 / 2.40 / 3.20
+     - 2.48 / 2.51 / 3.36
    * - cascade HD2 (dBc)
      - printed
-     - -61.8 (-62.2)
-     - -62.5 (-63.1)
-     - -61.9 (-62.6)
-     - -61.2 (-62.3)
-     - -61.8 (-61.3)
+     - -60.9 / -61.8 / -62.2
+     - -62.2 / -62.5 / -63.1
+     - -61.1 / -61.9 / -62.6
+     - -60.9 / -61.2 / -62.3
+     - -62.5 / -61.8 / -61.3
 
-The least margins are 6.9 dB on the HD2 improvement (fs), 11.5 dB on THD
-(ff), 0.29 uA on the offset (fs) and 8.3 uA on the supply current (ff and
-fs). The stretch THD of -56 dB is met at every corner, with -57.5 dB at ff.
+On our extraction the least margins are 6.7 dB on the HD2 improvement (fs),
+11.3 dB on THD (ff), 0.30 uA on the offset (fs) and 8.3 uA on the supply
+current (ff). The stretch THD of -56 dB is met at every corner, with
+-57.3 dB at ff.
 
-Two printed rows and one binding row move by more than 3 dB. The basic
-cell's memory gate carries 16.1 fF of wiring to vss and 1.7 fF to M0's gate,
-which lowers its feedthrough step, and its HD2 falls by 2.2 to 2.5 dB. In
-the compensated cell the loads of the two memories of a pair are not in the
-2:1 ratio that cancels them (gmn1 17.5 fF and gmn2 26.6 fF, gmp1 10.5 fF and
-gmp2 15.3 fF, see Layout), and its HD2 rises by up to 1.8 dB at ss and sf.
-Together they take 2.0 to 4.2 dB off the HD2 improvement, which still has
-6.9 dB of margin. HD3 moves by up to 4.1 dB, at -73 to -79 dBc, where a
-small change of a small term shows.
+The two extractions agree within 0.4 dB on THD and on the HD2 improvement,
+and within 0.02 uA on the offset and the pattern error, which read lower on
+ours. The largest difference is in HD3, up to 3.3 dB at -73 to -80 dBc,
+where a small change of a small term shows.
+
+Two printed rows and one binding row move by more than 3 dB from the
+schematic's. The basic cell's memory gate carries 14.2 fF of wiring to vss
+and 1.5 fF to M0's gate in our extraction, which lowers its feedthrough
+step, and its HD2 falls by 2.3 to 2.6 dB. In the compensated cell the loads
+of the two memories of a pair are not in the 2:1 ratio that cancels them
+(see Layout), and its HD2 rises by up to 1.5 dB at ss and sf. Together they
+take 2.2 to 4.0 dB off the HD2 improvement, which still has 6.7 dB of
+margin.
 
 The schematic itself changed in the layout step, because each cascode is
 now drawn in one finger a unit. The sign-off run of commit ed0dec3, with two
@@ -430,10 +576,16 @@ set by ratio from ibias, and the basic cell 90 uA (fft bench).
 Run times
 ---------
 
-The CI run named above took 30 min 39 s on two cores. Its memory sign-off
-took 25 min 02 s, of which drc took 101 s, the spec check 1070 s and the
-faults check 432 s. The times of single runs come from the timestamps of the
-run folders, with two runs going at once.
+The memory sign-off on our extraction named under Results took 26 min 48 s
+on two cores, of which the spec check took 1117 s and the faults check
+491 s. In that run the switch_gate_spacing entry's build failed at once (see
+Planted faults). The faults check alone, run again with that entry mended
+(``signoff run signoff/si_memory.toml --only faults``), took 2209 s, since
+it first runs its entries' rows on the clean copy. On Magic's extraction the
+CI run named under Results took 30 min 39 s in all and 25 min 02 s for the
+memory sign-off. The times of single runs below come from the timestamps of
+the run folders of the sign-off run on our extraction, with two runs going
+at once.
 
 .. list-table::
    :header-rows: 1
@@ -445,28 +597,28 @@ run folders, with two runs going at once.
      - Longest (s)
    * - fft
      - 5 corners
-     - 96
-     - 97
+     - 103
+     - 106
    * - offset
      - 5 corners, 40 samples
      - 4
-     - 5
+     - 7
    * - pattern
      - 5 corners, 40 samples
-     - 17
-     - 19
+     - 16
+     - 27
    * - step
      - 5 corners
      - 15
-     - 15
+     - 16
    * - supply
      - 5 corners
      - 12
-     - 12
+     - 13
    * - cascade
      - 5 corners
-     - 100
-     - 107
+     - 99
+     - 105
 
 The faults check runs each entry's rows alone on one core, and ratio_1p5
 (the fft at five corners) sets its length. An earlier CI run of commit
@@ -482,116 +634,115 @@ Mismatch samples use the kit's mismatch library with signoff's fixed seeds,
 at tt. The sign-off run takes 40 samples on the offset bench (the
 offset_sigma row) and on the pattern bench (the project's
 static_hd2_below_basic row, which every sample must hold, design review S1
-and T1). The sign-off figures come from the CI run named under Results, and
-``make fft-mc`` was run once outside CI on 2026-12-22 on the same extracted
-cells. ``make mc500`` and ``make fft512`` were not run on the extracted
-cells. Their schematic figures from before the layout step were a sigma of
-0.414 uA over 500 offset samples and a worst THD of -55.2 dB in the long
-form.
+and T1). The figures on our extraction come from the sign-off run named
+under Results and from the ``signoff sim`` commands of ``make fft-mc``,
+``make mc500`` and ``make fft512``, run outside CI on 2026-12-22 on the same
+netlists. The figures on Magic's
+come from the CI run named under Results and from ``make fft-mc`` on the
+layouts of commit 4c952df. ``make fft512`` gave a THD of -58.2 to -66.7 dB
+and an HD2 improvement of 15.7 to 23.2 dB over the five corners, the worst
+at ff and fs, against -46 dB and 8 dB.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 34 12 27 27
 
    * - Figure
      - Samples
-     - Result
-     - Worst sample (seed)
+     - Ours, worst sample (seed)
+     - Magic's, worst sample (seed)
    * - offset sigma, offset bench (sign-off run)
      - 40
-     - 0.377 uA, mean -0.111 uA
-     - -0.76 uA (9)
+     - 0.421 uA, mean -0.054 uA, -0.93 uA (28)
+     - 0.377 uA, mean -0.111 uA, -0.76 uA (9)
    * - static HD2 improvement, pattern bench (sign-off run)
      - 40
-     - least 8.68 dB, mean 20.2 dB
-     - 8.68 dB (9)
+     - least 9.26 dB (34), mean 24.3 dB
+     - least 8.68 dB (9), mean 20.2 dB
    * - HD2 improvement, fft short form (``make fft-mc``)
      - 40
-     - least 8.70 dB, mean 17.6 dB
-     - 8.70 dB (9)
+     - least 9.27 dB (34), mean 18.0 dB
+     - least 8.70 dB (9), mean 17.6 dB
+   * - offset sigma, offset bench (``make mc500``)
+     - 500
+     - 0.427 uA, mean -0.090 uA, -1.27 uA (406)
+     - not run
+
+A seed does not give the two netlists the same sample. Each lists its
+devices in another order, and the offsets of one seed differ by up to
+1.2 uA between them while their nominal offsets differ by 0.02 uA, from a
+40-sample offset run on Magic's netlist that repeated its sigma of
+0.377 uA. A sigma taken from 40 samples carries about 11 % of spread of its
+own, so the two sigmas agree within it.
 
 The static HD2 from the pattern bench is the figure that CI holds in every
-sample, in place of the fft, which would take CI past its time (T1). For the
-five samples with the least fft improvement (seeds 9, 23, 32, 33 and 1) the
-static figure lies within 0.64 dB of the fft's, and within 0.02 dB in
-seed 9, which binds. Where the improvement is large the static figure reads
-higher, by up to 14.3 dB in seed 4, because the fft then sees a floor of
-other terms that a static transfer does not have.
+sample, in place of the fft, which would take CI past its time (T1). On our
+extraction, for the five samples with the least fft improvement (seeds 34,
+30, 3, 28 and 1) the static figure lies within 0.73 dB of the fft's, and
+within 0.01 dB in seed 34, which binds. Where the improvement is large the
+static figure reads higher, by up to 36 dB in seed 11, because the fft then
+sees a floor of other terms that a static transfer does not have.
 
-Seed 9 keeps 0.7 dB over the 8 dB row, against 4.0 dB on the schematic
-before the layout step (seed 38 at 12.02 dB). The memory gates' loads, which
-are not yet in the 2:1 ratio of their devices (see Layout), take the
-margin, and balancing them is the first thing to try when the row needs
-room.
+Seed 34 keeps 1.3 dB over the 8 dB row on our extraction, against 4.0 dB on
+the schematic before the layout step (seed 38 at 12.02 dB). The memory
+gates' loads, which are not yet in the 2:1 ratio of their devices (see
+Layout), take the margin, and balancing them is the first thing to try when
+the row needs room.
 
 Corner crossings
 ----------------
 
 ``make crossings`` runs the step, offset, supply, pattern and cascade benches
 on the extracted cells once at ss, -40 C and 1.08 V and once at ff, 125 C
-and 1.08 V. The run of 2026-12-22 on the layouts of commit 4c952df gave the
-figures below, beside the schematic's from the earlier run of the same
-target. The MIM corners bcs and wcs are not run, because neither cell holds
-a cap_cmim or any other passive device, and the memories hold their charge
-on MOS gates.
+and 1.08 V. Each cell gives the figure on our extraction, from ``signoff sim``
+with the target's arguments on 2026-12-22 on the netlists of the commit that
+added ``lizprim/pex.py``, then on Magic's, from the run of the same target
+on 2026-12-22 on the layouts of commit 4c952df, and then the schematic's
+from the earlier run of the target. The MIM corners bcs and wcs are not
+run, because neither cell holds a cap_cmim or any other passive device, and
+the memories hold their charge on MOS gates.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 34 14 26 26
 
    * - Row
      - Limit
-     - ss, -40 C, extracted
-     - ss, -40 C, schematic
-     - ff, 125 C, extracted
-     - ff, 125 C, schematic
+     - ss, -40 C
+     - ff, 125 C
    * - offset (uA)
      - 0.4
-     - 0.007
-     - 0.009
-     - 0.843 (missed)
-     - 0.746 (missed)
+     - 0.011 / 0.007 / 0.009
+     - 0.854 / 0.843 / 0.746 (missed)
    * - settling (ns)
      - 200
-     - 26.8
-     - 24.8
-     - 40.4
-     - 37.5
+     - 26.5 / 26.8 / 24.8
+     - 40.4 / 40.4 / 37.5
    * - supply current (uA)
      - 200
-     - 190.9
-     - 191.4
-     - 191.7
-     - 191.9
+     - 190.9 / 190.9 / 191.4
+     - 191.7 / 191.7 / 191.9
    * - pattern (uA)
      - 0.5
-     - 0.035
-     - 0.066
-     - 0.986 (missed)
-     - 0.870 (missed)
+     - 0.052 / 0.035 / 0.066
+     - 0.999 / 0.986 / 0.870 (missed)
    * - cascade THD (dB)
      - -46
-     - -65.3
-     - -62.8
-     - -47.3
-     - -47.4
+     - -65.1 / -65.3 / -62.8
+     - -47.2 / -47.3 / -47.4
    * - cascade offset (uA)
      - 0.4
-     - 0.015
-     - 0.015
-     - 0.502 (missed)
-     - 0.516 (missed)
+     - 0.015 / 0.015 / 0.015
+     - 0.501 / 0.502 / 0.516 (missed)
    * - static HD2 improvement (dB)
      - 8
-     - 19.8
-     - 20.9
-     - 6.9 (missed)
-     - 8.3
+     - 20.0 / 19.8 / 20.9
+     - 6.7 / 6.9 / 8.3 (missed on both extractions)
 
 At ff, 125 C and 1.08 V M0's low-voltage cascode runs out of room, and M0's
 drain sits under its copies'. That gives the misses, which stay in
-``signoff/pending`` as ``plan:sizing:crossings``. The extracted cell adds a
-fourth, the static HD2 improvement, which falls 1.1 dB short of the 8 dB
+``signoff/pending`` as ``plan:sizing:crossings``. Both extractions add a
+fourth, the static HD2 improvement, which falls 1.3 dB short of the 8 dB
 that the specification asks at its own corners. The attempts to mend the
 crossing are recorded in ``doc/design_review.rst``.
 
@@ -600,7 +751,7 @@ Planted faults
 
 The cell faults are patches under ``tests/faults/`` that signoff applies to a
 copy of the project before the entry's build. Each is judged on the
-extracted cells.
+netlists of our extraction.
 
 .. list-table::
    :header-rows: 1
@@ -610,8 +761,7 @@ extracted cells.
      - Patch, build
      - Caught by
    * - ratio_1p5
-     - Mn2 with three half units in ``sizing.toml``, ``make netlists
-       layouts``
+     - Mn2 with three half units in ``sizing.toml``, ``make pex``
      - not caught on hd2_below_basic, as the analysis predicts (R4). Listed
        as ``si_memory:faults:ratio_1p5``
    * - ratio_1p5_rows
@@ -619,7 +769,7 @@ extracted cells.
      - the offset row
    * - inverter_reversed
      - the gates of MPI and MPIO moved from inv_p to iout in the schematic
-       and in the device plan, ``make netlists layouts``
+       and in the device plan, ``make pex``
      - the pattern row
    * - switch_gate_spacing
      - MSMN1N pushed towards the memory array after routing, its gate finger
@@ -631,14 +781,23 @@ extracted cells.
      - ``make check-cell-rings``: the memory arrays' gates lie in no closed
        ptap ring
 
-In the CI run named under Results, ratio_1p5_rows read 10.01 to 10.06 uA of
-offset and inverter_reversed a pattern error of 10.8 to 24.9 uA at the five
-corners. ratio_1p5 kept an HD2 improvement of 14.8 to 23.3 dB. drc reported
+In the sign-off run on our extraction named under Results, ratio_1p5_rows
+read 10.01 to 10.05 uA of offset and inverter_reversed a pattern error of
+10.8 to 24.9 uA at the five corners. ratio_1p5 kept an HD2 improvement of
+15.2 to 23.7 dB (14.8 to 23.3 dB on Magic's extraction). drc reported
 Gat.b twice under switch_gate_spacing, beside Act.c, Gat.f, pSD.d, pSD.j and
 Cnt.f errors where the moved switch overlaps the array's ring, and
 ``make check-cell-rings`` reported 106 problems in the two cells under
 ring_deleted: 56 NMOS gates in no closed ptap ring, and 50 PMOS gates that
 lost the NWell which their ring had drawn.
+
+switch_gate_spacing builds with ``make layouts`` and not ``make pex``. The
+moved switch leaves three pieces of its wiring on no device, and our
+extraction refuses a layout with nets that touch no device and no port,
+since in these cells such a net can only be a broken wire. With ``make
+pex`` the entry's build failed, which signoff counts as no catch, so the
+entry remakes the layouts only and drc judges it as it was planted to be
+judged.
 
 Checks of the benches
 ---------------------

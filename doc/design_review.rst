@@ -9,8 +9,8 @@ one. So far the primitives (the MOS with edge dummies, the sampling switch
 with its optional half-size dummy, the guard rings, the interdigitated
 mirror, the common-centroid array, the shared ring and the MIM unit), the
 sizing study, and the schematics, benches and layouts of the memory cells are
-built, and the rows of the memory cells are judged on their extracted
-netlists.
+built, and the rows of the memory cells are judged on the netlists of our
+own extraction.
 An open row names the part that will cover it, with its key in
 ``signoff/pending`` where it has one. The figures quoted from
 ``doc/sizing.rst`` come from the sizing run that wrote it.
@@ -59,10 +59,10 @@ and the nets of the dummies in the netlist, with no simulation.
        by 12.1 dB at ff, 125 C and 1.08 V. ``analysis/cft.py`` predicts the
        lead from the same run's inputs within 1.5 dB at tt, ff, sf and fs,
        and 4.6 dB high at ss.
-       On the extracted cells the row reads 14.9 to 20.4 dB at the five
-       corners (the CI run of ``doc/design.rst``). The 512-sample form of
-       ``make fft512`` was run on the schematic before the layout step
-       (16.9 to 21.4 dB), and not on the extracted cells.
+       On our extraction of the layouts the row reads 14.7 to 20.6 dB at
+       the five corners (the sign-off run of ``doc/design.rst``), and the
+       512-sample form of ``make fft512`` 15.7 to 23.2 dB. On the schematic
+       before the layout step that form gave 16.9 to 21.4 dB.
    * - R2
      - The kit applies A_VT/sqrt(WL) and absolute dw and dl to every device,
        and ten to twelve unit-weight ratio errors reach the output at zero
@@ -81,9 +81,9 @@ and the nets of the dummies in the netlist, with no simulation.
        the held output gave 0.429 uA. On the schematic the offset_sigma row
        of ``signoff/si_memory.toml`` reads 0.433 uA over its 40 samples, and
        ``make mc500`` gives 0.414 uA over 500, with the worst sample at
-       -1.35 uA (seed 150). On the extracted cell the row reads 0.377 uA
-       over its 40 samples. ``make mc500`` was not run on the extracted
-       cell.
+       -1.35 uA (seed 150). On our extraction of the layout the row reads
+       0.421 uA over its 40 samples and ``make mc500`` gives 0.427 uA over
+       500, with the worst sample at -1.27 uA (seed 406).
    * - R3
      - With iout held at 0.6 V, neither Mp2 nor the PMOS inverter's output
        device could sit at MpR's drain voltage, which is 0.57 V at tt and
@@ -276,8 +276,10 @@ was checked with hand calculations from the plan's voltages.
        On the schematic, ``signoff/si_memory.toml`` holds the pattern bench's
        static HD2 improvement in every one of 40 samples (least 12.0 dB,
        sample 38), and ``make fft-mc`` gives 12.0 dB for the same sample
-       from the fft. On the extracted cells the least sample reads 8.68 dB
-       (sample 9), and ``make fft-mc`` gives 8.70 dB for the same sample.
+       from the fft. On Magic's extraction of the layouts the least sample
+       read 8.68 dB (sample 9), and ``make fft-mc`` gave 8.70 dB for the
+       same sample. On our extraction the least reads 9.26 dB (sample 34),
+       and ``make fft-mc`` gives 9.27 dB for it.
    * - S2
      - In a delay line iout drives the next cell's iin, which sits at the next
        M0's gate voltage (about 0.34 V at the lowest corner with 10 uA in M0).
@@ -292,9 +294,9 @@ was checked with hand calculations from the plan's voltages.
        five corners, and two cascaded cells keep THD at -60.1 dB or less and
        the offset within 0.202 uA there. ``benches/cascade.sp`` now holds the
        cascade in ``signoff/si_memory.toml`` to the THD and offset limits at
-       the five corners (CASCADE). On the extracted cells the cascade keeps
-       THD at -60.8 dB or less and the offset within 0.099 uA, and at ss,
-       -40 C and 1.08 V its offset is 0.015 uA.
+       the five corners (CASCADE). On our extraction of the layouts the
+       cascade keeps THD at -60.0 dB or less and the offset within 0.098 uA,
+       and at ss, -40 C and 1.08 V its offset is 0.015 uA.
 
 Cases from the review of the changed plan
 -----------------------------------------
@@ -551,6 +553,72 @@ draws, and L5 in timed sign-off runs on two cores.
      - Covered by the CI run of commit 4c952df held to two cores, which took
        30 min 39 s in all and 25 min 02 s for the memory sign-off
        (``doc/design.rst``, run times).
+
+Found in the extraction
+-----------------------
+
+Writing our own extraction turned up four cases. P1 and P3 came from the
+per-net comparison with Magic's extraction of the same layouts, P2 from the
+hand calculation of a Metal1 wire, and P4 from the first sign-off run on our
+netlists, whose offset at tt was twice that on Magic's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The kit's Magic rules give every gate's area and edges a capacitance
+       to the substrate, because their poly type includes the transistors.
+       The device model holds a gate's capacitance already. By our count
+       with ``--gates`` this is 75 fF on the cascode gate net vcn of sicell,
+       whose total in Magic's extraction is 92.6 fF.
+     - Degrades (a figure counted twice, on the safe side).
+     - Our extraction counts field poly only. ``--gates`` repeats Magic's
+       count for the comparison, which then puts every net within 0.86 to
+       1.38 of Magic's.
+     - Covered by ``tests/test_pex.py`` (the gate term by hand) and the
+       per-net tables in ``doc/design.rst``.
+   * - P2
+     - The first version took the fringe length from the strip's area with
+       the database unit applied twice, so every edge term was 1000 times
+       too small. Its netlists held 483.8 and 226.6 fF, 0.60 and 0.64 of
+       Magic's, and signoff's pex check passed them, since it asks for half.
+     - Degrades (a wrong figure that the sign-off check lets through).
+     - The length is the strip's area over its width. The wire's
+       capacitance now equals the hand calculation.
+     - Covered by ``tests/test_pex.py`` (the 100 um Metal1 wire and the
+       crossing Metal2 wire by hand).
+   * - P3
+     - Our fringe ends on what lies just outside an edge, while Magic
+       spreads it over the rules' 8 um halo. A gate's edges then miss the
+       drain straps a few tenths of a micron away. The cascode's gate vcn
+       has 0.4 fF to iout in ours and 5.0 fF in Magic's, and gmn2 has 0.3 fF
+       to its drain against 1.0 fF.
+     - Degrades (small couplings from gates to their own device's straps).
+       The memory gates' couplings to M0's gate and their loads agree
+       within 14 %.
+     - Open. A distance law for the fringe, with its reach taken from the
+       kit's stack, would close it. The rows are met on both extractions.
+     - Covered by the sign-off runs on both extractions in
+       ``doc/design.rst``.
+   * - P4
+     - The kit's MOS model takes a parameter pre_layout, 1 by default, which
+       lengthens the gate overlap (by 9 nm on the thin-oxide NMOS) to stand
+       in for the wiring of a layout not yet drawn. Magic's netlists set it
+       to 0, and our first netlists left it out, so the overlap was counted
+       on top of the extracted wiring. The offset at tt was 0.159 uA on ours
+       against 0.081 uA on Magic's. Our devices with Magic's capacitors gave
+       0.168 uA, Magic's netlist without pre_layout=0 gave 0.168 uA, and ours
+       with it 0.065 uA, so the parameter was the whole difference.
+     - Degrades (offset and pattern error doubled).
+     - Every device of our netlists carries pre_layout=0.
+     - Covered by ``tests/test_pex.py`` (every device line) and by the
+       sign-off run in ``doc/design.rst``.
 
 Attempts at the area
 --------------------

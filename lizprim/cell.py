@@ -38,6 +38,7 @@ class Cell:
     shapes: dict = field(default_factory=dict)
     ports: list = field(default_factory=list)
     devices: list = field(default_factory=list)
+    probes: dict = field(default_factory=dict)
 
     def add(self, layer, shape):
         if layer not in tech.LAYERS:
@@ -99,6 +100,14 @@ class Cell:
     def write_gds(self, path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         self.layout().write(str(path))
+
+    def write_probes(self, path):
+        """A point on each named net, which lizprim.pex reads to name the nets it extracts."""
+        lines = [f"# Generated with {self.name}.gds: a point on each routed net, in um", "[nets]"]
+        for net, (layer, point) in sorted(self.probes.items()):
+            lines.append(f'{net} = ["{layer}", {tech.um(point.x):.3f}, {tech.um(point.y):.3f}]')
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text("\n".join(lines) + "\n")
 
     # SPICE
 

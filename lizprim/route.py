@@ -258,6 +258,10 @@ class Block:
         self.cell.move_to_origin()
         for instance in self.instances:
             instance.trans = kdb.Trans(-corner.x, -corner.y) * instance.trans
+
+        # A point on each routed net, by which the extraction names the net
+        for net, wires in sorted(self.trunks_drawn.items()):
+            self.cell.probes[net] = ("Metal4", wires[0].moved(-corner.x, -corner.y).center())
         return self.cell
 
     def index_shapes(self):

@@ -11,10 +11,25 @@ from lizprim.__main__ import build, main, read_sweep
 
 sys.path.insert(0, str(Path(__file__).parent.parent / "blocks" / "sicell"))
 
+import layout  # noqa: E402
 import netlist  # noqa: E402
 
 # A bench deck includes the schematics' netlists, as signoff requires of a deck
 LOCAL_INCLUDE = re.compile(r"^\.include \.\./build/xschem/(sicell(?:_basic)?\.spice)$", re.M)
+
+
+@pytest.fixture(scope="session")
+def memory_layouts(tmp_path_factory):
+    """Both memory cells drawn once at the committed sizes: {name: (cell, GDS, net points)}."""
+    sizes = netlist.read_sizes(Path(__file__).parent.parent / "blocks" / "sicell" / "sizing.toml")
+    folder = tmp_path_factory.mktemp("layouts")
+    drawn = {}
+    for name in ("sicell", "sicell_basic"):
+        cell = layout.build(name, sizes)
+        cell.write_gds(folder / f"{name}.gds")
+        cell.write_probes(folder / f"{name}.nets.toml")
+        drawn[name] = (cell, folder / f"{name}.gds", folder / f"{name}.nets.toml")
+    return drawn
 
 
 @pytest.fixture(scope="session")

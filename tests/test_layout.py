@@ -27,15 +27,8 @@ def sizes():
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory, sizes):
-    folder = tmp_path_factory.mktemp("layouts")
-    cells = {}
-    for name in CELLS:
-        cell = layout.build(name, sizes)
-        path = folder / f"{name}.gds"
-        cell.write_gds(path)
-        cells[name] = (cell, path)
-    return cells
+def drawn(memory_layouts):
+    return {name: (cell, path) for name, (cell, path, _) in memory_layouts.items()}
 
 
 def labels(path):

@@ -1,15 +1,17 @@
 # lizprim
 
-lizprim is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS process. Each primitive is drawn with klayout.db from our own device code and writes its GDS, its SPICE subcircuit and its LEF from one parameter set. The first blocks built from it are a clock-feedthrough-compensated switched-current memory cell and its basic reference cell, drawn as xschem schematics and as layouts from the primitives, and signed off on their extracted netlists. A 4:1 analog mux comes in later work. What is not built yet is listed in `signoff/pending`.
+lizprim is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS process. Each primitive is drawn with klayout.db from our own device code and writes its GDS, its SPICE subcircuit and its LEF from one parameter set. The first blocks built from it are a clock-feedthrough-compensated switched-current memory cell and its basic reference cell, drawn as xschem schematics and as layouts from the primitives, and signed off on the netlists that our own extraction takes from the layouts. A 4:1 analog mux comes in later work. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make signoff` | the main job: draws every point of the sweep into `build/` and signs it off with `signoff run signoff/primitives.toml` |
-| `make test` | the test command of CI: draws the sweep, writes the memory cells' netlists and layouts, runs pytest, `make check-rings`, `make check-cell-rings`, `make lvs-klayout` and both sign-offs whole |
+| `make test` | the test command of CI: draws the sweep, writes the memory cells' netlists, layouts and extracted netlists, runs pytest, `make check-rings`, `make check-cell-rings`, `make lvs-klayout` and both sign-offs whole |
 | `make netlists` | writes the parameter include `blocks/sicell/sizing_params.spice` from `sizing.toml`, and the xschem netlists of both cells and the testbench into `build/xschem/` |
 | `make layouts` | draws both memory cells from the primitives at the sizes of `sizing.toml` into `build/gds/` and `build/lef/` |
+| `make pex` | extracts both memory cells with `lizprim/pex.py` into `build/pex/`, the netlists that `make memory` signs off |
+| `python -m lizprim.pex compare OURS THEIRS` | each net's total capacitance in two flat netlists, with the least and greatest ratio and the nets outside a factor of 1.5 (`--bound`) |
 | `make memory` | signs off both memory cells with `signoff run signoff/si_memory.toml` |
 | `make fft512`, `make fft-mc`, `make mc500`, `make crossings` | outside CI: the 512-sample fft at five corners, the fft over the 40 mismatch samples, 500 offset samples (sigma and worst sample with its seed), and the benches at ss, -40 C, 1.08 V and at ff, 125 C, 1.08 V. `JOBS=n` limits the cores |
 | `make check-rings`, `make check-cell-rings` | check every swept layout, or both memory cells, for the closed-guard-ring rule, that each MOS gate lies inside a closed ring of its own type and every tap is a closed ring |
@@ -64,7 +66,7 @@ The compensated cell `sicell` and the basic cell `sicell_basic` are xschem schem
 
 `blocks/sicell/layout.py` draws both cells from the primitives at the sizes of `sizing.toml` (`blocks/sicell_basic/layout.py` calls it for the basic cell). It places them in rows, the cascodes and bias devices in shared rings and each memory array in its own, and routes every net with `lizprim/route.py`: a via stack from each pin up to Metal5, a Metal5 riser and a Metal4 trunk in a channel between the rows. The memory gates keep 1 um from every other signal's wiring, and the clocks and the output stay off the memory arrays. Every port is labelled on a Metal4 trunk in the top cell.
 
-`signoff/si_memory.toml` holds both cells against the specification and the project's own rows (the static HD2 improvement in every one of 40 mismatch samples, and the cascade of two cells). signoff runs drc, lvs, pex and lef on both layouts and judges every row on the extracted netlists, at the five corners, with 40 mismatch samples on the offset and pattern benches. The benches are plain decks under `benches/`: `fft.sp` (and `fft512.sp` outside CI), `offset.sp`, `step.sp`, `supply.sp`, `pattern.sp` and `cascade.sp`, with the post scripts `fft.py`, `offset.py`, `step.py`, `pattern.py` and `cascade.py`. A deck has no `.temp` line, because signoff puts its own first and ngspice keeps the last one. The planted cell faults `ratio_1p5`, `inverter_reversed`, `switch_gate_spacing` and `ring_deleted` are patches under `tests/faults/`.
+`signoff/si_memory.toml` holds both cells against the specification and the project's own rows (the static HD2 improvement in every one of 40 mismatch samples, and the cascade of two cells). signoff runs drc, lvs, pex and lef on both layouts and judges every row on the netlists of our own extraction, at the five corners, with 40 mismatch samples on the offset and pattern benches. `make pex` writes those netlists with `lizprim/pex.py`, which takes the devices and nets from the GDS with klayout.db and each net's capacitance from the kit's layer capacitances. The benches are plain decks under `benches/`: `fft.sp` (and `fft512.sp` outside CI), `offset.sp`, `step.sp`, `supply.sp`, `pattern.sp` and `cascade.sp`, with the post scripts `fft.py`, `offset.py`, `step.py`, `pattern.py` and `cascade.py`. A deck has no `.temp` line, because signoff puts its own first and ngspice keeps the last one. The planted cell faults `ratio_1p5`, `inverter_reversed`, `switch_gate_spacing` and `ring_deleted` are patches under `tests/faults/`.
 
 `make sizing` runs `blocks/sicell/sizing.py`, which chooses every width, length and unit count from the kit's device data in `blocks/sicell/devices.toml`, writes them to `blocks/sicell/sizing.toml`, simulates both cells through the same bench decks at the five corners, the two crossings and over 40 mismatch samples, and writes the results to `doc/sizing.rst` beside the figures that `analysis/cft.py` predicts from the same run. It takes about a quarter of an hour at 7 runs and is not part of CI.
 
