@@ -581,8 +581,8 @@ netlists, whose offset at tt was twice that on Magic's.
      - Our extraction counts field poly only. ``--gates`` repeats Magic's
        count for the comparison, which then puts every net within 0.86 to
        1.38 of Magic's.
-     - Covered by ``tests/test_pex.py`` (the gate term by hand) and the
-       per-net tables in ``doc/design.rst``.
+     - Covered by ``tests/test_pex.py`` (the gate term from the kit's
+       values) and the per-net tables in ``doc/design.rst``.
    * - P2
      - The first version took the fringe length from the strip's area with
        the database unit applied twice, so every edge term was 1000 times
@@ -592,7 +592,7 @@ netlists, whose offset at tt was twice that on Magic's.
      - The length is the strip's area over its width. The wire's
        capacitance now equals the hand calculation.
      - Covered by ``tests/test_pex.py`` (the 100 um Metal1 wire and the
-       crossing Metal2 wire by hand).
+       crossing Metal2 wire, against the kit's values).
    * - P3
      - Our fringe ends on what lies just outside an edge, while Magic
        spreads it over the rules' 8 um halo. A gate's edges then miss the

@@ -126,7 +126,7 @@ def read_rules(path=None):
     rules.sidewall = tables.get("defaultsidewall", {})
     overlap = tables.get("defaultoverlap", {})
     fringe = tables.get("defaultsideoverlap", {})
-    # The kit gives coupling to the substrate and to an n-well as overlaps; to the substrate it is the area value
+    # The kit repeats the area and perimeter values as overlaps onto pwell, so only those onto an n-well are kept
     rules.overlap = {k: v for k, v in overlap.items() if k[1] != "substrate"}
     rules.fringe = {k: v for k, v in fringe.items() if k[1] != "substrate"}
     if not rules.area:
@@ -181,9 +181,6 @@ class Extraction:
     devices: list
     caps: dict
     ports: list = field(default_factory=list)
-
-    def total_ff(self, net):
-        return sum(v for (a, b), v in self.caps.items() if net in (a, b))
 
     def spice(self, source, floor_ff=FLOOR_FF):
         lines = [f"* {self.name}, extracted by lizprim.pex from {source}",
