@@ -461,8 +461,6 @@ class Extractor:
             pairs = region.separation_check(others, halo, False, kdb.Metrics.Projection, None, None, None, True)
             for pair in pairs.each():
                 other = owner(pair.second)
-                if other == net:
-                    continue
                 length = (pair.first.length() + pair.second.length()) / 2 * dbu
                 distance = pair.distance() * dbu + offset
                 if distance <= 0:
