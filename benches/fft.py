@@ -15,6 +15,9 @@ import numpy as np
 
 HARMONICS = range(1, 11)
 
+# The gain takes a sign only where the output's fundamental lies within this many degrees of the input's or of its inverse.
+PHASE_WINDOW_DEGREES = 45.0
+
 # Python's float() also takes "1_0" and "infinity", so each line is matched first.
 NUMBER = r"[-+]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf)"
 LINE = re.compile(rf"\s*{NUMBER}(?:\s+{NUMBER})*\s*", re.IGNORECASE)
@@ -135,6 +138,22 @@ def distortion(samples, bins, floor, name):
     }
 
 
+def signed_gain(sunk, bins, arguments, name):
+    """Fundamental of the held output over the input's, negative where the output is inverted."""
+    period = arguments.period_ns * 1e-9
+    frequency = arguments.cycles / (arguments.samples * period)
+    holds = arguments.lead_periods * period + arguments.hold_ns * 1e-9 + period * np.arange(arguments.samples)
+    source = arguments.input_amplitude * np.sin(2 * math.pi * frequency * holds)
+
+    # Against the input's fundamental at the hold instants
+    ratio = np.fft.rfft(sunk)[bins[1]] / np.fft.rfft(source)[bins[1]]
+    phase = math.degrees(abs(math.atan2(ratio.imag, ratio.real)))
+    if PHASE_WINDOW_DEGREES < phase < 180 - PHASE_WINDOW_DEGREES:
+        raise RecordError(f"{name}: the fundamental is {phase:.1f} degrees from the input's phase at the hold instant, "
+                          f"so the output neither follows the input nor inverts it")
+    return abs(ratio) if phase <= PHASE_WINDOW_DEGREES else -abs(ratio)
+
+
 def measure(arguments):
     bins = harmonic_bins(arguments.cycles, arguments.samples)
     record = read_record(arguments.record)
@@ -144,15 +163,21 @@ def measure(arguments):
 
     # Held samples of both cells
     held = {}
+    samples = {}
     for name, column in (("compensated", arguments.cell_column), ("basic", arguments.basic_column)):
-        samples = np.interp(instants, time, record[:, column - 1])
-        held[name] = distortion(samples, bins, arguments.floor, f"{name} cell in column {column}")
+        samples[name] = np.interp(instants, time, record[:, column - 1])
+        held[name] = distortion(samples[name], bins, arguments.floor, f"{name} cell in column {column}")
     cell, basic = held["compensated"], held["basic"]
 
     # Figures in print order
     figures = dict(cell)
     figures.update({f"basic_{name}": value for name, value in basic.items()})
     figures["hd2_below_basic_db"] = basic["hd2_dbc"] - cell["hd2_dbc"]
+
+    # Gain of the compensated cell, sink positive as offset.py reads it
+    gain = signed_gain(-samples["compensated"], bins, arguments, f"compensated cell in column {arguments.cell_column}")
+    figures["gain_error_pct"] = (gain - 1) * 100
+
     for name, value in figures.items():
         if not math.isfinite(value):
             raise RecordError(f"{name} is not finite, a harmonic is exactly zero")
@@ -188,9 +213,15 @@ def parse(argv):
     held_options(parser, samples=128, instant_ns=940.0, lead_periods=8)
     parser.add_argument("--cell-column", type=int, default=2, help="1-based value column of the compensated cell")
     parser.add_argument("--basic-column", type=int, default=4, help="1-based value column of the basic cell")
+    parser.add_argument("--input-amplitude", type=float, default=10e-6, help="amplitude of the input sine (A)")
+    parser.add_argument("--hold-ns", type=float, default=450.0, help="instant within each period where phi1 falls and the input is held")
     arguments = parser.parse_args(argv)
 
     check_held(parser, arguments)
+    if not arguments.input_amplitude > 0:
+        parser.error("--input-amplitude must be positive")
+    if not 0 <= arguments.hold_ns < arguments.period_ns:
+        parser.error("--hold-ns must lie within one --period-ns")
     if arguments.cell_column == arguments.basic_column:
         parser.error("--cell-column and --basic-column name the same column")
     return arguments

@@ -404,6 +404,10 @@ the ``run_bench`` fixture on netlists written by ``blocks/sicell/netlist.py``.
    * - fft512
      - ``fft512.sp``, ``fft.py``
      - the fft's figures from 512 samples of 13 cycles, outside CI
+   * - noise
+     - ``noise.sp``, ``noise.py``
+     - the rms of 64 held outputs at zero input with a noise source on
+       every device, at tt only (below)
 
 Results at the five corners
 ---------------------------
@@ -418,7 +422,10 @@ of 2026-12-22 on a fresh clone of commit 4c952df, whose layouts are the
 same shapes. The third is the schematic's at commit 4c952df, from
 ``signoff sim signoff/si_memory.toml fft offset step supply pattern cascade
 --schematic --samples 0``. Every row is met on both extractions at the five
-corners, at 1.2 V and 27 C.
+corners, at 1.2 V and 27 C. The memory sign-off inside the CI run of
+commit 91792d4, which added the noise bench, wrote the same
+``spec/values.csv`` for every row of the table, and 94.7 nA for the output
+noise at tt (see Output noise).
 
 .. list-table::
    :header-rows: 1
@@ -575,6 +582,12 @@ set by ratio from ibias, and the basic cell 90 uA (fft bench).
 
 Run times
 ---------
+
+With the noise bench, the memory sign-off inside the CI run of commit
+91792d4 took 1813 s for the spec check and 495 s for the faults check on
+two cores, and the whole CI run 45 min 41 s. The noise bench's transient
+alone took 1378 s of that, on one core beside the other benches. The
+figures below are those of the sign-off before the noise bench was added.
 
 The memory sign-off on our extraction named under Results took 26 min 48 s
 on two cores, of which the spec check took 1117 s and the faults check
@@ -798,6 +811,192 @@ since in these cells such a net can only be a broken wire. With ``make
 pex`` the entry's build failed, which signoff counts as no catch, so the
 entry remakes the layouts only and drc judges it as it was planted to be
 judged.
+
+Output noise
+------------
+
+The output_noise row is the spread of the held output from the devices' own
+noise. ``benches/noise.py`` is a command bench. It finds the operating point
+of the cell in the track phase at zero input, and runs one ``.noise``
+analysis in which each device of the extracted netlist sits alone with its
+terminals held at that point. Each drain-current density is fitted as white
+plus 1/f, the kit's flicker exponent being 1, and becomes a trnoise current
+source from drain to source with a step of 0.3 ns. A switch's source is
+multiplied by its clock, since an open switch carries no noise current. A
+dummy with its drain and source on one net gets none. The transient runs 65
+periods, and the figure is the standard deviation of the 64 held outputs at
+940 ns after the first.
+
+An ideal ammeter on the output would see the output devices' noise up to the
+sources' own Nyquist frequency of 1.7 GHz, and the figure would follow the
+step. The output current is therefore read through a noiseless first-order
+filter of 4 ns, the input time constant of a following cell (design review
+H2). The filter is made of controlled sources, which carry no noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 18 18
+
+   * - Netlist
+     - Figure of each run (nA)
+     - Mean (nA)
+     - Run time
+   * - our extraction
+     - 66.4, 78.6, 61.5, 94.7, 76.1, 67.7, 70.8, 67.7
+     - 72.9
+     - 21 to 28 min
+   * - schematic
+     - 71.5, 86.4, 69.6, 71.3
+     - 74.7
+     - 7.5 to 8.7 min
+
+The first three runs on our extraction are ``signoff sim`` runs of the bench
+at tt, the fourth is the sign-off inside the CI run of commit 91792d4, and
+the last four are ``signoff sim signoff/si_memory.toml noise --corner tt
+--samples 0`` again, four at once. trnoise takes no seed, neither from
+``.option seed`` nor from ``setseed`` or ``rndseed``, so each run draws new
+noise and the figure moves by 14 % (one sigma) from run to run. The row is
+printed only (design review H3). The CI run's 94.7 nA holds one held output
+of -367 nA, 320 nA from its mean or 4.6 times the other runs' typical
+spread, and reads 86.2 nA without it (H6).
+
+The sources were checked against ``.noise`` at one point. With phi1 held
+high the cell tracks, and the filtered output sampled every 20 ns gives
+independent samples, whose rms must equal the ``.noise`` integral of the
+same deck from the record's lowest frequency to 10 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - Sampled rms (nA)
+     - ``.noise`` integral (nA)
+     - Ratio
+   * - schematic, 495 samples (pytest)
+     - 52.42
+     - 51.37
+     - 1.020
+   * - schematic, 745 samples
+     - 52.55
+     - 51.44
+     - 1.022
+   * - schematic, step 0.15 ns, 246 samples
+     - 48.71
+     - 51.26
+     - 0.950
+   * - our extraction, 745 samples
+     - 49.38
+     - 50.80
+     - 0.972
+
+``tests/test_noise.py`` holds the ratio within the fourth root of 2 either
+way, halfway between agreement and a factor of 2 in power, which is 5.4
+sigma of the rms of 495 samples from each. It also holds the trnoise
+amplitudes to the density that they stand for, with a source into a
+noiseless load whose periodogram must give the white density within 5 % and
+the 1/f density within 15 %. At a step of 0.15 ns the ratio was 0.950,
+within the 4.5 % spread of its 246 samples, so the filtered figure does not
+follow the step.
+
+Hand-over views
+---------------
+
+Each cell is handed over as the views below. The LEF and SPICE views are
+committed under ``views/``, and ``make views`` writes them again into
+``build/views/`` from the layout and the xschem netlist, each with a first
+line that names its generator. signoff's rebuilt check holds the committed
+copies equal to the rebuilt ones, and ``make update-views`` copies the
+rebuilt ones into ``views/`` after a change. The LEF pins carry the
+directions of the schematic's PININFO, and pytest holds their order and
+directions to the committed SPICE view.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 50
+
+   * - View
+     - File
+     - Made by
+   * - symbol
+     - ``blocks/CELL/CELL.sym``
+     - drawn in xschem
+   * - LEF
+     - ``views/lef/CELL.lef``
+     - the layout generator's LEF writer, through ``make views``
+   * - SPICE
+     - ``views/spice/CELL.spice``
+     - the xschem netlist with its sizes, through ``make views``
+   * - Verilog-A
+     - ``models/sicell.va``
+     - written directly in Verilog-A, with offset, gain error and HD2 fitted to the
+       sign-off figures at tt (below)
+   * - datasheet
+     - ``doc/datasheet.rst``
+     - ``make datasheet``, from the sign-off run and the runs outside CI
+
+Behavioural model
+-----------------
+
+``models/sicell.va`` models the compensated cell for system simulation. The
+input takes its current into a fixed voltage of 0.5466 V through 2.95 kOhm,
+as the transistor cell's input does at tt. An internal memory node follows
+the input while phi1 is above vdd/2 and holds when it falls, and the output
+sinks the held current with the offset, gain error and square-law term of
+its parameters. The HD2 parameter is given in dBc at the benches' full scale
+of 10 uA. The model also draws the cell's supply current and the bias pin's
+current from vdd. It has no output resistance, no supply dependence, no
+settling and no charge injection, and it models tt only.
+
+OpenVAF compiles an ``@(cross())`` event but runs its body at every step, so
+the hold is a capacitor on the memory node that a switch on phi1 connects to
+the input (design review H1).
+
+``make models`` compiles it with OpenVAF into ``build/osdi/sicell.osdi``, and
+``make model-check`` runs ``benches/model.py``. It runs the fft and offset
+decks with the model in place of the cells, computes the transistor figures
+from the records of the last sign-off run at tt with the same post scripts,
+and fails where a difference passes its bound. fft.py reads the gain from
+the fundamental of the held output against the input's at the hold instant.
+It gives the gain a sign, so a model whose output is inverted reads a gain
+error near -200 %. The parameters were fitted with ``benches/model.py
+--fit`` to the records of the sign-off in the CI run of commit aa4b66f,
+which gave the same tt figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Model
+     - Transistor cell
+     - Difference
+     - Bound
+   * - offset (uA)
+     - -0.0653
+     - -0.0653
+     - 0.0000
+     - 0.05
+   * - gain error (%)
+     - 0.1804
+     - 0.1784
+     - 0.0020
+     - 0.2
+   * - HD2 (dBc)
+     - -61.0968
+     - -61.0770
+     - -0.0198
+     - 2
+
+The figures come from ``make model-check`` inside the CI run of commit
+91792d4, on that run's sign-off. pytest (``tests/test_model.py``) runs the model from a copy of the
+records. Each bound is passed just inside and failed just past, on both
+sides, and an inverted output fails. A missing or garbled record or OSDI
+file fails too. The model's HD2 and offset agree with the hand formula
+HD2 = a2 A / (2 a1) and its offset parameter within 0.2 dB at 0.3 uA, 1 %
+and -50 dBc. The gain error of the transistor cell from a straight-line fit
+of its held samples against the input is 0.1776 %, against 0.1784 % from
+the fft.
 
 Checks of the benches
 ---------------------

@@ -8,9 +8,9 @@ of every finding in "Design review of the first plan" and of what covers each
 one. So far the primitives (the MOS with edge dummies, the sampling switch
 with its optional half-size dummy, the guard rings, the interdigitated
 mirror, the common-centroid array, the shared ring and the MIM unit), the
-sizing study, and the schematics, benches and layouts of the memory cells are
-built, and the rows of the memory cells are judged on the netlists of our
-own extraction.
+sizing study, the schematics, benches, layouts and hand-over views of the
+memory cells and their behavioural model are built, and the rows of the
+memory cells are judged on the netlists of our own extraction.
 An open row names the part that will cover it, with its key in
 ``signoff/pending`` where it has one. The figures quoted from
 ``doc/sizing.rst`` come from the sizing run that wrote it.
@@ -619,6 +619,86 @@ netlists, whose offset at tt was twice that on Magic's.
      - Every device of our netlists carries pre_layout=0.
      - Covered by ``tests/test_pex.py`` (every device line) and by the
        sign-off run in ``doc/design.rst``.
+
+Findings on the hand-over views
+-------------------------------
+
+These came up while the views, the behavioural model and the noise bench
+were built, each from a run named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - OpenVAF compiles an ``@(cross())`` event in the model but runs its
+       body at every step, so a hold written as an event tracks the input
+       through phi2. A small deck with the event showed it.
+     - Breaks (a model that holds nothing).
+     - The model holds on a capacitor at an internal node, which a switch
+       on phi1 connects to the input. Where ngspice steps over a clock edge
+       in one step, gear carries the last tracking slope into the hold and
+       moves the held value by up to 3 nA, which puts the model 0.02 dB off
+       its own HD2 parameter.
+     - ``tests/test_model.py`` (the model follows its parameters, and
+       every bound of the comparison).
+   * - H2
+     - The benches read the output into an ideal 0.6 V source. With a noise
+       source on every device, that ammeter sees the output devices' noise
+       up to the trnoise sources' Nyquist frequency, 1.7 GHz at the 0.3 ns
+       step that the plan asks for, so the noise figure would follow the
+       step and mean nothing.
+     - Breaks (the noise row).
+     - The noise bench reads the output through a noiseless first-order
+       filter of 4 ns, the input time constant of a following cell.
+     - The one-point comparison with ``.noise`` in
+       ``tests/test_noise.py``, and its run at a 0.15 ns step in
+       ``doc/design.rst``.
+   * - H3
+     - trnoise takes no seed. ``.option seed``, ``setseed`` and ``rndseed``
+       each left the noise different from run to run, and the noise figure
+       on our extraction read 66.4, 78.6 and 61.5 nA in three runs.
+     - Degrades (a printed row that does not repeat).
+     - The row is a stretch row and binds nothing. Its spread is given
+       beside it, and the one-point comparison uses enough samples to hold
+       its bound at 5.4 sigma.
+     - ``doc/design.rst`` (Output noise).
+   * - H4
+     - A trnoise voltage source puts its steps a few femtoseconds off those
+       of a trnoise current source, and each such pair of breakpoints
+       restarts the step from the least. A noise run with both kinds took
+       five times as long.
+     - Degrades (run time).
+     - Every source is a trnoise current source. A switch's source drives
+       a 1 S controlled load, and a B source copies it across the switch,
+       multiplied by the clock.
+     - ``tests/test_noise.py`` (the switches' sources are gated).
+   * - H5
+     - The kit's PSP model lifts the drain-current density toward 100 MHz
+       with its induced gate noise, by 19 % in the schematic's 6 um bias
+       devices and by 34 % in their extracted fingers, while the sources
+       are white plus 1/f.
+     - Degrades (the noise figure reads a few percent low).
+     - Left as is. The fit may miss the density by up to 50 % at any point
+       of 100 Hz to 100 MHz, and the one-point comparison agrees within
+       5 %.
+     - ``tests/test_noise.py`` (the fit's bound either way).
+   * - H6
+     - Of eight noise runs on our extraction, seven read 61.5 to 78.6 nA and
+       their largest held output lay within 3.8 sigma of their own mean.
+       The sign-off inside the CI run of commit 91792d4 read 94.7 nA, with
+       one held output at -367 nA, and 86.2 nA without that sample.
+     - Unknown (the noise figure may carry tails that white and 1/f
+       sources do not explain).
+     - Open. The cause was not looked for. A longer record, or the held
+       outputs of many runs, would show whether the tail is the sampled
+       noise of the switches or an artefact of the step at a clock edge.
+     - Listed in ``doc/design.rst`` (Output noise).
 
 Attempts at the area
 --------------------

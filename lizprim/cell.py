@@ -14,6 +14,7 @@ class Port:
     layer: str
     box: kdb.Box
     use: str = "SIGNAL"
+    direction: str = "INOUT"
 
 
 @dataclass
@@ -148,10 +149,9 @@ class Cell:
         ]
         pin_cover = {}
         for p in self.ports:
-            direction = "INOUT"
             out += [
                 f"  PIN {p.name}",
-                f"    DIRECTION {direction} ;",
+                f"    DIRECTION {p.direction} ;",
                 f"    USE {p.use} ;",
                 "    PORT",
                 f"      LAYER {tech.LEF_LAYERS[p.layer]} ;",

@@ -4,12 +4,14 @@ import re
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from post_scripts import PostScript, thd
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "si_memory.limits.toml"
+TRANSISTOR_RECORD = Path(__file__).parent / "fixtures" / "model" / "fft" / "tt" / "fft.txt"
 
 PERIOD = 1e-6
 LEAD = 8
@@ -17,6 +19,8 @@ CYCLES = 13
 AMPLITUDE = 10e-6
 BIAS = 20e-6
 TRACK = -5e-6
+# phi1 falls here in each period, and the cell holds the input it had then
+HOLD = 450e-9
 
 # Harmonic levels in dBc, with phases, for the two cells. Harmonics 5 and 10 fold
 # past Nyquist in the short form (to bins 63 and 2), so THD also checks the folding.
@@ -24,14 +28,15 @@ CELL = {2: (-60.0, 0.7), 3: (-70.0, 2.1), 5: (-80.0, 1.3), 10: (-85.0, 0.2)}
 BASIC = {2: (-50.0, 1.9), 3: (-65.0, 0.4), 4: (-75.0, 2.8)}
 
 
-def held_values(harmonics, periods, samples, cycles=CYCLES, amplitude=AMPLITUDE, bias=BIAS):
+def held_values(harmonics, periods, samples, cycles=CYCLES, amplitude=AMPLITUDE, bias=BIAS, gain=1.0, shift=0.0):
+    """i(vo) of a cell that sinks gain times the input that it held, with harmonics and a phase shift in radians."""
     values = []
     for period in range(periods):
-        angle = 2 * math.pi * cycles * period / samples
-        value = bias + amplitude * math.sin(angle + 0.3)
+        angle = 2 * math.pi * cycles * (period + HOLD / PERIOD) / samples + shift
+        sunk = bias + gain * amplitude * math.sin(angle)
         for order, (dbc, phase) in harmonics.items():
-            value += amplitude * 10 ** (dbc / 20) * math.sin(order * angle + phase)
-        values.append(value)
+            sunk += gain * amplitude * 10 ** (dbc / 20) * math.sin(order * angle + phase)
+        values.append(-sunk)
     return values
 
 
@@ -50,12 +55,14 @@ def write_record(path, cells, samples=128, periods=None):
     return path
 
 
-def record(tmp_path, cell=CELL, basic=BASIC, samples=128, **values):
+def record(tmp_path, cell=CELL, basic=BASIC, samples=128, gain=1.0, shift=0.0, **values):
     periods = LEAD + samples
-    return write_record(tmp_path / "record.txt", [held_values(cell, periods, samples, **values), held_values(basic, periods, samples, **values)], samples)
+    cells = [held_values(cell, periods, samples, gain=gain, shift=shift, **values), held_values(basic, periods, samples, **values)]
+    return write_record(tmp_path / "record.txt", cells, samples)
 
 
-post = PostScript("fft.py", ["thd_db", "hd2_dbc", "hd3_dbc", "basic_thd_db", "basic_hd2_dbc", "basic_hd3_dbc", "hd2_below_basic_db"])
+post = PostScript("fft.py", ["thd_db", "hd2_dbc", "hd3_dbc", "basic_thd_db", "basic_hd2_dbc", "basic_hd3_dbc", "hd2_below_basic_db",
+                             "gain_error_pct"])
 run, figures, refused = post.run, post.figures, post.refused
 
 
@@ -219,6 +226,76 @@ def test_same_column_for_both_cells_fails(tmp_path):
     assert "same column" in result.stderr
 
 
+# Gain of the compensated cell
+
+@pytest.mark.parametrize("samples", [128, 512])
+@pytest.mark.parametrize("gain", [1.003, 0.995])
+def test_known_gain_is_recovered(tmp_path, samples, gain):
+    measured = figures(record(tmp_path, samples=samples, gain=gain), "--samples", str(samples))
+    assert measured["gain_error_pct"] == pytest.approx((gain - 1) * 100, abs=1e-4)
+    assert measured["hd2_dbc"] == pytest.approx(-60.0, abs=0.01)
+
+
+def test_gain_is_read_from_the_cell_column_in_either_order(tmp_path):
+    periods = LEAD + 128
+    cell = held_values(CELL, periods, 128, gain=1.003)
+    basic = held_values(BASIC, periods, 128, gain=0.95)
+    assert figures(write_record(tmp_path / "record.txt", [cell, basic]))["gain_error_pct"] == pytest.approx(0.3, abs=1e-4)
+
+    swapped = write_record(tmp_path / "swapped.txt", [basic, cell])
+    assert figures(swapped)["gain_error_pct"] == pytest.approx(-5.0, abs=1e-4)
+    assert figures(swapped, "--cell-column", "4", "--basic-column", "2")["gain_error_pct"] == pytest.approx(0.3, abs=1e-4)
+
+
+@pytest.mark.parametrize("gain, shift", [(-1.0, 0.0), (1.0, math.pi)])
+def test_inverted_output_has_a_negative_gain(tmp_path, gain, shift):
+    measured = figures(record(tmp_path, gain=gain, shift=shift))
+    assert measured["gain_error_pct"] == pytest.approx(-200.0, abs=1e-4)
+    assert measured["hd2_dbc"] == pytest.approx(-60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("degrees, gain_error_pct", [(44.0, 0.0), (-44.0, 0.0), (136.0, -200.0), (-136.0, -200.0), (46.0, None), (-134.0, None)])
+def test_phase_either_side_of_the_window(tmp_path, degrees, gain_error_pct):
+    path = record(tmp_path, shift=math.radians(degrees))
+    if gain_error_pct is None:
+        refused(path, says="neither follows the input nor inverts it")
+    else:
+        assert figures(path)["gain_error_pct"] == pytest.approx(gain_error_pct, abs=1e-4)
+
+
+def test_hold_instant_sets_the_input_phase(tmp_path):
+    # At 50 cycles in 128 samples the input turns 63.3 degrees in the 450 ns from the period's start to the hold
+    path = record(tmp_path, cycles=50)
+    assert figures(path, "--cycles", "50")["gain_error_pct"] == pytest.approx(0.0, abs=1e-4)
+    refused(path, "--cycles", "50", "--hold-ns", "0", says="63.3 degrees")
+
+
+def test_input_amplitude_option_is_honoured(tmp_path):
+    path = record(tmp_path, amplitude=5e-6)
+    assert figures(path)["gain_error_pct"] == pytest.approx(-50.0, abs=1e-4)
+    assert figures(path, "--input-amplitude", "5e-6")["gain_error_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("options", [["--input-amplitude", "0"], ["--input-amplitude=-1e-5"], ["--hold-ns", "1000"], ["--hold-ns=-1"]])
+def test_hold_options_out_of_range_fail(tmp_path, options):
+    result = run(record(tmp_path), *options)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "must" in result.stderr
+
+
+def test_gain_of_the_transistor_record_matches_a_straight_line_fit():
+    record = np.loadtxt(TRANSISTOR_RECORD)
+    periods = np.arange(128)
+    sunk = -np.interp((LEAD + periods) * PERIOD + 940e-9, record[:, 0], record[:, 1])
+    taken = AMPLITUDE * np.sin(2 * math.pi * CYCLES / (128 * PERIOD) * ((LEAD + periods) * PERIOD + HOLD))
+    slope = np.polyfit(taken, sunk, 1)[0]
+    assert figures(TRANSISTOR_RECORD)["gain_error_pct"] == pytest.approx((slope - 1) * 100, abs=0.005)
+
+
+def test_missing_record_fails(tmp_path):
+    refused(tmp_path / "none.txt", says="cannot read")
+
+
 # The decks
 
 DECKS = {"fft.sp": 128, "fft512.sp": 512}
@@ -234,6 +311,7 @@ def test_deck_holds_13_cycles_after_the_lead_in(name, samples):
     text = (ROOT / "benches" / name).read_text()
     frequencies = re.findall(r"^Iin[12] 0 in[12] SIN\(0 10u (\S+)\)$", text, re.M)
     assert len(frequencies) == 2 and frequencies[0] == frequencies[1]
+    assert re.findall(r"^Vphi phi1 0 PULSE\(\{vdd\} 0 (\d+)n ", text, re.M) == [f"{HOLD * 1e9:.0f}"]
     assert float(frequencies[0]) * samples * PERIOD == pytest.approx(CYCLES)
 
     # The run ends with the last held sample's period, and the supply is averaged after the lead-in

@@ -215,3 +215,29 @@ def test_block_without_keepout_routes():
 def test_noisy_pin_inside_a_keepout_is_refused():
     with pytest.raises(RouteError, match="net phi1 on first"):
         probe_block(("first",)).draw()
+
+
+# Hand-over LEF against the committed SPICE view
+
+LEF_DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+
+
+def pin_directions(lef):
+    pins, pin = [], None
+    for line in lef.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            pin = words[1]
+        elif pin and words[:1] == ["DIRECTION"]:
+            pins.append((pin, words[1]))
+            pin = None
+    return pins
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_lef_pins_follow_the_schematic_order_and_directions(drawn, name):
+    cell, _ = drawn[name]
+    view = (ROOT / "views" / "spice" / f"{name}.spice").read_text()
+    ports = next(line.split()[2:] for line in view.splitlines() if line.startswith(".subckt "))
+    info = dict(item.split(":") for item in next(line.split()[1:] for line in view.splitlines() if line.startswith("*.PININFO ")))
+    assert pin_directions(cell.lef()) == [(port, LEF_DIRECTIONS[info[port]]) for port in ports]

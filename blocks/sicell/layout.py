@@ -17,6 +17,8 @@ import plan
 HERE = Path(__file__).resolve().parent
 TYPES = {plan.NMOS: "nmos", plan.PMOS: "pmos"}
 PORTS = ("iin", "iout", "ibias", "phi1", "phi1b", "vdd", "vss")
+# LEF directions, as the schematics' PININFO gives them
+DIRECTIONS = {"iin": "INPUT", "iout": "OUTPUT", "ibias": "INPUT", "phi1": "INPUT", "phi1b": "INPUT"}
 RAILS = ("vss", "vdd")
 NOISY = ("phi1", "phi1b", "iout")
 
@@ -153,6 +155,8 @@ def build(name, sizes):
         for device in placed[key].cell.devices:
             terminals = tuple(nets.get(t, t) for t in device.nets)
             cell.devices.append(type(device)(names[device.name], device.model, terminals, device.w_um, device.l_um, device.fingers, device.letter))
+    for port in cell.ports:
+        port.direction = DIRECTIONS.get(port.name, "INOUT")
     return cell
 
 

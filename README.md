@@ -7,12 +7,15 @@ lizprim is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS p
 | command | what it does |
 |---|---|
 | `make signoff` | the main job: draws every point of the sweep into `build/` and signs it off with `signoff run signoff/primitives.toml` |
-| `make test` | the test command of CI: draws the sweep, writes the memory cells' netlists, layouts and extracted netlists, runs pytest, `make check-rings`, `make check-cell-rings`, `make lvs-klayout` and both sign-offs whole |
+| `make test` | the test command of CI: draws the sweep, writes the memory cells' netlists, layouts, extracted netlists and hand-over views, runs pytest, `make check-rings`, `make check-cell-rings`, `make lvs-klayout`, both sign-offs whole and `make model-check` |
 | `make netlists` | writes the parameter include `blocks/sicell/sizing_params.spice` from `sizing.toml`, and the xschem netlists of both cells and the testbench into `build/xschem/` |
 | `make layouts` | draws both memory cells from the primitives at the sizes of `sizing.toml` into `build/gds/` and `build/lef/` |
 | `make pex` | extracts both memory cells with `lizprim/pex.py` into `build/pex/`, the netlists that `make memory` signs off |
 | `python -m lizprim.pex compare OURS THEIRS` | each net's total capacitance in two flat netlists, with the least and greatest ratio and the nets outside a factor of 1.5 (`--bound`) |
-| `make memory` | signs off both memory cells with `signoff run signoff/si_memory.toml` |
+| `make views`, `make update-views` | writes the hand-over LEF and SPICE views of both memory cells into `build/views/`, which signoff's rebuilt check holds equal to the committed ones under `views/`; `make update-views` copies them there for a commit |
+| `make memory` | signs off both memory cells with `signoff run signoff/si_memory.toml`, and writes the run's commit (`source.txt`) and the summary of its offset samples into the run folder |
+| `make models`, `make model-check` | compiles `models/sicell.va` with OpenVAF into `build/osdi/`, and compares the model with the transistor-level cell of the last sign-off run at tt in the fft and offset benches (`benches/model.py`; `--param NAME=VALUE` runs another parameter set, `--fit` prints the fitted one) |
+| `make datasheet` | writes `doc/datasheet.rst` with `blocks/sicell/datasheet.py` from the sign-off run and the runs of `make crossings`, `make fft512`, `make fft-mc` and `make mc500`, and fails on a missing or garbled run file |
 | `make fft512`, `make fft-mc`, `make mc500`, `make crossings` | outside CI: the 512-sample fft at five corners, the fft over the 40 mismatch samples, 500 offset samples (sigma and worst sample with its seed), and the benches at ss, -40 C, 1.08 V and at ff, 125 C, 1.08 V. `JOBS=n` limits the cores |
 | `make check-rings`, `make check-cell-rings` | check every swept layout, or both memory cells, for the closed-guard-ring rule, that each MOS gate lies inside a closed ring of its own type and every tap is a closed ring |
 | `make lvs-klayout` | compares every swept layout with its kit-form netlist (`build/cdl`, with M and C lines, which the kit's deck needs) using the kit's own KLayout LVS runner, and fails on any cell that neither passes nor has an `lvs-klayout:` row in `signoff/pending` |
@@ -34,7 +37,7 @@ CI runs `bash .ci/run`, which installs the package with its test extra, checks t
 
 ## Tools
 
-The project needs the kit `ihp-sg13g2` under `$PDK_ROOT`, KLayout's Python module, Magic, Netgen, ngspice, xschem and `signoff`. `signoff` is the project's sign-off command. It runs the kit's DRC, Magic and Netgen LVS, extraction, the LEF check and the benches on the extracted netlists at every corner, and compares the project's copy of the locked specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the kit `ihp-sg13g2` under `$PDK_ROOT`, KLayout's Python module, Magic, Netgen, ngspice, xschem, OpenVAF and `signoff`. `signoff` is the project's sign-off command. It runs the kit's DRC, Magic and Netgen LVS, extraction, the LEF check and the benches on the extracted netlists at every corner, and compares the project's copy of the locked specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ## Primitives
 
@@ -62,11 +65,11 @@ A `shared` group places its members left to right, each centred on the row, and 
 
 ## Memory cells
 
-The compensated cell `sicell` and the basic cell `sicell_basic` are xschem schematics, `blocks/sicell/sicell.sch` and `blocks/sicell_basic/sicell_basic.sch`, drawn by `blocks/sicell/schematic.py` from the device plan in `blocks/sicell/plan.py`. The plan groups the devices as the primitives will draw them, with every dummy that an array adds. Every width, length and unit count is a parameter that the schematics read from `blocks/sicell/sizing_params.spice`, which `make netlists` writes from `blocks/sicell/sizing.toml`. The symbols `sicell.sym` and `sicell_basic.sym` are the hand-over views, and `benches/tb_sicell.sch` places both with the fft stimulus. `doc/design.rst` describes the design and gives the figures of every row.
+The compensated cell `sicell` and the basic cell `sicell_basic` are xschem schematics, `blocks/sicell/sicell.sch` and `blocks/sicell_basic/sicell_basic.sch`, drawn by `blocks/sicell/schematic.py` from the device plan in `blocks/sicell/plan.py`. The plan groups the devices as the primitives will draw them, with every dummy that an array adds. Every width, length and unit count is a parameter that the schematics read from `blocks/sicell/sizing_params.spice`, which `make netlists` writes from `blocks/sicell/sizing.toml`. The symbols `sicell.sym` and `sicell_basic.sym` are the hand-over views, and `benches/tb_sicell.sch` places both with the fft stimulus. `doc/design.rst` describes the design and gives the figures of every row, and `doc/datasheet.rst`, written by `make datasheet`, gives them per corner with the runs they came from. The hand-over LEF and SPICE views are committed under `views/`, and `models/sicell.va` is the Verilog-A model of the compensated cell.
 
 `blocks/sicell/layout.py` draws both cells from the primitives at the sizes of `sizing.toml` (`blocks/sicell_basic/layout.py` calls it for the basic cell). It places them in rows, the cascodes and bias devices in shared rings and each memory array in its own, and routes every net with `lizprim/route.py`: a via stack from each pin up to Metal5, a Metal5 riser and a Metal4 trunk in a channel between the rows. The memory gates keep 1 um from every other signal's wiring, and the clocks and the output stay off the memory arrays. Every port is labelled on a Metal4 trunk in the top cell.
 
-`signoff/si_memory.toml` holds both cells against the specification and the project's own rows (the static HD2 improvement in every one of 40 mismatch samples, and the cascade of two cells). signoff runs drc, lvs, pex and lef on both layouts and judges every row on the netlists of our own extraction, at the five corners, with 40 mismatch samples on the offset and pattern benches. `make pex` writes those netlists with `lizprim/pex.py`, which takes the devices and nets from the GDS with klayout.db and each net's capacitance from the kit's layer capacitances. The benches are plain decks under `benches/`: `fft.sp` (and `fft512.sp` outside CI), `offset.sp`, `step.sp`, `supply.sp`, `pattern.sp` and `cascade.sp`, with the post scripts `fft.py`, `offset.py`, `step.py`, `pattern.py` and `cascade.py`. A deck has no `.temp` line, because signoff puts its own first and ngspice keeps the last one. The planted cell faults `ratio_1p5`, `inverter_reversed`, `switch_gate_spacing` and `ring_deleted` are patches under `tests/faults/`.
+`signoff/si_memory.toml` holds both cells against the specification and the project's own rows (the static HD2 improvement in every one of 40 mismatch samples, and the cascade of two cells). signoff runs drc, lvs, pex and lef on both layouts and judges every row on the netlists of our own extraction, at the five corners, with 40 mismatch samples on the offset and pattern benches. `make pex` writes those netlists with `lizprim/pex.py`, which takes the devices and nets from the GDS with klayout.db and each net's capacitance from the kit's layer capacitances. The benches are plain decks under `benches/`: `fft.sp` (and `fft512.sp` outside CI), `offset.sp`, `step.sp`, `supply.sp`, `pattern.sp` and `cascade.sp`, with the post scripts `fft.py`, `offset.py`, `step.py`, `pattern.py` and `cascade.py`. The noise bench is a command, `benches/noise.py run`, which sizes a trnoise source for each device from a `.noise` run at its operating point and fills in `benches/noise.sp`. A deck has no `.temp` line, because signoff puts its own first and ngspice keeps the last one. The planted cell faults `ratio_1p5`, `inverter_reversed`, `switch_gate_spacing` and `ring_deleted` are patches under `tests/faults/`.
 
 `make sizing` runs `blocks/sicell/sizing.py`, which chooses every width, length and unit count from the kit's device data in `blocks/sicell/devices.toml`, writes them to `blocks/sicell/sizing.toml`, simulates both cells through the same bench decks at the five corners, the two crossings and over 40 mismatch samples, and writes the results to `doc/sizing.rst` beside the figures that `analysis/cft.py` predicts from the same run. It takes about a quarter of an hour at 7 runs and is not part of CI.
 
