@@ -2,9 +2,7 @@
 
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,11 +12,18 @@ import offset
 from fft import RecordError
 
 ROOT = Path(__file__).resolve().parents[1]
+# The tree's own lizprim goes first, because an installed one may belong to another clone.
+sys.path.insert(0, str(ROOT))
+
+from lizprim import spice  # noqa: E402
+
 SOURCE = ROOT / "models" / "sicell.va"
 
 # Greatest difference of each figure, model minus transistor
 BOUNDS = {"offset_ua": 0.05, "gain_error_pct": 0.2, "hd2_dbc": 2.0}
 DIFFERENCES = {"offset_ua": "offset_difference_ua", "gain_error_pct": "gain_error_difference_pct", "hd2_dbc": "hd2_difference_db"}
+
+TIMEOUT_S = 300
 
 INCLUDE = re.compile(r"^\.include \.\./build/xschem/(sicell(?:_basic)?)\.spice$", re.M)
 
@@ -74,18 +79,12 @@ def run_deck(name, folder, osdi, parameters):
     deck = (ROOT / "benches" / f"{name}.sp").read_text()
     if not INCLUDE.search(deck):
         raise ComparisonError(f"benches/{name}.sp includes no memory cell from build/xschem")
-    folder.mkdir(parents=True, exist_ok=True)
 
     # The kit's .spiceinit loads its PSP OSDI files, and the model is loaded after them
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ComparisonError("PDK_ROOT is not set")
-    spiceinit = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     try:
-        text = spiceinit.read_text()
-    except OSError as error:
-        raise ComparisonError(f"cannot read {spiceinit}: {error.strerror}") from None
-    (folder / ".spiceinit").write_text(text.rstrip("\n") + f"\nosdi '{osdi.resolve()}'\n")
+        spice.prepare(folder, [f"osdi '{osdi.resolve()}'"])
+    except spice.SpiceError as error:
+        raise ComparisonError(str(error)) from None
 
     # The first include of a cell becomes the model's, and the others go
     (folder / "model.spice").write_text(wrapper(parameters))
@@ -101,16 +100,10 @@ def run_deck(name, folder, osdi, parameters):
     # A record of an earlier run must not stand in for this one
     record = folder / f"{name}.txt"
     record.unlink(missing_ok=True)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise ComparisonError(f"ngspice did not run {name}.sp: {error}") from None
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if re.match(r"\s*error\b", line, re.I)]
-    if result.returncode != 0 or errors:
-        first = errors[0].strip() if errors else f"exit code {result.returncode}"
-        raise ComparisonError(f"ngspice failed on {folder / name}.sp: {first}")
+        spice.run(folder, f"{name}.sp", TIMEOUT_S)
+    except spice.SpiceError as error:
+        raise ComparisonError(str(error)) from None
     return record
 
 

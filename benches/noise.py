@@ -5,7 +5,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from collections import namedtuple
@@ -17,6 +16,11 @@ from fft import NUMBER, RecordError, check_columns, check_held, held_options, pr
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+# The tree's own lizprim goes first, because an installed one may belong to another clone.
+sys.path.insert(0, str(ROOT))
+
+from lizprim import spice  # noqa: E402
+
 DECK = ROOT / "benches" / "noise.sp"
 CELL = "sicell"
 LONGEST_STEP_NS = 0.3
@@ -34,7 +38,6 @@ LEAST_SPREAD_NA = 5.0
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 CLOCKS = ("phi1", "phi1b")
-KIT_SPICEINIT = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / ".spiceinit"
 
 Device = namedtuple("Device", "name nets model parameters")
 Cell = namedtuple("Cell", "name ports parameters devices")
@@ -112,39 +115,24 @@ def top_net(net, name, connections):
 # Simulations
 
 def run_ngspice(folder, deck, timeout):
-    """Run one deck in batch mode, refusing a run that ends badly or whose log names an error."""
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    log = folder / (Path(deck).stem + ".log")
+    """Run one deck in batch mode and give its time in s, refusing a run that ends badly or whose log names an error."""
     started = time.monotonic()
     try:
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, stdout=output,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise RecordError(f"{deck} ran past {timeout} s, see {log}") from None
-    except OSError as error:
-        raise RecordError(f"cannot run ngspice on {deck}: {error.strerror}") from None
-    text = log.read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
-    if result.returncode or errors:
-        found = errors[0] if errors else f"exit code {result.returncode}"
-        raise RecordError(f"ngspice failed on {deck} ({found}), see {log}")
+        spice.run(folder, deck, timeout)
+    except spice.SpiceError as error:
+        raise RecordError(str(error)) from None
     return time.monotonic() - started
 
 
 def prepare(folder, header, netlist, clocked=True):
     """The run folder's .spiceinit and the include of the kit, the cell and the clocks."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RecordError("PDK_ROOT is not set, so the kit's .spiceinit is not found")
     for path, what in ((header, "header"), (netlist, "netlist")):
         if not Path(path).is_file():
             raise RecordError(f"the {what} {path} is not a file")
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # ngspice's own threads come on top of the one that OMP_NUM_THREADS leaves the models.
-    spiceinit = (Path(root) / KIT_SPICEINIT).read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+    try:
+        spice.prepare(folder)
+    except spice.SpiceError as error:
+        raise RecordError(str(error)) from None
     lines = [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", f".param clocked={int(clocked)}"]
     (folder / "noise_cells.spice").write_text("\n".join(lines) + "\n")
 

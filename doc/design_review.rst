@@ -9,8 +9,9 @@ one. So far the primitives (the MOS with edge dummies, the sampling switch
 with its optional half-size dummy, the guard rings, the interdigitated
 mirror, the common-centroid array, the shared ring and the MIM unit), the
 sizing study, the schematics, benches, layouts and hand-over views of the
-memory cells and their behavioural model are built, and the rows of the
-memory cells are judged on the netlists of our own extraction.
+memory cells and their behavioural model, the 4:1 mux and the test top are
+built, and the rows of the memory cells and the mux are judged on the
+netlists of our own extraction.
 An open row names the part that will cover it, with its key in
 ``signoff/pending`` where it has one. The figures quoted from
 ``doc/sizing.rst`` come from the sizing run that wrote it.
@@ -734,3 +735,66 @@ stays listed as ``plan:si_memory:area``.
        samplers, four rows (as committed)
      - 122.11 by 75.91
      - 9269
+
+Found in the mux and the test top
+---------------------------------
+
+Drawing amux4 and si_top turned up four cases. M1 and M3 came from the
+router's own runs and from a test of the top's wiring, M2 from reading the
+first netlist of si_top, and M4 from a netlist that had lost its
+subcircuits. The review of the plan did not look at the mux, and its
+planted fault was checked as planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The router found no via stack for the pins of the mux. The
+       transmission gate of the switch primitive leaves its clkb pad on
+       Metal1 between the Metal2 risers of in and out, with no room for a
+       via. With each gate drawn as an nmos and a pmos switch, as the plan
+       has it, a single-finger inverter's source, gate and drain pins were
+       still too close for standing pads, and a gate pad's standing pad
+       blocked the source's stack beside it.
+     - Blocks the layout.
+     - Each channel is an nmos and a pmos switch primitive, the inverters
+       have two fingers, and the mux's router takes lying pads on a pin
+       wider than it is tall (``pads = "by pin"``). The memory cells keep
+       standing pads, so that their layouts and views stay as signed off.
+     - Covered by ``tests/test_amux4.py`` (the pad choice, and the layout's
+       devices against the schematic's) and by drc and lvs in
+       ``signoff/amux4.toml``.
+   * - M2
+     - The generated schematic of si_top wired the mux's selects with
+       horizontal stubs 40 units long, and the four select pins at the
+       symbol's bottom edge lie 40 units apart. The first netlist joined
+       sel0 to sel1 and sel2 to sel3.
+     - Blocks lvs of si_top.
+     - A pin on a symbol's top or bottom edge gets a vertical stub.
+     - Covered by the ``make netlists`` check of the mux's line in si_top
+       and by lvs of si_top.
+   * - M3
+     - Routed as plain nets, the top-level wiring put 1.81 um2 of Metal5
+       within 1 um of sicell's nmos memory array. Every femtofarad from a
+       clock or an output to a memory gate moves the offset (L1).
+     - Would lower margins (offset).
+     - A routed block passes its keep-out boxes up to the level that places
+       it, and every top-level net but the rails keeps the clearance from
+       them.
+     - Covered by ``tests/test_amux4.py``, which finds no top-level Metal4
+       or Metal5 near either cell's memory arrays.
+   * - M4
+     - xschem takes only the last ``--tcl`` option, so netlisting si_top
+       with ``set top_is_subckt 1`` dropped the library path of the
+       project's blocks, and the netlist said each subcircuit was missing.
+     - Blocks lvs of si_top.
+     - The top is netlisted with both settings in one option, and
+       ``make netlists`` fails on a netlist that lacks a subcircuit.
+     - Covered by ``make netlists``.
+

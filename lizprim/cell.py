@@ -40,6 +40,8 @@ class Cell:
     ports: list = field(default_factory=list)
     devices: list = field(default_factory=list)
     probes: dict = field(default_factory=dict)
+    # Boxes that wiring from a level above keeps clear of
+    keepouts: list = field(default_factory=list)
 
     def add(self, layer, shape):
         if layer not in tech.LAYERS:
@@ -81,6 +83,7 @@ class Cell:
             self.shapes[layer].transform(shift)
         for p in self.ports:
             p.box = p.box.transformed(shift)
+        self.keepouts = [k.transformed(shift) for k in self.keepouts]
 
     # GDS
 
@@ -178,6 +181,14 @@ class Cell:
     def write_lef(self, path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(self.lef())
+
+    def write_layout(self, directory):
+        """A drawn block's GDS, LEF and net points, and the line that gives its size."""
+        directory = Path(directory)
+        self.write_gds(directory / "gds" / f"{self.name}.gds")
+        self.write_lef(directory / "lef" / f"{self.name}.lef")
+        self.write_probes(directory / "gds" / f"{self.name}.nets.toml")
+        return f"{self.name}: {self.bbox().width() / 1000:.2f} x {self.bbox().height() / 1000:.2f} um"
 
     def write(self, directory):
         directory = Path(directory)

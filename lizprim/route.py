@@ -71,8 +71,9 @@ class Block:
     and noisy nets keep it from the keep-out boxes too. A quiet net's partner, the net on the other
     side of its switch, may come closer inside the partner zones, the switches' outlines."""
 
-    def __init__(self, name, rows, rails=(), quiet=(), noisy=(), keepout=(), clearance=tech.to_dbu(1.0), channels=None, sides=None, ports=(), partners=None):
+    def __init__(self, name, rows, rails=(), quiet=(), noisy=(), keepout=(), clearance=tech.to_dbu(1.0), channels=None, sides=None, ports=(), partners=None, pads="upright"):
         self.name = name
+        self.pads = pads
         self.rows = rows
         self.rails = list(rails)
         self.quiet = set(quiet)
@@ -258,6 +259,7 @@ class Block:
         self.cell.move_to_origin()
         for instance in self.instances:
             instance.trans = kdb.Trans(-corner.x, -corner.y) * instance.trans
+        self.cell.keepouts = self.keepout_boxes()
 
         # A point on each routed net, by which the extraction names the net
         for net, wires in sorted(self.trunks_drawn.items()):
@@ -273,7 +275,7 @@ class Block:
         for instance in self.instances:
             for net, layer, shape in instance.pins():
                 pins.setdefault(layer, []).append((net, shape))
-        for layer in ("Metal1", "Metal2", "Metal3"):
+        for layer in STACK:
             merged = self.cell.region(layer)
             self.all[layer] = merged
             for polygon in merged.each():
@@ -281,12 +283,17 @@ class Block:
                 for net, shape in pins.get(layer, []):
                     if not piece.interacting(kdb.Region(shape)).is_empty():
                         self.own(net, layer, piece)
-        self.keepouts = [i.bbox() for i in self.instances if i.name in self.keepout_names]
+        self.keepouts = self.keepout_boxes()
         self.zones = kdb.Region()
         for _, names in self.partners.values():
             for instance in self.instances:
                 if instance.name in names:
                     self.zones.insert(instance.bbox().enlarged(self.clearance, self.clearance))
+
+    def keepout_boxes(self):
+        """The keep-out instances' outlines, and the keep-outs that each placed block brings with it."""
+        boxes = [i.bbox() for i in self.instances if i.name in self.keepout_names]
+        return boxes + [k.transformed(i.trans) for i in self.instances for k in i.cell.keepouts]
 
     def own(self, net, layer, region):
         self.owned[layer].setdefault(net, kdb.Region()).insert(region)
@@ -363,6 +370,12 @@ class Block:
                 return sorted(xs, key=lambda x: abs(x - start))
             k += 1
 
+    def orientations(self, shape):
+        """Upright pads first, or, with pads = "by pin", lying pads first on a pin wider than it is tall."""
+        if self.pads == "by pin" and shape.width() > shape.height():
+            return (False, True)
+        return (True, False)
+
     def connect(self, net, instance, layer, shape, toward=None):
         """A via stack on the pin, a Metal4 jog where the riser cannot start above the stack, and
         a Metal5 riser to the nearest trunk."""
@@ -374,7 +387,7 @@ class Block:
         half = VIA // 2
         for jog in JOGS:
             for x in self.candidates(shape, toward):
-                for upright in (True, False):
+                for upright in self.orientations(shape):
                     y, shapes = self.stack(layer, shape, x, upright)
                     if not all(self.free(net, l, s) for l, s in shapes if l in SPACE):
                         continue

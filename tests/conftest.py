@@ -1,12 +1,11 @@
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from lizprim import spice
 from lizprim.__main__ import build, main, read_sweep
 
 sys.path.insert(0, str(Path(__file__).parent.parent / "blocks" / "sicell"))
@@ -60,11 +59,7 @@ def run_bench(cases):
     the sizes given, with one text replacement in both netlists where asked, and give ngspice's output.
     The deck's includes of build/xschem are pointed at the netlists written into the run folder."""
     def run(folder, name, text=None, change=None, sizes=None):
-        assert shutil.which("ngspice"), "ngspice is not on PATH"
-        root = os.environ.get("PDK_ROOT")
-        assert root, "PDK_ROOT is not set"
-        folder.mkdir(parents=True, exist_ok=True)
-        shutil.copy(Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
+        spice.prepare(folder)
         sizes = netlist.read_sizes(cases / "sicell_sizes.toml" if sizes is None else sizes)
         cells = {"sicell": netlist.sicell(sizes), "sicell_basic": netlist.sicell_basic(sizes)}
         for cell, netlist_text in cells.items():
@@ -75,12 +70,22 @@ def run_bench(cases):
         deck = Path(__file__).parent.parent / "benches" / name
         text = deck.read_text() if text is None else text
         (folder / name).write_text(LOCAL_INCLUDE.sub(r".include \1", text))
-        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True, text=True, timeout=300)
-        assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-        return result.stdout
+        return spice.run(folder, name, 300)
 
     return run
+
+
+@pytest.fixture
+def fake_ngspice(monkeypatch):
+    """An ngspice on PATH that runs the given shell script instead."""
+    def install(folder, script):
+        binary = folder / "bin"
+        binary.mkdir()
+        (binary / "ngspice").write_text("#!/bin/sh\n" + script + "\n")
+        (binary / "ngspice").chmod(0o755)
+        monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+
+    return install
 
 
 @pytest.fixture(scope="session")

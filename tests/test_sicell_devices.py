@@ -1,6 +1,5 @@
 import importlib.util
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -70,28 +69,20 @@ def test_a_diode_at_the_wrong_current_is_refused(cases):
 
 # Runs that fail
 
-def fake_ngspice(folder, monkeypatch, script):
-    binary = folder / "bin"
-    binary.mkdir()
-    (binary / "ngspice").write_text("#!/bin/sh\n" + script + "\n")
-    (binary / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
-
-
-def test_a_non_zero_exit_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "echo 'ia = 1e-5'\nexit 3")
+def test_a_non_zero_exit_fails(tmp_path, fake_ngspice):
+    fake_ngspice(tmp_path, "echo 'ia = 1e-5'\nexit 3")
     with pytest.raises(devices.DevicesError, match="exited with 3"):
         devices.run_deck(tmp_path / "run", "deck\n", ["ia"])
 
 
-def test_a_time_out_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "exec sleep 20")
+def test_a_time_out_fails(tmp_path, fake_ngspice):
+    fake_ngspice(tmp_path, "exec sleep 20")
     with pytest.raises(devices.DevicesError, match="time-out"):
         devices.run_deck(tmp_path / "run", "deck\n", ["ia"], timeout_s=0.5)
 
 
-def test_a_failed_run_fails_the_whole_command(tmp_path, monkeypatch, capsys):
-    fake_ngspice(tmp_path, monkeypatch, "echo 'vgs_1 = 0.4'")
+def test_a_failed_run_fails_the_whole_command(tmp_path, capsys, fake_ngspice):
+    fake_ngspice(tmp_path, "echo 'vgs_1 = 0.4'")
     output = tmp_path / "devices.toml"
     code = devices.main(["--quick", "--work", str(tmp_path / "work"), "--output", str(output)])
     assert code == 1

@@ -3,16 +3,18 @@
 import argparse
 import bisect
 import math
-import os
 import re
-import shutil
 import statistics
-import subprocess
 import sys
 import time
 import tomllib
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
+
+# The tree's own lizprim goes first, because an installed one may belong to another clone.
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from lizprim import spice  # noqa: E402
 
 KIT = "ihp-sg13g2"
 OUTPUT = Path(__file__).with_name("devices.toml")
@@ -159,13 +161,10 @@ PAIR_NAMES = ("ia", "ib", "di", "gm", "id")
 # Runs
 
 def kit_models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DevicesError("PDK_ROOT is not set")
-    folder = Path(root) / KIT / "libs.tech" / "ngspice"
-    if not (folder / ".spiceinit").is_file():
-        raise DevicesError(f"no .spiceinit under {folder}")
-    return folder
+    try:
+        return spice.kit_spiceinit().parent
+    except spice.SpiceError as error:
+        raise DevicesError(str(error)) from None
 
 
 def parse(text, names):
@@ -194,25 +193,15 @@ def parse(text, names):
 
 def run_deck(folder, deck, names, timeout_s=TIMEOUT_S):
     """Run one deck in its own folder and return its printed values."""
-    if not shutil.which("ngspice"):
-        raise DevicesError("ngspice is not on PATH")
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_models() / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     try:
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                             text=True, timeout=timeout_s, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise DevicesError(f"{folder.name}: ngspice ran past its time-out of {timeout_s:g} s") from None
-    (folder / "stdout.txt").write_text(run.stdout)
-    (folder / "stderr.txt").write_text(run.stderr)
-    if run.returncode != 0:
-        tail = " | ".join((run.stderr or run.stdout).strip().splitlines()[-3:])
-        raise DevicesError(f"{folder.name}: ngspice exited with {run.returncode} ({tail})")
+        spice.prepare(folder)
+        (folder / "deck.sp").write_text(deck)
+        output = spice.run(folder, "deck.sp", timeout_s)
+    except spice.SpiceError as error:
+        raise DevicesError(f"{folder.name}: {error}") from None
     try:
-        return parse(run.stdout, names)
+        return parse(output, names)
     except DevicesError as error:
         raise DevicesError(f"{folder.name}: {error}") from None
 

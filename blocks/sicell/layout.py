@@ -172,11 +172,7 @@ def main(argv=None):
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    output = Path(arguments.output)
-    cell.write_gds(output / "gds" / f"{cell.name}.gds")
-    cell.write_lef(output / "lef" / f"{cell.name}.lef")
-    cell.write_probes(output / "gds" / f"{cell.name}.nets.toml")
-    print(f"{cell.name}: {cell.bbox().width() / 1000:.2f} x {cell.bbox().height() / 1000:.2f} um")
+    print(cell.write_layout(arguments.output))
     return 0
 
 

@@ -4,9 +4,7 @@ import argparse
 import importlib.util
 import json
 import math
-import os
 import re
-import shutil
 import statistics
 import subprocess
 import sys
@@ -18,12 +16,13 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-sys.path.insert(0, str(HERE))
+# The tree's own lizprim goes first, because an installed one may belong to another clone.
+sys.path[:0] = [str(HERE), str(ROOT)]
 
 import netlist  # noqa: E402
+from lizprim import spice  # noqa: E402
 from lizprim.files import read_toml  # noqa: E402
 
-KIT = "ihp-sg13g2"
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 # Each condition: the model library, the temperature and the supply
 CONDITIONS = {corner: (f"mos_{corner}", 27, 1.2) for corner in CORNERS}
@@ -205,23 +204,15 @@ def read_figures(text, names):
 
 def simulate(folder, deck, sizes, names=(), timeout_s=TIMEOUT_S):
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SizingError("PDK_ROOT is not set")
-    shutil.copy(Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    (folder / "sicell.spice").write_text(netlist.sicell(sizes))
-    (folder / "sicell_basic.spice").write_text(netlist.sicell_basic(sizes))
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     try:
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise SizingError(f"{folder.name}: ngspice timed out after {timeout_s} s") from None
-    (folder / "ngspice.txt").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise SizingError(f"{folder.name}: ngspice exited with {run.returncode}")
-    return read_figures(run.stdout, names)
+        spice.prepare(folder)
+        (folder / "sicell.spice").write_text(netlist.sicell(sizes))
+        (folder / "sicell_basic.spice").write_text(netlist.sicell_basic(sizes))
+        (folder / "deck.sp").write_text(deck)
+        output = spice.run(folder, "deck.sp", timeout_s, log="ngspice.txt")
+    except spice.SpiceError as error:
+        raise SizingError(f"{folder.name}: {error}") from None
+    return read_figures(output, names)
 
 
 TESTBENCH = """{title}

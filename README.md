@@ -1,23 +1,24 @@
 # lizprim
 
-lizprim is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS process. Each primitive is drawn with klayout.db from our own device code and writes its GDS, its SPICE subcircuit and its LEF from one parameter set. The first blocks built from it are a clock-feedthrough-compensated switched-current memory cell and its basic reference cell, drawn as xschem schematics and as layouts from the primitives, and signed off on the netlists that our own extraction takes from the layouts. A 4:1 analog mux comes in later work. What is not built yet is listed in `signoff/pending`.
+lizprim is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS process. Each primitive is drawn with klayout.db from our own device code and writes its GDS, its SPICE subcircuit and its LEF from one parameter set. The first blocks built from it are a clock-feedthrough-compensated switched-current memory cell and its basic reference cell, drawn as xschem schematics and as layouts from the primitives, and signed off on the netlists that our own extraction takes from the layouts. A 4:1 transmission-gate analog mux brings the cells' outputs to a test pin in the test top `si_top`. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make signoff` | the main job: draws every point of the sweep into `build/` and signs it off with `signoff run signoff/primitives.toml` |
-| `make test` | the test command of CI: draws the sweep, writes the memory cells' netlists, layouts, extracted netlists and hand-over views, runs pytest, `make check-rings`, `make check-cell-rings`, `make lvs-klayout`, both sign-offs whole and `make model-check` |
-| `make netlists` | writes the parameter include `blocks/sicell/sizing_params.spice` from `sizing.toml`, and the xschem netlists of both cells and the testbench into `build/xschem/` |
-| `make layouts` | draws both memory cells from the primitives at the sizes of `sizing.toml` into `build/gds/` and `build/lef/` |
-| `make pex` | extracts both memory cells with `lizprim/pex.py` into `build/pex/`, the netlists that `make memory` signs off |
+| `make test` | the test command of CI: draws the sweep, writes the blocks' netlists, layouts, extracted netlists and hand-over views, runs pytest, `make check-rings`, `make check-cell-rings`, `make lvs-klayout`, the three sign-offs whole and `make model-check` |
+| `make netlists` | writes the parameter include `blocks/sicell/sizing_params.spice` from `sizing.toml`, and the xschem netlists of both cells, the testbench, amux4 and si_top into `build/xschem/` |
+| `make layouts` | draws both memory cells from the primitives at the sizes of `sizing.toml`, amux4 and si_top into `build/gds/` and `build/lef/` |
+| `make pex` | extracts both memory cells and amux4 with `lizprim/pex.py` into `build/pex/`, the netlists that `make memory` and `make mux` sign off |
 | `python -m lizprim.pex compare OURS THEIRS` | each net's total capacitance in two flat netlists, with the least and greatest ratio and the nets outside a factor of 1.5 (`--bound`) |
-| `make views`, `make update-views` | writes the hand-over LEF and SPICE views of both memory cells into `build/views/`, which signoff's rebuilt check holds equal to the committed ones under `views/`; `make update-views` copies them there for a commit |
+| `make views`, `make update-views` | writes the hand-over LEF and SPICE views of both memory cells, amux4 and si_top into `build/views/`, which signoff's rebuilt check holds equal to the committed ones under `views/`; `make update-views` copies them there for a commit |
 | `make memory` | signs off both memory cells with `signoff run signoff/si_memory.toml`, and writes the run's commit (`source.txt`) and the summary of its offset samples into the run folder |
+| `make mux` | signs off amux4 and si_top with `signoff run signoff/amux4.toml` |
 | `make models`, `make model-check` | compiles `models/sicell.va` with OpenVAF into `build/osdi/`, and compares the model with the transistor-level cell of the last sign-off run at tt in the fft and offset benches (`benches/model.py`; `--param NAME=VALUE` runs another parameter set, `--fit` prints the fitted one) |
 | `make datasheet` | writes `doc/datasheet.rst` with `blocks/sicell/datasheet.py` from the sign-off run and the runs of `make crossings`, `make fft512`, `make fft-mc` and `make mc500`, and fails on a missing or garbled run file |
 | `make fft512`, `make fft-mc`, `make mc500`, `make crossings` | outside CI: the 512-sample fft at five corners, the fft over the 40 mismatch samples, 500 offset samples (sigma and worst sample with its seed), and the benches at ss, -40 C, 1.08 V and at ff, 125 C, 1.08 V. `JOBS=n` limits the cores |
-| `make check-rings`, `make check-cell-rings` | check every swept layout, or both memory cells, for the closed-guard-ring rule, that each MOS gate lies inside a closed ring of its own type and every tap is a closed ring |
+| `make check-rings`, `make check-cell-rings` | check every swept layout, or the memory cells, amux4 and si_top, for the closed-guard-ring rule, that each MOS gate lies inside a closed ring of its own type and every tap is a closed ring |
 | `make lvs-klayout` | compares every swept layout with its kit-form netlist (`build/cdl`, with M and C lines, which the kit's deck needs) using the kit's own KLayout LVS runner, and fails on any cell that neither passes nor has an `lvs-klayout:` row in `signoff/pending` |
 | `make sweep-random SEED=n` | draws a random set of legal points into `build/random/n`, checks them and prints a score for each check, outside CI and never as a gate |
 | `python -m lizprim draw KIND --param value ... -o DIR` | draws one point into `DIR/gds`, `DIR/spice`, `DIR/cdl` and `DIR/lef`, or exits non-zero with the rule that refuses it |
@@ -25,6 +26,8 @@ lizprim is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS p
 | `python3 blocks/sicell/devices.py --work DIR` | regenerates `blocks/sicell/devices.toml`, the device data of the sizing study, from ngspice runs of the kit models at every corner and crossing, with 100 mismatch seeds per pair (about 40 s at 3 runs); `--quick` runs tt only |
 | `python3 blocks/sicell/netlist.py SIZES.toml -o DIR` | writes plain ngspice netlists of the compensated cell and the basic cell from a file of sizes, or with `--params FILE` the schematics' parameter include |
 | `python3 blocks/sicell/schematic.py` | redraws `blocks/sicell/sicell.sch` and `blocks/sicell_basic/sicell_basic.sch` from the device plan in `blocks/sicell/plan.py`; `--check` compares instead |
+| `python3 blocks/amux4/schematic.py`, `python3 blocks/si_top/schematic.py` | redraw `blocks/amux4/amux4.sch` from `blocks/amux4/mux.py` and `blocks/si_top/si_top.sch` from `blocks/si_top/connections.py`; `--check` compares instead |
+| `python3 analysis/ron.py NETLIST --corner tt --input 0.6 --channel 0` | the hand calculation of one channel's on-resistance from the conductance of each of its two devices |
 | `python3 benches/samples.py SPEC BENCH FIGURE --worst least` | the mean, sigma and worst sample with its seed of one figure over the mismatch samples of a `signoff sim` run |
 | `python3 benches/fft.py RECORD --samples 128` | the fft bench's post script: THD, HD2 and HD3 of both cells and the HD2 improvement from a wrdata record |
 | `python3 benches/pattern.py RECORD` | the pattern bench's post script: the largest write-and-read error and the static HD2 of both cells from a wrdata record of the input and both outputs |
@@ -74,6 +77,10 @@ The compensated cell `sicell` and the basic cell `sicell_basic` are xschem schem
 `make sizing` runs `blocks/sicell/sizing.py`, which chooses every width, length and unit count from the kit's device data in `blocks/sicell/devices.toml`, writes them to `blocks/sicell/sizing.toml`, simulates both cells through the same bench decks at the five corners, the two crossings and over 40 mismatch samples, and writes the results to `doc/sizing.rst` beside the figures that `analysis/cft.py` predicts from the same run. It takes about a quarter of an hour at 7 runs and is not part of CI.
 
 `analysis/cft.py` holds the hand analysis of "New Current Memory Cell with Clock-feedthrough Reduction Scheme" (sections II and III) and its extensions to n units, a signal-dependent step and channel-length modulation. `benches/dv.sp` measures the memory gate steps at switch opening with reltol = 1e-6 and vntol = 1 nV, and pytest holds the analysis's zero-input error of the basic cell to the bench's within 20 %. These tests, and pytest's runs of the pattern, step and start-up benches, use the plan's starting sizes in `tests/cases/sicell_sizes.toml`, so that a new sizing run does not move them. The comparison of the pattern bench's static HD2 with the fft's (`tests/test_static_hd2.py`) and the testbench run (`tests/test_schematics.py`) use the committed sizes.
+
+## Mux and test top
+
+`amux4` has four transmission gates, each an nmos and a pmos switch primitive of 4/0.13 um, selected one-hot by sel0 to sel3, with a select inverter for each pmos gate. `blocks/amux4/mux.py` lists its devices, `blocks/amux4/schematic.py` draws `amux4.sch` from them, `amux4.sym` is its symbol, and `blocks/amux4/layout.py` draws and routes it. `si_top` (`blocks/si_top/`) places sicell, sicell_basic and amux4 in one row, with the cells' outputs on in0 and in1 and the mux's output on the test pin. `signoff/amux4.toml` holds both against `signoff/amux4.limits.toml`: drc, lvs, pex, lef, the committed views, the benches `ron.sp` and `leak.sp` at the five corners on our extraction of amux4, and the planted fault `mux_select_open`. `doc/amux4.rst` describes both and gives the figures.
 
 ## Sign-off of the primitives
 
