@@ -95,6 +95,13 @@ def test_layout_devices_are_the_schematics(amux4):
     assert drawn == planned
 
 
+def test_bench_case_netlist_holds_the_device_list():
+    text = (ROOT / "tests" / "cases" / "amux4_schematic.spice").read_text()
+    written = sorted(line.split() for line in text.splitlines() if line.startswith("X"))
+    listed = sorted([f"X{d.name}", *d.nets, d.model, f"w={d.w}", f"l={d.l}", f"ng={d.ng}"] for d in mux.devices())
+    assert written == listed
+
+
 def test_each_gate_has_its_complement_from_its_own_inverter():
     for k in range(mux.CHANNELS):
         n, p = mux.gate(k)

@@ -1,4 +1,4 @@
-* Written by hand from the device list of blocks/amux4 for the bench tests
+* amux4 as the bench tests use it, written out from the device list in blocks/amux4/mux.py
 .subckt amux4 in0 in1 in2 in3 out sel0 sel1 sel2 sel3 vdd vss
 * transmission gate 0
 XMN0 in0 sel0 out vss sg13_lv_nmos w=4u l=0.13u ng=1
