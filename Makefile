@@ -30,7 +30,7 @@ netlists:
 	$(XSCHEM) --tcl 'set top_is_subckt 1' -o $(BUILD)/xschem blocks/amux4/amux4.sch
 	$(XSCHEM_TOP) -o $(BUILD)/xschem blocks/si_top/si_top.sch
 	for cell in sicell sicell_basic; do \
-	  grep -q "^\.subckt $$cell iin iout ibias phi1 phi1b vdd vss$$" $(BUILD)/xschem/$$cell.spice || { echo "xschem wrote no subcircuit $$cell"; exit 1; }; \
+	  grep -q "^\.subckt $$cell iin iout ibias phi1 vdd vss$$" $(BUILD)/xschem/$$cell.spice || { echo "xschem wrote no subcircuit $$cell"; exit 1; }; \
 	  grep -q "^\.param units_n0=" $(BUILD)/xschem/$$cell.spice || { echo "$$cell.spice holds no sizes"; exit 1; }; \
 	done
 	grep -q "^X2 .* sicell_basic$$" $(BUILD)/xschem/tb_sicell.spice || { echo "xschem wrote no testbench"; exit 1; }

@@ -17,17 +17,15 @@ Ib2 ib2 0 20u
 * operating point to ngspice's transient fallback. phi2 then falls at 950 ns and runs from
 * 1500 ns on as every later period's 500 to 950 ns.
 Vphi1 phi1 0 PULSE({vdd} 0 450n 100p 100p 549.9n 1u)
-Vphi1b phi1b 0 PULSE(0 {vdd} 450n 100p 100p 549.9n 1u)
 Vphi2 phi2 0 PULSE({vdd} 0 950n 100p 100p 549.9n 1u)
-Vphi2b phi2b 0 PULSE(0 {vdd} 950n 100p 100p 549.9n 1u)
 
 * 7 cycles in 64 periods, which puts harmonics 1 to 10 in bins of their own
 Iin 0 in SIN(0 10u 109375)
 
 * cells and load
 Vo out 0 0.6
-XA in middle ib1 phi1 phi1b vdd 0 sicell
-XB middle out ib2 phi2 phi2b vdd 0 sicell
+XA in middle ib1 phi1 vdd 0 sicell
+XB middle out ib2 phi2 vdd 0 sicell
 
 * The truncation tolerance is tightened as in the fft bench. With a 5 ns step the extracted
 * cascade then lies within 0.25 dB of a run at reltol 1e-6, where the default at 2 ns was

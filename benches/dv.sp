@@ -8,15 +8,14 @@ Memory gate steps at switch opening, with the basic cell's held error
 
 Vdd vdd 0 1.2
 Vphi phi1 0 PULSE(1.2 0 450n 100p 100p 1u 2u)
-Vphib phi1b 0 PULSE(0 1.2 450n 100p 100p 1u 2u)
 Ib1 ib1 0 20u
 Ib2 ib2 0 20u
 Iin1 0 in1 0
 Iin2 0 in2 0
 Vo1 o1 0 0.6
 Vo2 o2 0 0.6
-X1 in1 o1 ib1 phi1 phi1b vdd 0 sicell
-X2 in2 o2 ib2 phi1 phi1b vdd 0 sicell_basic
+X1 in1 o1 ib1 phi1 vdd 0 sicell
+X2 in2 o2 ib2 phi1 vdd 0 sicell_basic
 
 * The steps are a few mV, so the tolerances sit far below them (design review R9)
 .options reltol=1e-6 vntol=1n abstol=1f method=gear

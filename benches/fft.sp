@@ -16,13 +16,12 @@ Vo1 o1 0 0.6
 Vo2 o2 0 0.6
 
 * cells
-X1 in1 o1 ib1 phi1 phi1b vdd1 0 sicell
-X2 in2 o2 ib2 phi1 phi1b vdd2 0 sicell_basic
+X1 in1 o1 ib1 phi1 vdd1 0 sicell
+X2 in2 o2 ib2 phi1 vdd2 0 sicell_basic
 
 * The PULSE sources put a breakpoint at every clock edge. phi1 starts high, so that the
 * operating point at t = 0 has the memories connected.
 Vphi phi1 0 PULSE({vdd} 0 450n 100p 100p 549.9n 1u)
-Vphib phi1b 0 PULSE(0 {vdd} 450n 100p 100p 549.9n 1u)
 
 * 13 cycles in 128 periods, one source for each cell
 Iin1 0 in1 SIN(0 10u 101562.5)

@@ -70,7 +70,7 @@ def wrapper(parameters):
         f".model sicell_model sicell{settings}",
     ]
     for cell in ("sicell", "sicell_basic"):
-        lines += [f".subckt {cell} iin iout ibias phi1 phi1b vdd vss", "N1 iin iout ibias phi1 phi1b vdd vss sicell_model", ".ends"]
+        lines += [f".subckt {cell} iin iout ibias phi1 vdd vss", "N1 iin iout ibias phi1 vdd vss sicell_model", ".ends"]
     return "\n".join(lines) + "\n"
 
 

@@ -37,7 +37,7 @@ MISFIT = 0.5
 LEAST_SPREAD_NA = 5.0
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-CLOCKS = ("phi1", "phi1b")
+CLOCKS = ("phi1",)
 
 Device = namedtuple("Device", "name nets model parameters")
 Cell = namedtuple("Cell", "name ports parameters devices")

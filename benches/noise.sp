@@ -11,11 +11,10 @@ Vo o 0 0.6
 
 * The clocks are those of the offset bench. With clocked = 0 phi1 stays high and the cell tracks.
 Vphi phi1 0 PULSE({vdd} {vdd*(1-clocked)} 450n 100p 100p 549.9n 1u)
-Vphib phi1b 0 PULSE(0 {vdd*clocked} 450n 100p 100p 549.9n 1u)
 
 * cell at zero input
 Iin 0 in DC 0 AC 1
-X1 in o ib phi1 phi1b vdd 0 sicell
+X1 in o ib phi1 vdd 0 sicell
 
 * The output is read through a first-order filter of 4 ns, the input time constant of a following
 * cell, because an ideal ammeter would see noise up to the sources' own Nyquist frequency. The

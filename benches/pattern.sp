@@ -11,7 +11,6 @@ Vdd vdd 0 {vdd}
 * The PULSE sources put a breakpoint at every clock edge. phi1 starts high, so that the
 * operating point at t = 0 has the memories connected.
 Vphi phi1 0 PULSE({vdd} 0 450n 100p 100p 549.9n 1u)
-Vphib phi1b 0 PULSE(0 {vdd} 450n 100p 100p 549.9n 1u)
 
 * bias
 Ib1 ib1 0 20u
@@ -45,8 +44,8 @@ Fin2 0 in2 Vin1 1
 * cells and loads
 Vo1 o1 0 0.6
 Vo2 o2 0 0.6
-X1 in1 o1 ib1 phi1 phi1b vdd 0 sicell
-X2 in2 o2 ib2 phi1 phi1b vdd 0 sicell_basic
+X1 in1 o1 ib1 phi1 vdd 0 sicell
+X2 in2 o2 ib2 phi1 vdd 0 sicell_basic
 
 * At reltol 1e-4 alone the compensated cell's static HD2 moved by 0.8 dB between maximum
 * steps of 2 and 0.5 ns, so the truncation tolerance is tightened from its default of 7. On the

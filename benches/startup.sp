@@ -13,7 +13,6 @@ Vdd2 vdd2 0 PWL(0 0 1u {vdd})
 Ib1 ib1 0 PWL(0 0 1u 20u)
 Ib2 ib2 0 PWL(0 0 1u 20u)
 Vphi phi1 0 PWL(0 0 1u {vdd})
-Vphib phi1b 0 0
 
 * The capacitance and the diode on each bias pin stand for the wire to the reference and for
 * its compliance. Without them the ideal source pulls a dead pin far below ground, and ngspice
@@ -29,8 +28,8 @@ Iin1 0 in1 0
 Iin2 0 in2 0
 Vo1 o1 0 PWL(0 0 1u 0.6)
 Vo2 o2 0 PWL(0 0 1u 0.6)
-X1 in1 o1 ib1 phi1 phi1b vdd1 0 sicell
-X2 in2 o2 ib2 phi1 phi1b vdd2 0 sicell_basic
+X1 in1 o1 ib1 phi1 vdd1 0 sicell
+X2 in2 o2 ib2 phi1 vdd2 0 sicell_basic
 
 .options method=gear
 

@@ -12,7 +12,6 @@ Vdd vdd 0 {vdd}
 * The PULSE sources put a breakpoint at every clock edge. phi1 starts high, so that the
 * operating point at t = 0 has the memories connected.
 Vphi phi1 0 PULSE({vdd} 0 450n 100p 100p 549.9n 1u)
-Vphib phi1b 0 PULSE(0 {vdd} 450n 100p 100p 549.9n 1u)
 
 * bias
 Ib1 ib1 0 20u
@@ -25,8 +24,8 @@ Iin2 0 in2 PWL(0 -10u 3u -10u 3.0001u 10u)
 * cells and loads
 Vo1 o1 0 0.6
 Vo2 o2 0 0.6
-X1 in1 o1 ib1 phi1 phi1b vdd 0 sicell
-X2 in2 o2 ib2 phi1 phi1b vdd 0 sicell_basic
+X1 in1 o1 ib1 phi1 vdd 0 sicell
+X2 in2 o2 ib2 phi1 vdd 0 sicell_basic
 
 .options reltol=1e-4 method=gear
 

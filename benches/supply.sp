@@ -13,11 +13,10 @@ Vo o 0 0.6
 * The PULSE sources put a breakpoint at every clock edge. phi1 starts high, so that the
 * operating point at t = 0 has the memories connected.
 Vphi phi1 0 PULSE({vdd} 0 450n 100p 100p 549.9n 1u)
-Vphib phi1b 0 PULSE(0 {vdd} 450n 100p 100p 549.9n 1u)
 
 * cell at zero input
 Iin 0 in 0
-X1 in o ib phi1 phi1b vdd 0 sicell
+X1 in o ib phi1 vdd 0 sicell
 
 .options reltol=1e-4 method=gear
 

@@ -11,9 +11,6 @@ C {lab_pin.sym} 0 -370 0 1 {name=l2 sig_type=std_logic lab=0}
 C {vsource.sym} 200 -400 0 0 {name=Vphi value="PULSE(\{vdd\} 0 450n 100p 100p 549.9n 1u)"}
 C {lab_pin.sym} 200 -430 0 1 {name=l3 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 200 -370 0 1 {name=l4 sig_type=std_logic lab=0}
-C {vsource.sym} 400 -400 0 0 {name=Vphib value="PULSE(0 \{vdd\} 450n 100p 100p 549.9n 1u)"}
-C {lab_pin.sym} 400 -430 0 1 {name=l5 sig_type=std_logic lab=phi1b}
-C {lab_pin.sym} 400 -370 0 1 {name=l6 sig_type=std_logic lab=0}
 C {isource.sym} 0 0 0 0 {name=Iin1 value="SIN(0 10u \{frequency\})"}
 C {lab_pin.sym} 0 -30 0 1 {name=l7 sig_type=std_logic lab=0}
 C {lab_pin.sym} 0 30 0 1 {name=l8 sig_type=std_logic lab=in1}
@@ -28,7 +25,6 @@ C {lab_pin.sym} 350 -60 0 0 {name=l13 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 550 0 0 1 {name=l14 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 350 -20 0 0 {name=l15 sig_type=std_logic lab=ib1}
 C {lab_pin.sym} 350 20 0 0 {name=l16 sig_type=std_logic lab=phi1}
-C {lab_pin.sym} 350 60 0 0 {name=l17 sig_type=std_logic lab=phi1b}
 C {lab_pin.sym} 450 -110 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 450 110 0 1 {name=l19 sig_type=std_logic lab=0}
 C {isource.sym} 0 300 0 0 {name=Iin2 value="SIN(0 10u \{frequency\})"}
@@ -45,7 +41,6 @@ C {lab_pin.sym} 350 240 0 0 {name=l26 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 550 300 0 1 {name=l27 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 350 280 0 0 {name=l28 sig_type=std_logic lab=ib2}
 C {lab_pin.sym} 350 320 0 0 {name=l29 sig_type=std_logic lab=phi1}
-C {lab_pin.sym} 350 360 0 0 {name=l30 sig_type=std_logic lab=phi1b}
 C {lab_pin.sym} 450 190 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 450 410 0 1 {name=l32 sig_type=std_logic lab=0}
 C {code.sym} 900 -400 0 0 {name=stimulus only_toplevel=true value=".lib cornerMOSlv.lib mos_tt

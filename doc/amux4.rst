@@ -119,9 +119,9 @@ output runs over a memory gate. si_top is 242.70 by 81.90 um,
    * - ibias, ibias_basic
      - input
      - bias currents of sicell and sicell_basic
-   * - phi1, phi1b
+   * - phi1
      - input
-     - the sampling clock and its complement, shared by both cells
+     - the sampling clock, shared by both cells
    * - sel0 to sel3
      - input
      - the mux's selects

@@ -59,12 +59,19 @@ Ports
    * - ibias
      - input
      - 20 uA drawn out of the pin by an external sink
-   * - phi1, phi1b
+   * - phi1
      - input
-     - sampling phase and its exact complement
+     - sampling phase, high while the memories track the input
    * - vdd, vss
      - supply
      - 1.2 V and ground
+
+The cells take no complement clock, because every switch is an NMOS device
+on phi1. The sizing study chose NMOS switches for the PMOS samplers too, since
+a PMOS switch lacks the overdrive on MpR's gate. A cell drawn with a PMOS
+switch half would get a phi1b port back, because the plan lists a port only
+where a device takes it, and the committed symbols and bench decks would then
+have to follow.
 
 Schematics
 ----------
@@ -192,8 +199,8 @@ The memory gates gmn1, gmn2, gmp1 and gmp2 are the most sensitive nets. Each
 array has one switch at each end, so the two gates of an array meet only
 inside it. The router keeps every other signal's wiring 1 um away from a
 memory gate's on every layer, where only the net on the other side of the
-gate's own switch may come closer, inside that switch. phi1, phi1b and iout
-also stay off both memory arrays. The arrays' gate tracks are spread 0.82 um
+gate's own switch may come closer, inside that switch. phi1 and iout also
+stay off both memory arrays. The arrays' gate tracks are spread 0.82 um
 further apart than the Metal2 pitch (the centroid's ``gate_space``), because
 M0's gate follows the input while the memories hold. The two couplings from
 M0's gate to the memory gates are then 2.3 and 1.7 fF, and the one between

@@ -700,6 +700,18 @@ were built, each from a run named in its row.
        outputs of many runs, would show whether the tail is the sampled
        noise of the switches or an artefact of the step at a clock edge.
      - Listed in ``doc/design.rst`` (Output noise).
+   * - H7
+     - phi1b reached no device in either cell. The sizing study chose NMOS
+       switches for the PMOS samplers, so the committed SPICE view of
+       sicell named phi1b in its subcircuit line and nowhere else, and the
+       layout's phi1b pin was a Metal4 stub that touched nothing.
+     - Degrades (a handed-over port that carries nothing).
+     - phi1b was removed from both cells, their symbols and views, si_top,
+       the bench decks and the model. The plan lists phi1b as a port only
+       where a PMOS switch half takes it.
+     - Covered by the ``make netlists`` check of both cells' subcircuit
+       lines and by ``tests/test_schematics.py``, which fails on any port of
+       either cell that touches no device in the xschem netlist.
 
 Attempts at the area
 --------------------

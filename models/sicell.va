@@ -1,8 +1,8 @@
 `include "disciplines.vams"
 
-module sicell(iin, iout, ibias, phi1, phi1b, vdd, vss);
-inout iin, iout, ibias, phi1, phi1b, vdd, vss;
-electrical iin, iout, ibias, phi1, phi1b, vdd, vss;
+module sicell(iin, iout, ibias, phi1, vdd, vss);
+inout iin, iout, ibias, phi1, vdd, vss;
+electrical iin, iout, ibias, phi1, vdd, vss;
 electrical memory;
 
 // fitted at tt by benches/model.py --fit

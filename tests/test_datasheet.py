@@ -414,9 +414,9 @@ def test_ports_follow_the_netlist(tree):
 @pytest.mark.parametrize("old, new, words", [
     (" vdd vss\n*.PININFO", " vdd vss trim\n*.PININFO", "sicell.spice:3: the .subckt ports"),
     ("vss:B", "vss:B trim:I", "sicell.spice:3: the .subckt ports"),
-    ("phi1b:I", "phi1b:X", "sicell.spice:3: port phi1b has the direction 'X'"),
+    ("phi1:I", "phi1:X", "sicell.spice:3: port phi1 has the direction 'X'"),
     ("*.PININFO iin:I", "* iin:I", "sicell.spice:2: has no *.PININFO line"),
-    ("phi1b", "phi2", "sicell.spice:2: port phi2 is not one that the datasheet knows"),
+    ("phi1", "phi2", "sicell.spice:2: port phi2 is not one that the datasheet knows"),
 ])
 def test_garbled_ports_fail(tree, old, new, words):
     path = tree / "xschem" / "sicell.spice"
@@ -428,7 +428,7 @@ def test_garbled_ports_fail(tree, old, new, words):
 
 def test_cells_with_other_ports_fail(tree):
     path = tree / "xschem" / "sicell_basic.spice"
-    path.write_text(path.read_text().replace("phi1:I phi1b:I", "phi1:I phi1b:O"))
+    path.write_text(path.read_text().replace("phi1:I vdd:B", "phi1:O vdd:B"))
     fails(tree, "sicell_basic.spice: the ports of sicell_basic differ")
 
 

@@ -44,11 +44,12 @@ def labels(path):
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_every_port_is_labelled_on_metal(drawn, name):
+def test_every_port_is_labelled_on_metal(drawn, sizes, name):
     _, path = drawn[name]
     gds, top, found = labels(path)
     texts = [text for text, *_ in found]
-    assert sorted(texts) == sorted(layout.PORTS)
+    assert sorted(texts) == sorted(plan.ports(name, sizes))
+    assert "phi1b" not in texts
     assert not top.child_cells()
     for text, number, datatype, point in found:
         assert datatype == 25

@@ -19,7 +19,6 @@ import plan  # noqa: E402
 
 SIZES = ROOT / "blocks" / "sicell" / "sizing.toml"
 CELLS = ("sicell", "sicell_basic")
-PORTS = ("iin", "iout", "ibias", "phi1", "phi1b", "vdd", "vss")
 
 WIRE = [("Metal1", (0, 0, 10, 0.5))]
 WIRE_LABEL = [("Metal1", "a", 1, 0.25)]
@@ -392,9 +391,10 @@ def test_gates_add_their_area_and_edges_to_the_substrate(nmos):
 
 @pytest.fixture(scope="module")
 def memory_cells(memory_layouts):
-    extracted = {name: pex.extract(path, PORTS, probes=pex.read_probes(points))
+    sizes = netlist.read_sizes(SIZES)
+    extracted = {name: pex.extract(path, plan.ports(name, sizes), probes=pex.read_probes(points))
                  for name, (_, path, points) in memory_layouts.items()}
-    return netlist.read_sizes(SIZES), extracted
+    return sizes, extracted
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -403,7 +403,7 @@ def test_memory_cell_names_every_net_of_the_plan(memory_cells, name):
     extraction = extracted[name]
     wanted = {net for device in plan.devices(plan.CELLS[name](sizes)) for net in device.nets}
     found = set(extraction.nets) | {net for pair in extraction.caps for net in pair}
-    assert extraction.ports == list(PORTS)
+    assert extraction.ports == list(plan.ports(name, sizes))
     assert wanted <= found
     assert sorted(net for net in found if net.startswith("unnamed")) == []
 

@@ -17,7 +17,7 @@ import plan  # noqa: E402
 import schematic  # noqa: E402
 
 SIZES = ROOT / "blocks" / "sicell" / "sizing.toml"
-PORTS = "iin iout ibias phi1 phi1b vdd vss"
+PORTS = "iin iout ibias phi1 vdd vss"
 CELLS = ("sicell", "sicell_basic")
 
 
@@ -88,6 +88,65 @@ def test_committed_parameter_include_is_what_the_sizes_give():
 def test_xschem_netlist_has_the_ports_in_order(xschem_netlists, cell):
     text = (xschem_netlists / f"{cell}.spice").read_text()
     assert f".subckt {cell} {PORTS}\n" in text
+
+
+def idle_ports(text, cell):
+    """The ports of the cell's subcircuit that no device line inside it names."""
+    lines = text.splitlines()
+    heads = [k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]]
+    if len(heads) != 1:
+        raise ValueError(f"{cell}: {len(heads)} .subckt lines")
+    end = next((k for k in range(heads[0] + 1, len(lines)) if lines[k].split()[:1] == [".ends"]), None)
+    if end is None:
+        raise ValueError(f"{cell}: no .ends")
+    ports = [word for word in lines[heads[0]].split()[2:] if "=" not in word]
+    if not ports:
+        raise ValueError(f"{cell}: no ports")
+
+    # Device lines
+    touched = set()
+    for line in lines[heads[0] + 1:end]:
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        if words[0].startswith("+"):
+            raise ValueError(f"{cell}: a continued line, which this reader does not join: {line}")
+        nets = [word for word in words[1:] if "=" not in word][:-1]
+        if not nets:
+            raise ValueError(f"{cell}: a device line with no nets: {line}")
+        touched.update(nets)
+    return [port for port in ports if port not in touched]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_port_reaches_a_device(xschem_netlists, cell):
+    assert idle_ports((xschem_netlists / f"{cell}.spice").read_text(), cell) == []
+
+
+SUBCIRCUIT = """.subckt cell a b c
+XM1 a b vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+.ends
+"""
+
+
+@pytest.mark.parametrize("text, idle", [
+    (SUBCIRCUIT, ["c"]),
+    (SUBCIRCUIT.replace("XM1 a b vss", "XM1 a b c"), []),
+    (SUBCIRCUIT.replace(".subckt cell a b c", ".subckt cell a b c trim"), ["c", "trim"]),
+], ids=["one-idle", "none-idle", "two-idle"])
+def test_an_idle_port_is_found(text, idle):
+    assert idle_ports(text, "cell") == idle
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "0 .subckt lines"),
+    (SUBCIRCUIT.replace(".ends\n", ""), "no .ends"),
+    (SUBCIRCUIT.replace("vss sg13_lv_nmos", "vss\n+ sg13_lv_nmos"), "a continued line"),
+    (SUBCIRCUIT.replace("XM1 a b vss vss sg13_lv_nmos", "XM1"), "a device line with no nets"),
+], ids=["missing", "unended", "continued", "garbled"])
+def test_an_unreadable_subcircuit_fails(text, words):
+    with pytest.raises(ValueError, match=re.escape(words)):
+        idle_ports(text, "cell")
 
 
 @pytest.mark.parametrize("cell", CELLS)

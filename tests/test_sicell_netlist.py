@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "blocks" / "sicell"))
 
 import netlist  # noqa: E402
 
-PORTS = "iin iout ibias phi1 phi1b vdd vss"
+PORTS = "iin iout ibias phi1 vdd vss"
 
 
 @pytest.fixture(scope="module")
@@ -31,6 +31,24 @@ def devices(text):
 def test_both_cells_have_the_ports_in_order(sizes):
     assert netlist.sicell(sizes).splitlines()[0] == f".subckt sicell {PORTS}"
     assert netlist.sicell_basic(sizes).splitlines()[0] == f".subckt sicell_basic {PORTS}"
+
+
+@pytest.mark.parametrize("choices, cells", [
+    ({"pmos_switch": "pmos"}, {"sicell"}),
+    ({"pmos_switch": "tgate"}, {"sicell"}),
+    ({"memory_switch": "tgate"}, {"sicell", "sicell_basic"}),
+    ({}, set()),
+], ids=["pmos-sampler", "tgate-sampler", "tgate-memory", "nmos"])
+def test_phi1b_is_a_port_only_where_a_device_takes_it(sizes, choices, cells):
+    varied = dict(sizes, **choices)
+    for cell in ("sicell", "sicell_basic"):
+        text = getattr(netlist, cell)(varied)
+        head = text.splitlines()[0]
+        gates = {nets[1] for nets, *_ in devices(text).values()}
+        if cell in cells:
+            assert head == f".subckt {cell} iin iout ibias phi1 phi1b vdd vss" and "phi1b" in gates
+        else:
+            assert head == f".subckt {cell} {PORTS}" and "phi1b" not in gates
 
 
 def test_memories_keep_the_unit_ratio(sizes):

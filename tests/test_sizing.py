@@ -367,3 +367,12 @@ def test_predicted_settling_by_hand():
 def test_predicted_settling_on_saved_inputs():
     # The run that saved them simulated 31.9 ns at tt, so the hand figure must land within a factor of 2
     assert 16 < sizing.predicted_settle_ns(SAVED["tt"]["points"]["0"]) < 64
+
+
+@pytest.mark.parametrize("choice, cell", [({"pmos_switch": "pmos"}, "sicell"), ({"memory_switch": "tgate"}, "sicell")],
+                         ids=["pmos-sampler", "tgate-memory"])
+def test_a_cell_that_takes_phi1b_is_refused(tmp_path, choice, cell):
+    sizes = dict(sizing.sizes_from(9.0, 4.5, (1.145, 3.0)), **choice)
+    with pytest.raises(sizing.SizingError, match=f"{cell} takes phi1b"):
+        sizing.simulate(tmp_path / "run", "", sizes)
+    assert not (tmp_path / "run" / "deck.sp").exists()

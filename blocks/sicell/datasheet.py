@@ -34,7 +34,6 @@ MEANINGS = {
     "iout": "held output current, read at the end of phi2 into a load near 0.6 V",
     "ibias": "20 uA bias, drawn out of the pin by an external sink",
     "phi1": "sampling phase, high while the memories track the input",
-    "phi1b": "exact complement of phi1",
     "vdd": "1.2 V supply",
     "vss": "ground",
 }

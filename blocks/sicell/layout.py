@@ -16,7 +16,6 @@ import plan
 
 HERE = Path(__file__).resolve().parent
 TYPES = {plan.NMOS: "nmos", plan.PMOS: "pmos"}
-PORTS = ("iin", "iout", "ibias", "phi1", "phi1b", "vdd", "vss")
 # LEF directions, as the schematics' PININFO gives them
 DIRECTIONS = {"iin": "INPUT", "iout": "OUTPUT", "ibias": "INPUT", "phi1": "INPUT", "phi1b": "INPUT"}
 RAILS = ("vss", "vdd")
@@ -149,7 +148,7 @@ def build(name, sizes):
     for key, (primitive, nets, _, _) in made.items():
         if isinstance(primitive, Switch) and nets["out"] in QUIET[name]:
             partners[nets["out"]] = (nets["in"], [key])
-    block = Block(name, rows, rails=RAILS, quiet=QUIET[name], noisy=NOISY, keepout=ARRAYS[name], channels=channels, ports=PORTS, partners=partners)
+    block = Block(name, rows, rails=RAILS, quiet=QUIET[name], noisy=NOISY, keepout=ARRAYS[name], channels=channels, ports=plan.ports(name, sizes), partners=partners)
     cell = block.draw()
     for key, (primitive, nets, names, _) in made.items():
         for device in placed[key].cell.devices:

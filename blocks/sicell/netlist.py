@@ -30,7 +30,7 @@ def render(device, values):
 
 def subcircuit(name, sizes):
     values = size_values(sizes)
-    lines = [f".subckt {name} iin iout ibias phi1 phi1b vdd vss"]
+    lines = [f".subckt {name} {' '.join(plan.ports(name, sizes))}"]
     for group in plan.CELLS[name](sizes):
         lines.append(f"* {group.title}")
         lines += [render(device, values) for device in group.devices]

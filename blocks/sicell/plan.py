@@ -179,9 +179,19 @@ def sicell_basic(choices):
 
 CELLS = {"sicell": sicell, "sicell_basic": sicell_basic}
 
+# Ports in the order of the symbols
+PORTS = ("iin", "iout", "ibias", "phi1", "phi1b", "vdd", "vss")
+
 
 def devices(groups):
     return [device for group in groups for device in group.devices]
+
+
+def ports(cell, choices):
+    """The cell's ports. phi1b is a port only where a PMOS switch half takes it, because a port that
+    reaches no device is not handed over, and the committed symbols have none."""
+    nets = {net for device in devices(CELLS[cell](choices)) for net in device.nets}
+    return tuple(port for port in PORTS if port != "phi1b" or port in nets)
 
 
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}

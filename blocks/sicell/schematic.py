@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[2]
 SCHEMATICS = {"sicell": ROOT / "blocks" / "sicell" / "sicell.sch", "sicell_basic": ROOT / "blocks" / "sicell_basic" / "sicell_basic.sch"}
 # The parameter include, from the blocks folder that holds both schematics
 PARAMETERS = "sicell/sizing_params.spice"
-PORTS = [("iin", "ipin"), ("iout", "opin"), ("ibias", "ipin"), ("phi1", "ipin"), ("phi1b", "ipin"), ("vdd", "iopin"), ("vss", "iopin")]
+PIN_KINDS = {"iin": "ipin", "iout": "opin", "ibias": "ipin", "phi1": "ipin", "phi1b": "ipin", "vdd": "iopin", "vss": "iopin"}
 ROW_PITCH = 120
 COLUMN_PITCH = 320
 ROWS_PER_COLUMN = 6
@@ -28,11 +28,12 @@ def draw(cell, choices):
                  "Sizes come from blocks/sicell/sizing_params.spice.", 0, -400, 0.5)
 
     # Ports in the order of the symbol
-    drawing.pins(PORTS)
+    ports = plan.ports(cell, choices)
+    drawing.pins([(port, PIN_KINDS[port]) for port in ports])
 
     # Parameter include, read when the netlist is written
     value = f"tcleval([read_data_nonewline [file dirname [file dirname [xschem get schname]]]/{PARAMETERS}])"
-    drawing.lines.append(f"C {{code.sym}} {len(PORTS) * 120 + 80} -320 0 0 {{name=sizes only_toplevel=false value=\"{value}\"}}")
+    drawing.lines.append(f"C {{code.sym}} {len(ports) * 120 + 80} -320 0 0 {{name=sizes only_toplevel=false value=\"{value}\"}}")
 
     # Groups in columns, as the primitives draw them, and the columns in bands
     x = y = 0

@@ -23,9 +23,6 @@ B 5 -102.5 -22.5 -97.5 -17.5 {name=ibias dir=in}
 L 7 -100 20 -80 20 {}
 T {phi1} -75 14 0 0 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=phi1 dir=in}
-L 7 -100 60 -80 60 {}
-T {phi1b} -75 54 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=phi1b dir=in}
 L 7 0 -110 0 -90 {}
 T {vdd} 5 -85 0 0 0.2 0.2 {}
 B 5 -2.5 -112.5 2.5 -107.5 {name=vdd dir=inout}

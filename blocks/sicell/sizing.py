@@ -20,6 +20,7 @@ ROOT = HERE.parents[1]
 sys.path[:0] = [str(HERE), str(ROOT)]
 
 import netlist  # noqa: E402
+import plan  # noqa: E402
 from lizprim import spice  # noqa: E402
 from lizprim.files import read_toml  # noqa: E402
 
@@ -204,6 +205,11 @@ def read_figures(text, names):
 
 def simulate(folder, deck, sizes, names=(), timeout_s=TIMEOUT_S):
     folder = Path(folder)
+
+    # The decks drive phi1 alone, so a cell that takes phi1b is refused here and not left to fail on its X lines
+    for cell in plan.CELLS:
+        if "phi1b" in plan.ports(cell, sizes):
+            raise SizingError(f"{folder.name}: {cell} takes phi1b for a PMOS switch half, which no deck of the study drives")
     try:
         spice.prepare(folder)
         (folder / "sicell.spice").write_text(netlist.sicell(sizes))
@@ -226,12 +232,11 @@ Ib1 ib1 0 20u
 Ib2 ib2 0 20u
 Vo1 o1 0 0.6
 Vo2 o2 0 0.6
-X1 in1 o1 ib1 phi1 phi1b vdd1 0 sicell
-X2 in2 o2 ib2 phi1 phi1b vdd2 0 sicell_basic
+X1 in1 o1 ib1 phi1 vdd1 0 sicell
+X2 in2 o2 ib2 phi1 vdd2 0 sicell_basic
 """
 
 OPERATING_POINT = """Vphi phi1 0 {vdd}
-Vphib phi1b 0 0
 Iin1 0 in1 {level}u
 Iin2 0 in2 {level}u
 .control
@@ -339,7 +344,6 @@ def tune_cascode_bias(work, sizes, target_v=DRAIN_TARGET_V, steps=14):
 
 
 DV = """Vphi phi1 0 PULSE({vdd} 0 450n 100p 100p 1u 2u)
-Vphib phi1b 0 PULSE(0 {vdd} 450n 100p 100p 1u 2u)
 Iin1 0 in1 {level}
 Iin2 0 in2 {level}
 .options reltol=1e-6 vntol=1n abstol=1f method=gear
@@ -387,7 +391,6 @@ FFT_NAMES = ["thd_db", "hd2_dbc", "hd3_dbc", "basic_thd_db", "basic_hd2_dbc", "b
 # The clock sources of benches/fft.sp, and what the closed run puts in their place
 CLOCKS = {
     "Vphi phi1 0 PULSE({vdd} 0 450n 100p 100p 549.9n 1u)": "Vphi phi1 0 {vdd}",
-    "Vphib phi1b 0 PULSE(0 {vdd} 450n 100p 100p 549.9n 1u)": "Vphib phi1b 0 0",
 }
 
 
@@ -426,7 +429,6 @@ def held_figures(folder, instant_ns=940, lead=LEAD_PERIODS):
 
 
 WINDOW = """Vphi phi1 0 {vdd}
-Vphib phi1b 0 0
 Iin1 0 in1 {level}u
 Iin2 0 in2 0
 .control
