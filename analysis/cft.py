@@ -70,6 +70,8 @@ lambda_n, lambda_p = sp.symbols("lambda_n lambda_p", real=True)
 inverter_p_on, inverter_n_on, fixed_current = sp.symbols("g_p g_n F", real=True)
 basic_step, basic_slope = sp.symbols("dV_b dV_b1", real=True)
 ratio_n2 = sp.Symbol("r_2", positive=True)
+ratio_p2 = sp.Symbol("r_p2", positive=True)
+reference_error = sp.Symbol("e_R", real=True)
 OFFSET = {device: sp.Symbol(f"t_{device}", real=True) for device in REFERENCES}
 DRAIN = {
     device: sp.symbols(f"c0_{device} c1_{device} c2_{device}", real=True)
@@ -80,7 +82,7 @@ PARAMETERS = [
     I, K_n, K_p, dV_n, slope_n, dV_p, slope_p, lambda_n, lambda_p,
     n, n_p, inverter_p_on, inverter_n_on, fixed_current,
     *(symbol for device in DRAIN for symbol in DRAIN[device]),
-    basic_step, basic_slope, ratio_n2, *OFFSET.values(),
+    basic_step, basic_slope, ratio_n2, ratio_p2, reference_error, *OFFSET.values(),
 ]
 
 
@@ -128,15 +130,15 @@ def nmos_memory(units=1, step=None, offset=0):
     return units * K_n * nmos_overdrive(units, step, offset) ** 2
 
 
-def pmos_overdrive(units=1, step=None, offset=0):
-    """Gate overdrive of a PMOS sampler whose threshold magnitude sits `offset` above MpR's. A positive
-    step lowers its source-gate voltage."""
+def pmos_overdrive(units=1, step=None, offset=0, reference=I):
+    """Gate overdrive of a PMOS sampler whose threshold magnitude sits `offset` above MpR's, where MpR
+    carries `reference`. A positive step lowers its source-gate voltage."""
     step = dV_p if step is None else step
-    return sp.sqrt(I / K_p) - step / units - offset
+    return sp.sqrt(reference / K_p) - step / units - offset
 
 
-def pmos_sampler(units=1, step=None, offset=0):
-    return units * K_p * pmos_overdrive(units, step, offset) ** 2
+def pmos_sampler(units=1, step=None, offset=0, reference=I):
+    return units * K_p * pmos_overdrive(units, step, offset, reference) ** 2
 
 
 def mirror_copy(current, root, factor, offset):
@@ -173,13 +175,18 @@ def basic_output():
 
 def compensated_output():
     """The output node sums Mn2, Mp2 and the two inverters. g_p and g_n switch an inverter
-    off and F adds a fixed current, so that a turned-round inverter can be modelled."""
+    off and F adds a fixed current, so that a turned-round inverter can be modelled.
+
+    MpR carries I (1 + e_R), because its sink copies the bias through another mirror than M0's feed,
+    and the output loses I e_R of it. Mp2's step is r_p2 times half of Mp1's. The samplers' steps
+    are more than twice the memories', so a few per cent of r_p2 moves the offset by a tenth of a uA."""
+    reference = I * (1 + reference_error)
     overdrive_n1 = nmos_overdrive(1, step_n(), OFFSET["mn1"])
-    overdrive_p1 = pmos_overdrive(1, step_p(), OFFSET["mp1"])
+    overdrive_p1 = pmos_overdrive(1, step_p(), OFFSET["mp1"], reference)
     mn1 = K_n * overdrive_n1**2 * drain_factor("mn1", lambda_n)
     mn2 = nmos_memory(n, ratio_n2 * step_n(), OFFSET["mn2"]) * drain_factor("mn2", lambda_n)
     mp1 = K_p * overdrive_p1**2 * drain_factor("mp1", lambda_p)
-    mp2 = pmos_sampler(n_p, step_p(), OFFSET["mp2"]) * drain_factor("mp2", lambda_p)
+    mp2 = pmos_sampler(n_p, ratio_p2 * step_p(), OFFSET["mp2"], reference) * drain_factor("mp2", lambda_p)
 
     # The offset terms of the inverters leave out the input's channel-length modulation,
     # whose square root is no polynomial in s. It moves them by a few parts in 1e4.
@@ -278,7 +285,8 @@ def harmonic_terms(series, highest=3):
 def conductance_harmonics(cell):
     """Second and third harmonic (A) that channel-length modulation adds to a cell's output,
     with a = A/I. With no error voltage every current is a polynomial in x, so these are exact."""
-    quiet = {dV_n: 0, dV_p: 0, slope_n: 0, slope_p: 0, basic_step: 0, basic_slope: 0, ratio_n2: 1,
+    quiet = {dV_n: 0, dV_p: 0, slope_n: 0, slope_p: 0, basic_step: 0, basic_slope: 0, ratio_n2: 1, ratio_p2: 1,
+             reference_error: 0,
              n: 2, n_p: 2, inverter_p_on: 1, inverter_n_on: 1, fixed_current: 0}
     quiet.update({symbol: 0 for symbol in OFFSET.values()})
     current = output(cell).subs(quiet)
@@ -343,8 +351,9 @@ class Corner:
     """One corner's inputs in SI units. Error voltages are signed gate steps (after minus before
     the switch opens), the slopes are per volt of M0's gate voltage change, and each drain entry
     is (c0, c1, c2) in V of copy drain minus reference drain, as c0 + c1 x + c2 x^2. The basic
-    cell's step follows Mn1's unless it is given, ratio_n2 is Mn2's step over half of Mn1's, and
-    the threshold sigmas are those of one half unit."""
+    cell's step follows Mn1's unless it is given, ratio_n2 is Mn2's step over half of Mn1's,
+    ratio_p2 is Mp2's over half of Mp1's, reference_error is MpR's current over M0's at zero input
+    less one, and the threshold sigmas are those of one half unit."""
 
     name: str
     bias: float
@@ -365,6 +374,8 @@ class Corner:
     basic_step_n: float = None
     basic_slope_n: float = None
     ratio_n2: float = 1.0
+    ratio_p2: float = 1.0
+    reference_error: float = 0.0
     sigma_vt_n: float = None
     sigma_vt_p: float = None
 
@@ -410,7 +421,7 @@ def polynomial(corner, cell, steps=True, conductance=True, units_n=2.0, units_p=
         dV_n: corner.step_n if steps else 0.0, slope_n: corner.slope_n if steps else 0.0,
         dV_p: corner.step_p if steps else 0.0, slope_p: corner.slope_p if steps else 0.0,
         basic_step: corner.step_basic if steps else 0.0, basic_slope: corner.slope_basic if steps else 0.0,
-        ratio_n2: corner.ratio_n2,
+        ratio_n2: corner.ratio_n2, ratio_p2: corner.ratio_p2, reference_error: corner.reference_error,
         lambda_n: corner.lambda_n if conductance else 0.0,
         lambda_p: corner.lambda_p if conductance else 0.0,
         n: units_n, n_p: units_p, inverter_p_on: inverter_p, inverter_n_on: inverter_n, fixed_current: fixed,
@@ -701,6 +712,16 @@ def worst(values, greatest=True):
     return name, values[name]
 
 
+def same_sign(predicted, simulated):
+    """Whether a predicted offset has the simulated one's sign. Zero has no sign, so it is refused."""
+    for name, value in (("predicted", predicted), ("simulated", simulated)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"the {name} offset {value!r} is not a number")
+        if value == 0:
+            raise ValueError(f"the {name} offset is exactly zero and has no sign")
+    return (predicted > 0) == (simulated > 0)
+
+
 def fit_step_slope(levels, steps, k_n, bias):
     """Zero-input step and its slope against M0's gate voltage change, fitted to the dv bench's
     steps at several input levels (SI units)."""
@@ -727,12 +748,13 @@ SCALES = {
     "lambda_n": 1.0, "lambda_p": 1.0, "vgs_n_v": 1.0, "vsg_p_v": 1.0,
     "k_n_ua_per_v2": 1e-6, "k_p_ua_per_v2": 1e-6, "gm_id_n": 1.0, "gm_id_p": 1.0,
     "sigma_vt_n_mv": 1e-3, "sigma_vt_p_mv": 1e-3,
-    "basic_dv_n_mv": 1e-3, "basic_dv_n_slope": 1.0, "dv_n2_ratio": 1.0,
+    "basic_dv_n_mv": 1e-3, "basic_dv_n_slope": 1.0, "dv_n2_ratio": 1.0, "dv_p2_ratio": 1.0,
+    "reference_error": 1.0,
 }
 POSITIVE = {"bias_ua", "amplitude_ua", "vdd_v", "load_v", "vgs_n_v", "vsg_p_v",
-            "k_n_ua_per_v2", "k_p_ua_per_v2", "gm_id_n", "gm_id_p", "dv_n2_ratio"}
+            "k_n_ua_per_v2", "k_p_ua_per_v2", "gm_id_n", "gm_id_p", "dv_n2_ratio", "dv_p2_ratio"}
 NOT_NEGATIVE = {"lambda_n", "lambda_p", "sigma_vt_n_mv", "sigma_vt_p_mv"}
-OPTIONAL = {"basic_dv_n_mv", "basic_dv_n_slope", "dv_n2_ratio"}
+OPTIONAL = {"basic_dv_n_mv", "basic_dv_n_slope", "dv_n2_ratio", "dv_p2_ratio", "reference_error"}
 DEVICES = DRAINS["basic"] + DRAINS["compensated"]
 
 
@@ -819,6 +841,7 @@ def read_corner(where, name, table):
         vdd=values["vdd_v"], load=values["load_v"], vgs_n=values["vgs_n_v"], vsg_p=values["vsg_p_v"],
         basic_step_n=values["basic_dv_n_mv"] * 1e-3 if "basic_dv_n_mv" in values else None,
         basic_slope_n=values.get("basic_dv_n_slope"), ratio_n2=values.get("dv_n2_ratio", 1.0),
+        ratio_p2=values.get("dv_p2_ratio", 1.0), reference_error=values.get("reference_error", 0.0),
         sigma_vt_n=values["sigma_vt_n_mv"] * 1e-3, sigma_vt_p=values["sigma_vt_p_mv"] * 1e-3,
     )
 

@@ -34,6 +34,29 @@ op
 let gm_n = ($i_low - i(vo2)) / (v(in2) - $v_low) * 1e6
 echo "gm_n_us = $&gm_n"
 
+* The compensated cell at zero input with its switches closed: M0's and MpR's gm, each copy's current
+* over its reference's less one, and MpR's current over M0's less one, as analysis/cft.py takes them
+let gm_m0 = @n.x1.xmn0.nsg13_lv_nmos[gm] * 1e6
+let gm_mpr = @n.x1.xmpr.nsg13_lv_pmos[gm] * 1e6
+let cell_closed = -i(vo1) * 1e6
+echo "cell_gm_n_us = $&gm_m0"
+echo "cell_gm_p_us = $&gm_mpr"
+echo "cell_closed_ua = $&cell_closed"
+let error_mn1 = abs(@n.x1.xmn1.nsg13_lv_nmos[ids]) / (1 * abs(@n.x1.xmn0.nsg13_lv_nmos[ids])) - 1
+echo "mn1_current_error = $&error_mn1"
+let error_mn2 = abs(@n.x1.xmn2.nsg13_lv_nmos[ids]) / (2 * abs(@n.x1.xmn0.nsg13_lv_nmos[ids])) - 1
+echo "mn2_current_error = $&error_mn2"
+let error_mp1 = abs(@n.x1.xmp1.nsg13_lv_pmos[ids]) / (1 * abs(@n.x1.xmpr.nsg13_lv_pmos[ids])) - 1
+echo "mp1_current_error = $&error_mp1"
+let error_mp2 = abs(@n.x1.xmp2.nsg13_lv_pmos[ids]) / (2 * abs(@n.x1.xmpr.nsg13_lv_pmos[ids])) - 1
+echo "mp2_current_error = $&error_mp2"
+let error_inverter_p = abs(@n.x1.xmpio.nsg13_lv_pmos[ids]) / (1 * abs(@n.x1.xmpi.nsg13_lv_pmos[ids])) - 1
+echo "inverter_p_current_error = $&error_inverter_p"
+let error_inverter_n = abs(@n.x1.xmnio.nsg13_lv_nmos[ids]) / (1 * abs(@n.x1.xmni.nsg13_lv_nmos[ids])) - 1
+echo "inverter_n_current_error = $&error_inverter_n"
+let error_reference = abs(@n.x1.xmpr.nsg13_lv_pmos[ids]) / (1 * abs(@n.x1.xmn0.nsg13_lv_nmos[ids])) - 1
+echo "reference_current_error = $&error_reference"
+
 * input -10uA
 alter iin1 dc = -10u
 alter iin2 dc = -10u
@@ -85,16 +108,24 @@ echo "dv_n_mv = $&dv_n"
 echo "dv_p_mv = $&dv_p"
 echo "basic_error_ua = $&basic_error"
 
-* The compensated cell's memories, whose steps differ a little from the basic cell's because two
-* switches sit on M0's gate there
+* The compensated cell's memories and Mp2, whose steps differ a little from the basic cell's because two
+* switches sit on M0's gate there, and the cell's held output less its tracked one, sink positive
 meas tran vn1_track find v(x1.gmn1) at=440n
 meas tran vn1_hold find v(x1.gmn1) at=650n
 meas tran vn2_track find v(x1.gmn2) at=440n
 meas tran vn2_hold find v(x1.gmn2) at=650n
+meas tran vp2_track find v(x1.gmp2) at=440n
+meas tran vp2_hold find v(x1.gmp2) at=650n
+meas tran io1_track find i(vo1) at=440n
+meas tran io1_hold find i(vo1) at=650n
 let dv_n1 = (vn1_hold - vn1_track) * 1000
 let dv_n2 = (vn2_hold - vn2_track) * 1000
+let dv_p2 = (vp2_hold - vp2_track) * 1000
+let cell_feedthrough = (io1_track - io1_hold) * 1e6
 echo "cell_dv_n1_mv = $&dv_n1"
 echo "cell_dv_n2_mv = $&dv_n2"
+echo "cell_dv_p2_mv = $&dv_p2"
+echo "cell_feedthrough_ua = $&cell_feedthrough"
 
 * input 5uA
 alter iin1 dc = 5u

@@ -743,7 +743,8 @@ Drawing amux4 and si_top turned up four cases. M1 and M3 came from the
 router's own runs and from a test of the top's wiring, M2 from reading the
 first netlist of si_top, and M4 from a netlist that had lost its
 subcircuits. The review of the plan did not look at the mux, and its
-planted fault was checked as planned.
+planted fault was checked as planned. M5, the hand analysis's offset of the
+compensated cell, came up after them and is kept in this table.
 
 .. list-table::
    :header-rows: 1
@@ -798,3 +799,34 @@ planted fault was checked as planned.
        ``make netlists`` fails on a netlist that lacks a subcircuit.
      - Covered by ``make netlists``.
 
+   * - M5
+     - The hand analysis gave the compensated cell's offset the opposite
+       sign to the simulation's (0.234 against -0.109 uA at tt in the
+       sizing study). The sign conventions were right, as the basic cell's
+       agreement shows (R9). The analysis gave Mp2 exactly half of Mp1's
+       step, but the dv bench reads 2.2 % (plan's starting sizes) and 3.8 %
+       (committed sizes) more. The PMOS samplers' steps are near 40 mV, so
+       this moves the output by about -0.15 uA, which left the feedthrough
+       part near zero where the bench holds -0.08 to -0.21 uA. The analysis
+       also took MpR's current to be M0's, where MpR's sink copies the bias
+       through another mirror and carries 0.15 to 0.19 % more.
+     - Degrades a result (wrong figure).
+     - ``analysis/cft.py`` takes Mp2's step ratio (``dv_p2_ratio``) and
+       MpR's current error against M0 (``reference_error``), and
+       ``benches/dv.sp`` prints both with the copies' current errors and
+       the held output less the tracked one. On the starting sizes at tt
+       the analysis gives 0.059 uA against the offset bench's 0.039 uA,
+       and on the committed sizes -0.005 against -0.087 uA. The sign now
+       agrees, but at the committed sizes the offset is the small
+       difference of a 0.17 uA conductance part and a -0.16 uA feedthrough
+       part, so its magnitude is not predicted. The square law puts the
+       PMOS samplers' curvature too high, which accounts for about 0.04 uA
+       of the gap. The sizing study does not measure the two new inputs
+       yet, so the offset column of its hand-analysis table still has the
+       old sign.
+     - Covered by ``tests/test_dv.py``, which holds the analysis's offset
+       at tt to the offset bench's sign and its feedthrough part to the dv
+       bench's within 40 % on the starting sizes, and fails the derivation
+       with Mp2 at exactly half of Mp1's step. ``tests/test_cft.py``
+       checks the comparison on a flipped sign in both orders, on zero and
+       on a missing value, and both new terms by hand.

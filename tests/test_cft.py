@@ -572,3 +572,37 @@ def test_broken_limits_fail(tmp_path, capsys, text, words):
     assert run_main(tmp_path, INPUTS.read_text(), limits) != 0
     assert words in capsys.readouterr().err
 
+
+
+@pytest.mark.parametrize("predicted, simulated, agrees", [
+    (0.063, 0.045, True), (-0.03, -0.074, True), (0.234, -0.109, False), (-0.109, 0.234, False),
+    (1e-9, -1e-9, False), (-1e-9, 1e-9, False),
+], ids=["both-positive", "both-negative", "flipped", "flipped-other-order", "just-past-zero", "just-past-zero-other-order"])
+def test_same_sign(predicted, simulated, agrees):
+    assert cft.same_sign(predicted, simulated) is agrees
+
+
+@pytest.mark.parametrize("predicted, simulated, words", [
+    (0.0, 0.1, "predicted offset is exactly zero"), (0.1, 0.0, "simulated offset is exactly zero"),
+    (math.nan, 0.1, "predicted offset nan is not a number"), (0.1, None, "simulated offset None is not a number"),
+    (0.1, "0.1 uA", "is not a number"),
+], ids=["zero-predicted", "zero-simulated", "nan", "missing", "text"])
+def test_same_sign_refuses_what_has_no_sign(predicted, simulated, words):
+    with pytest.raises(ValueError, match=words):
+        cft.same_sign(predicted, simulated)
+
+
+def test_mp2_ratio_and_reference_error_by_hand(tt):
+    # Without conductance, a ratio r on Mp2's step moves Mp2's current by about 2 gm_p (r - 1) dV_p / 2, which
+    # the output loses, and e_R takes I e_R off the output, since the samplers source I (1 + e_R) net
+    corner = cft.Corner(**dict(tt.__dict__, lambda_n=0.0, lambda_p=0.0))
+    base = cft.predict(corner, "compensated")["dc_error_ua"]
+    ratio = cft.predict(cft.Corner(**dict(corner.__dict__, ratio_p2=1.04)), "compensated")["dc_error_ua"]
+    gm_p = 2 * math.sqrt(corner.k_p * corner.bias)
+    step = corner.step_p / 2
+    change = -(2 * gm_p * (-1.04 * step) + 2 * corner.k_p * (1.04 * step) ** 2) + (2 * gm_p * (-step) + 2 * corner.k_p * step**2)
+    assert ratio - base == pytest.approx(change * 1e6, rel=1e-9)
+    assert (ratio - base) * corner.step_p > 0
+
+    reference = cft.predict(cft.Corner(**dict(corner.__dict__, reference_error=0.002)), "compensated")["dc_error_ua"]
+    assert reference - base == pytest.approx(-0.002 * corner.bias * 1e6, rel=0.02)

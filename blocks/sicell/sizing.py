@@ -902,6 +902,10 @@ def write_report(results, limits, path, jobs):
         "reference with the switches closed. The supply is counted branch by branch from the mirror",
         "ratios, and the settling is ln(200) time constants of M0's gate node, its capacitance over",
         "M0's transconductance. Each pair below is the prediction and then the simulated figure.",
+        "This study does not measure Mp2's gate step or MpR's current against M0's yet, so the analysis",
+        "takes Mp2's step as half of Mp1's and both references as equal. That leaves out about -0.15 uA",
+        "of the offset at tt, and the predicted offsets below therefore have the opposite sign to the",
+        "simulated ones (design review M5).",
         "",
         table(["condition", "THD (dB)", "HD2 below basic (dB)", "offset (uA)", "pattern (uA)", "lead (dB)", "supply (uA)", "settling (ns)"], [
             [name, f"{e['thd_db']:.1f} / {corners[name]['thd_db']:.1f}",

@@ -11,6 +11,8 @@
 # change (mV per mV). dv_n_mv is the compensated cell's Mn1 step. The basic cell takes the
 # same step unless basic_dv_n_mv and basic_dv_n_slope give its own (both or neither), and
 # Mn2 takes exactly half of it unless dv_n2_ratio gives 2 dV_Mn2 / dV_Mn1.
+# Mp2 takes exactly half of dv_p_mv unless dv_p2_ratio gives 2 dV_Mp2 / dV_Mp1, and MpR
+# carries M0's current unless reference_error gives MpR's over M0's less one.
 #
 # drain_mv gives, for each mirror copy, its drain-source voltage minus its reference's
 # as c0 + c1 x + c2 x^2 with x = i/I, in mV. That is the drain voltage difference for an

@@ -76,7 +76,7 @@ The compensated cell `sicell` and the basic cell `sicell_basic` are xschem schem
 
 `make sizing` runs `blocks/sicell/sizing.py`, which chooses every width, length and unit count from the kit's device data in `blocks/sicell/devices.toml`, writes them to `blocks/sicell/sizing.toml`, simulates both cells through the same bench decks at the five corners, the two crossings and over 40 mismatch samples, and writes the results to `doc/sizing.rst` beside the figures that `analysis/cft.py` predicts from the same run. It takes about a quarter of an hour at 7 runs and is not part of CI.
 
-`analysis/cft.py` holds the hand analysis of "New Current Memory Cell with Clock-feedthrough Reduction Scheme" (sections II and III) and its extensions to n units, a signal-dependent step and channel-length modulation. `benches/dv.sp` measures the memory gate steps at switch opening with reltol = 1e-6 and vntol = 1 nV, and pytest holds the analysis's zero-input error of the basic cell to the bench's within 20 %. These tests, and pytest's runs of the pattern, step and start-up benches, use the plan's starting sizes in `tests/cases/sicell_sizes.toml`, so that a new sizing run does not move them. The comparison of the pattern bench's static HD2 with the fft's (`tests/test_static_hd2.py`) and the testbench run (`tests/test_schematics.py`) use the committed sizes.
+`analysis/cft.py` holds the hand analysis of "New Current Memory Cell with Clock-feedthrough Reduction Scheme" (sections II and III) and its extensions to n units, a signal-dependent step and channel-length modulation. `benches/dv.sp` measures the memory gate steps at switch opening with reltol = 1e-6 and vntol = 1 nV, and pytest holds the analysis's zero-input error of the basic cell to the bench's within 20 %, and the compensated cell's to the offset bench's sign, with its feedthrough part within 40 % of the dv bench's held output less its tracked one. These tests, and pytest's runs of the pattern, step and start-up benches, use the plan's starting sizes in `tests/cases/sicell_sizes.toml`, so that a new sizing run does not move them. The comparison of the pattern bench's static HD2 with the fft's (`tests/test_static_hd2.py`) and the testbench run (`tests/test_schematics.py`) use the committed sizes.
 
 ## Mux and test top
 
