@@ -128,7 +128,7 @@ the cell's replacement for that dummy.
      - MPBC, MPNC, MPFC 24/1 in 2 fingers; MNBC, MNRC 42/1 in 2
    * - cascode gates
      - mos
-     - MPCN 3/3, MNCG and MNCP 1.135/3, MPCG 1/3, one finger each
+     - MPCN 3/3, MNCG and MNCP 1.255/3, MPCG 1/3, one finger each
    * - common-gate input
      - mos
      - MPIN 30/0.5 in 2 fingers, bulk on vdd
@@ -146,13 +146,14 @@ the cell's replacement for that dummy.
      - MPRC, MP1C 24/1, MP2C 48/1, one 12 um finger a unit
    * - switches
      - switch
-     - MSMN1N, MSMN2N, MSMP1N, MSMP2N, NMOS 4.5/0.13 on phi1
+     - MSMN1N, MSMN2N, NMOS 6/0.13 on phi1; MSMP1N, MSMP2N, NMOS 3/0.13
+       on phi1
    * - pmos inverter of Mn1
      - centroid
      - MPI, MPIO 12/1.5 (4 units each); cascodes MPIC, MPIOC 48/1 in 4
    * - nmos inverter of Mp1
      - centroid
-     - MNI, MNIO 21/3 (4 units each); cascodes MNIC, MNIOC 84/1 in 4
+     - MNI, MNIO 10.5/3 (2 units each); cascodes MNIC, MNIOC 42/1 in 2
 
 The basic cell has the same bias network, common-gate device, M0 and Mn1 with
 their cascodes and switch, and the fixed source MP1 12/3 with its cascode
@@ -765,6 +766,102 @@ drain sits under its copies'. That gives the misses, which stay in
 fourth, the static HD2 improvement, which falls 1.3 dB short of the 8 dB
 that the specification asks at its own corners. The attempts to mend the
 crossing are recorded in ``doc/design_review.rst``.
+
+Operation at 125 C
+------------------
+
+Heat takes headroom from the NMOS mirrors. The NMOS units run near weak
+inversion (gm/Id about 10 at tt), so M0's gate falls from 0.338 V at 27 C to
+0.300 V at 125 C with 10 uA in it, while the cascode gate vcn stays where it
+is. M0's low-voltage cascode then has almost no drain-source voltage left
+at the -10 uA end of the signal, M0's drain falls under its copies', and the
+copies take a few percent more current than M0 at small signals. Mn2 counts
+twice and Mn1 once, so the compensation leaves that curvature at the output.
+The NMOS inverter, which carries a constant 20 uA, had the same trouble and
+gave most of the offset. Design review W1 gives the runs that separate these
+terms from leakage and from the cascode bias.
+
+The repair draws the NMOS inverter in two half units a side, so that its
+gate sits higher, sets M0's drain 20 mV lower at tt, and widens the memory
+switches to 6 um, which makes the basic cell's feedthrough term larger than
+the compensated cell's remaining copy errors at 125 C. The PMOS samplers'
+switches stay at half that width, because their step adds only a constant
+offset, which at full width left the offset row at 1.32 V (design review
+W2).
+
+The table gives the static HD2 improvement, the pattern error and the
+offset at the 13 points of the attempts in design review W1, on our
+extraction of the repaired cell, from study runs of ``benches/pattern.sp``
+and ``benches/offset.sp`` with their post scripts, without mismatch, on
+2026-12-23. ``make pvt`` runs the full grid of 45 points, and
+``doc/pvt.rst`` gives its worst figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Point
+     - Static HD2 improvement (dB)
+     - Pattern error (uA)
+     - Offset (uA)
+   * - tt, 27 C, 1.2 V
+     - 18.56
+     - 0.085
+     - -0.080
+   * - tt, 125 C, 1.2 V
+     - 9.89
+     - 0.061
+     - -0.045
+   * - ff, 125 C, 1.2 V
+     - 9.10
+     - 0.085
+     - -0.075
+   * - ss, 125 C, 1.2 V
+     - 11.30
+     - 0.049
+     - -0.017
+   * - sf, 125 C, 1.2 V
+     - 10.01
+     - 0.039
+     - -0.044
+   * - fs, 125 C, 1.2 V
+     - 9.85
+     - 0.076
+     - -0.052
+   * - ff, 125 C, 1.08 V
+     - 8.13
+     - 0.434
+     - 0.307
+   * - ss, 125 C, 1.08 V
+     - 8.13
+     - 0.447
+     - 0.365
+   * - fs, 125 C, 1.08 V
+     - 7.66 (missed)
+     - 0.454
+     - 0.328
+   * - ss, -40 C, 1.08 V
+     - 19.62
+     - 0.081
+     - 0.029
+   * - ff, -40 C, 1.32 V
+     - 16.42
+     - 0.336
+     - -0.339
+   * - ff, 27 C, 1.2 V
+     - 16.04
+     - 0.140
+     - -0.136
+   * - fs, 27 C, 1.2 V
+     - 16.57
+     - 0.113
+     - -0.114
+
+One point still misses the static HD2 row, fs at 125 C and 1.08 V, by
+0.34 dB. Design review W1 gives the attempts and why a wider switch does
+not mend it, and ``signoff/pending`` lists it. The figures of the sections
+above, from "Results at the five corners" to "Corner crossings", come from
+the runs they name on the cell before this repair.
 
 Planted faults
 --------------

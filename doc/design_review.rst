@@ -842,3 +842,126 @@ compensated cell, came up after them and is kept in this table.
        with Mp2 at exactly half of Mp1's step. ``tests/test_cft.py``
        checks the comparison on a flipped sign in both orders, on zero and
        on a missing value, and both new terms by hand.
+
+Found at 125 C
+--------------
+
+Runs at 125 C outside the specification's corners showed the compensated
+cell losing its margin to heat. At tt the static HD2 improvement fell from
+17.4 dB at 27 C to 8.15 dB, and the offset grew fivefold. The cause was
+found with study runs of ``benches/pattern.sp`` and ``benches/offset.sp``
+and their post scripts on changed netlists, made by scratch scripts that are
+not committed, on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 36 22
+
+   * - Id
+     - Failing case
+     - Change
+     - Status
+   * - W1
+     - At 125 C M0's gate sits at 0.300 V with 10 uA in it (tt), and the
+       low-voltage cascode of M0 keeps only 16 mV across it. M0's drain then
+       sits 87 mV under its copies', and Mn1 and Mn2 copy M0 with 2.9 %
+       too much current at -10 uA and 0.3 % at +10 uA. Mn2 counts twice and
+       Mn1 once, so the compensation leaves this curvature in the output.
+       The NMOS inverter ran at 10 uA a unit in four half units, its input
+       cascode kept 17 mV, and its output copied 0.54 uA too much, which is
+       most of the offset at 125 C. The same errors appear with the
+       switches closed, so they are conductance errors and not feedthrough.
+       The switches' leakage was ruled out: the memory gates drift by 0.14
+       and 0.15 mV over the hold, about 30 nA at the output. Holding both
+       cascode gates with ideal sources at their own voltages moved the
+       static HD2 improvement by 0.1 dB, which rules out their settling.
+     - The NMOS inverter is drawn in two half units a side, M0's drain
+       target at tt is 0.24 V instead of 0.26 V (cascode bias 1.255/3 um),
+       and the memory switches are 6/0.13 um, with the PMOS samplers'
+       switches at half that width (W2).
+     - Covered by the 125 C points of ``make pvt`` (``doc/pvt.rst``) and
+       the comparisons below.
+   * - W2
+     - A memory switch wide enough for the static HD2 improvement at 125 C
+       and 1.08 V (6 um) also widens the PMOS samplers' switches, whose
+       step only adds a constant offset. With all four switches at 6 um
+       the offset reached -0.47 to -0.55 uA at 1.32 V at every corner but
+       ss and sf at 27 C.
+     - The PMOS samplers' switches get their own size, half the memory
+       switches' width (``sampler_switch_n`` in ``sizing.toml``).
+     - Covered by the 1.32 V points of ``make pvt``.
+
+The copy errors of W1 were checked against the output conductance of the
+drawn devices. A direct run of one 10.5/3 um unit at 0.300 V of gate
+voltage and 125 C gave 10.08 uA at 0.284 V and 10.34 uA at 0.365 V of
+drain voltage. For M0 (one unit, 87 mV) that predicts 0.28 uA against the
+0.29 uA seen in the cell, and for the NMOS inverter (two units, 81 mV)
+0.52 uA against 0.54 uA.
+
+Each attempt below is a set of sizes drawn, extracted with
+``lizprim/pex.py`` and run at each point with no mismatch. The table gives
+the static HD2 improvement at the three points of 125 C and 1.08 V where
+the repair was hardest, and the worst row elsewhere among the 13 points
+checked (tt, ss, ff, sf and fs at 125 C and 1.2 V, ff, ss and fs at 125 C
+and 1.08 V, ss at -40 C and 1.08 V, ff at -40 C and 1.32 V, and tt, ff and
+fs at 27 C and 1.2 V). Rows marked schematic were run on the plain
+netlists of ``blocks/sicell/netlist.py`` only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 22 38
+
+   * - Sizes
+     - ff, ss, fs at 125 C and 1.08 V (dB)
+     - Worst other row
+   * - none (commit c0bec9a)
+     - 6.71, 4.83, 5.99
+     - offset 0.854 uA and pattern 0.999 uA at ff, 125 C, 1.08 V
+   * - NMOS inverter in two half units (schematic)
+     - 9.02, 7.84, 8.41
+     - 8.12 and 8.62 dB were the schematic's figures before at ss and fs
+   * - and both inverters in two half units (schematic)
+     - 2.12, -9.62, -3.90
+     - the PMOS inverter at its knee, as in U2
+   * - NMOS inverter in two, cascode bias 1.3/3 um
+     - 6.58, 5.85, 5.99
+     - 7.98 dB at ff, 125 C, 1.2 V
+   * - and cascode bias 1.45/3 or 1.6/3 um (schematic)
+     - 8.68, 9.26, 8.03 and 8.54, 8.77, 8.07
+     - pattern 0.550 uA at ss, 125 C, 1.08 V with 1.6 um
+   * - and all switches 5.0/0.13 um
+     - 7.22, 6.83, 6.70
+     - none
+   * - and all switches 5.25/0.13 um
+     - 7.31, 7.16, 6.67
+     - offset -0.404 uA at ff, -40 C, 1.32 V
+   * - and all switches 6/0.13 um
+     - 8.34, 8.15, 8.32
+     - offset -0.546 uA at ff, -40 C, 1.32 V (W2)
+   * - the sizing study with the old sigma target, which chose 12.5/3 um
+       NMOS units
+     - 8.25, 6.74, 7.59
+     - offset -0.499 uA at ff, -40 C, 1.32 V
+   * - chosen: NMOS inverter in two, cascode bias 1.255/3 um, memory
+       switches 6/0.13 um, samplers' switches 3/0.13 um
+     - 8.13, 8.13, 7.66
+     - none
+
+The chosen sizes meet every row at the 13 points but one, the static HD2
+improvement at fs, 125 C and 1.08 V (7.66 dB against 8 dB). A wider
+memory switch raises it (8.32 dB at 6 um with the samplers' switches at
+the same width, W2), but the offset at 1.32 V then leaves the row, because
+the switch charge grows with the clock swing. The static HD2 of the
+compensated cell itself hardly moves with the switch (-47.4 to -47.9 dBc
+at that point), so the improvement there is bought only by making the
+basic cell's feedthrough larger. The copy errors of W1 that remain set the
+compensated cell's HD2, and they can only be reduced by more headroom for
+M0's cascode, which means NMOS units at a lower gm/Id. That changes every
+size of the cell and is left for the next sizing study, together with the
+device data on the drawn fingers (``plan:sizing:fingers``).
+
+The NMOS inverter in two half units adds variance to the offset (U3). The
+40 samples of the offset bench on our extraction gave a sigma of 0.430 uA
+with the inverter in two half units and switches of 6 um, against 0.421 uA
+before, and the least static HD2 improvement over the same 40 samples was
+9.92 dB (seed 38) against 9.26 dB (seed 34).

@@ -11,6 +11,7 @@ import plan
 SIZE_KEYS = [
     "unit_n", "unit_p", "bias_p", "bias_n", "cascode_n_unit", "cascode_p_unit", "cascode_n", "cascode_p",
     "cascode_bias_source_p", "cascode_bias_n", "cascode_bias_p", "switch_n", "switch_p",
+    "sampler_switch_n", "sampler_switch_p",
 ]
 COUNT_KEYS = ["units_n0", "units_mn1", "units_mn2", "units_pr", "units_mp1", "units_mp2", "units_inverter_p", "units_inverter_n"]
 SWITCH_KINDS = ("nmos", "pmos", "tgate")

@@ -77,13 +77,14 @@ def cascode(name, drain, gate, source, model, key, count):
     return Device(name, drain, gate, source, rail(model), model, f"{key}_w*{count}", f"{key}_l", f"{count}")
 
 
-def switch(name, a, b, kind, phi, phib):
-    """A sampling switch from the switch primitive without its dummy: nmos on phi, pmos on phib, or both."""
+def switch(name, a, b, kind, phi, phib, size="switch"):
+    """A sampling switch from the switch primitive without its dummy: nmos on phi, pmos on phib, or both,
+    of the sizes size_n and size_p."""
     devices = []
     if kind in ("nmos", "tgate"):
-        devices.append(Device(f"{name}N", a, phi, b, "vss", NMOS, "switch_n_w", "switch_n_l", "1"))
+        devices.append(Device(f"{name}N", a, phi, b, "vss", NMOS, f"{size}_n_w", f"{size}_n_l", "1"))
     if kind in ("pmos", "tgate"):
-        devices.append(Device(f"{name}P", a, phib, b, "vdd", PMOS, "switch_p_w", "switch_p_l", "1"))
+        devices.append(Device(f"{name}P", a, phib, b, "vdd", PMOS, f"{size}_p_w", f"{size}_p_l", "1"))
     return tuple(devices)
 
 
@@ -146,8 +147,8 @@ def sicell(choices):
     cascodes = (cascode("MPRC", "vpr", "vcp", "pr", PMOS, "cascode_p_unit", "units_pr"),
                 cascode("MP1C", "inv_n", "vcp", "dmp1", PMOS, "cascode_p_unit", "units_mp1"),
                 cascode("MP2C", "iout", "vcp", "dmp2", PMOS, "cascode_p_unit", "units_mp2"))
-    switches = switch("MSMP1", "vpr", "gmp1", choices["pmos_switch"], "phi1", "phi1b")
-    switches += switch("MSMP2", "vpr", "gmp2", choices["pmos_switch"], "phi1", "phi1b")
+    switches = switch("MSMP1", "vpr", "gmp1", choices["pmos_switch"], "phi1", "phi1b", "sampler_switch")
+    switches += switch("MSMP2", "vpr", "gmp2", choices["pmos_switch"], "phi1", "phi1b", "sampler_switch")
     groups += [
         Group("pmos sampler array", "centroid", unit_array("MPA", PMOS, "unit_p", samplers)),
         Group("pmos cascodes", "mos", cascodes),

@@ -36,9 +36,10 @@ WINDOW_TOLERANCE_UA = 0.1
 BIAS_UA = 20.0
 AMPLITUDE_UA = 10.0
 
-# Offset sigma is sized for 0.36 uA, because a sigma read from 40 samples scatters by 11 % (R2).
-# 200 samples of the chosen 10.5/3 um unit gave 0.375 uA in a study run with the switches closed.
-SIGMA_TARGET_UA = 0.36
+# The predicted offset sigma reads 12 to 19 % under the simulated one (0.360 against 0.429 uA on
+# the schematic, 0.384 against 0.430 uA on our extraction, design review W1), and a sigma read from
+# 40 samples scatters by 11 % (R2). So we size for 0.39 uA, about 0.45 uA simulated.
+SIGMA_TARGET_UA = 0.39
 # The bias devices are four units in area at the units' current density. They reach the output
 # with unit weight, and at one unit's area they gave 0.24 uA of the 0.48 uA in 40 samples.
 BIAS_AREA = 4
@@ -48,12 +49,19 @@ WIDTH_STEP_UM = 0.5
 # Cascodes are four memories wide at 1 um (T4)
 CASCODE_WIDTH_RATIO = 4
 CASCODE_LENGTH_UM = 1.0
-# M0's drain, set by the cascode bias at tt
-DRAIN_TARGET_V = 0.26
+# M0's drain, set by the cascode bias at tt. At 0.26 V M0's cascode kept 16 mV at 10 uA and
+# 125 C, and M0's copies gained 0.29 uA there (design review W1)
+DRAIN_TARGET_V = 0.24
 # The smallest constant step that kept all 40 samples at 8 dB was 11.5 mV on 8/3 um units (S1)
 LEAST_STEP_MV = 12.5
-SWITCH_WIDTHS_UM = [2.8, 3.5, 4.5, 5.5, 7.0, 9.0]
+# Narrower memory switches than 6 um left the static HD2 improvement under 8 dB at 125 C and
+# 1.08 V on our extraction, because the basic cell's feedthrough term falls with heat while the
+# compensated cell's copy errors grow (design review W1)
+SWITCH_WIDTHS_UM = [6.0, 7.0, 9.0]
 SWITCH_LENGTH_UM = 0.13
+# The PMOS samplers hold a constant current, so their switches set only a constant offset. At the
+# memory switches' width the offset reached -0.55 uA at 1.32 V and -40 C, so they are half as wide.
+SAMPLER_SWITCH_RATIO = 0.5
 MEMORY_SWITCH = "nmos"
 MEMORY_SWITCH_RULE = "a transmission gate's PMOS half stays off at M0's gate voltage and only lowers the step"
 # The common-gate input device holds iin near the load, its gate on vss and its bulk on vdd (S2, T2)
@@ -61,9 +69,9 @@ COMMON_GATE_UM = (30.0, 0.5)
 # The PMOS inverter carries I + i, up to 30 uA at +10 uA. In two half units it sits at its knee
 # there and pulls Mn1's cascode down at ff, 125 C and 1.08 V, so it is drawn in four.
 INVERTER_P_UNITS = 4
-# The NMOS inverter carries Mp1's constant current, so its size costs no distortion, and four half
-# units take a sixth off the NMOS offset variance
-INVERTER_N_UNITS = 4
+# The NMOS inverter carries Mp1's constant 20 uA. In four half units it ran at 10 uA a unit, its
+# input cascode kept 17 mV at 125 C, and its output copied 0.54 uA too much (design review W1)
+INVERTER_N_UNITS = 2
 # Least mean supply of a run whose bias has started. The compensated cell draws about 190 uA and
 # the basic cell about 90 uA, and a cell whose bias loop stayed off drew about 55 uA.
 ALIVE_UA = {"idd_mean_ua": 150.0, "basic_idd_mean_ua": 70.0}
@@ -161,6 +169,13 @@ def worst(values, greatest=True):
     return next((corner, value) for corner, value in values.items() if value == best)
 
 
+def switch_sizes(width):
+    """The memory switches and the PMOS samplers' switches of a memory switch width."""
+    sampler = round(width * SAMPLER_SWITCH_RATIO / 0.005) * 0.005
+    return {"switch_n": (width, SWITCH_LENGTH_UM), "switch_p": (width, SWITCH_LENGTH_UM),
+            "sampler_switch_n": (sampler, SWITCH_LENGTH_UM), "sampler_switch_p": (sampler, SWITCH_LENGTH_UM)}
+
+
 def sizes_from(unit_width, switch_width, cascode_bias_n=(1.2, 3.0)):
     half_n = (unit_width / 2, NMOS_LENGTH_UM)
     half_p = (PMOS_UNIT_UM[0] / 2, PMOS_UNIT_UM[1])
@@ -175,7 +190,7 @@ def sizes_from(unit_width, switch_width, cascode_bias_n=(1.2, 3.0)):
         "cascode_n": (2 * cascode_n[0], CASCODE_LENGTH_UM), "cascode_p": (2 * cascode_p[0], CASCODE_LENGTH_UM),
         "cascode_bias_source_p": (bias_sizes(unit_width)[1][0] / 4, bias_sizes(unit_width)[1][1]),
         "cascode_bias_n": cascode_bias_n, "cascode_bias_p": (1.0, 3.0),
-        "switch_n": (switch_width, SWITCH_LENGTH_UM), "switch_p": (switch_width, SWITCH_LENGTH_UM),
+        **switch_sizes(switch_width),
         "pmos_switch": "nmos", "memory_switch": MEMORY_SWITCH, "input_stage": "common_gate",
         "common_gate": COMMON_GATE_UM, "common_gate_bulk": "vdd",
     }
@@ -379,7 +394,7 @@ def choose_switch(work, sizes, pool):
     """The narrowest switch whose NMOS gate step is at least LEAST_STEP_MV at every input level and corner."""
     points = [(corner, level) for corner in CORNERS for level in (-AMPLITUDE_UA, AMPLITUDE_UA)]
     for width in SWITCH_WIDTHS_UM:
-        trial = dict(sizes, switch_n=(width, SWITCH_LENGTH_UM), switch_p=(width, SWITCH_LENGTH_UM))
+        trial = dict(sizes, **switch_sizes(width))
         found = pool.map(lambda point: steps(Path(work) / f"switch_{width}_{point[0]}_{point[1]:g}", trial, *point)["dv_n_mv"], points)
         smallest = min(abs(step) for step in found)
         if smallest >= LEAST_STEP_MV:
@@ -700,11 +715,12 @@ def primitive_area(sizes, cell):
             raise SizingError(f"{kind} group {counts} has an odd half-unit count, which the centroid cannot place")
         return Centroid(type=kind, w=size[0] / 2, l=size[1], counts=":".join(str(count) for count in counts))
 
-    def switches(count):
-        kinds = {"nmos": ["nmos"], "tgate": ["nmos", "pmos"]}
+    def switches(count, choice="memory_switch", size="switch"):
+        kinds = {"nmos": ["nmos"], "pmos": ["pmos"], "tgate": ["nmos", "pmos"]}
         found = []
-        for kind in kinds[sizes["memory_switch"]]:
-            found += [Switch(type=kind, w=sizes["switch_n" if kind == "nmos" else "switch_p"][0], l=sizes["switch_n"][1])] * count
+        for kind in kinds[sizes[choice]]:
+            w, l = sizes[f"{size}_n" if kind == "nmos" else f"{size}_p"]
+            found += [Switch(type=kind, w=w, l=l)] * count
         return found
 
     def mos(kind, key, units=1):
@@ -733,7 +749,7 @@ def primitive_area(sizes, cell):
                   Mirror(type="nmos", w=sizes["unit_n"][0], l=sizes["unit_n"][1], ratio=f"{sizes['units_inverter_n'] // 2}:{sizes['units_inverter_n'] // 2}")]
         parts += [mos("pmos", "cascode_p_unit", sizes["units_inverter_p"])] * 2
         parts += [mos("nmos", "cascode_n_unit", sizes["units_inverter_n"])] * 2
-        parts += switches(4)
+        parts += switches(2) + switches(2, "pmos_switch", "sampler_switch")
     return sum(drawn_area_um2(part) for part in parts)
 
 
@@ -804,7 +820,7 @@ def write_report(results, limits, path, jobs):
             ["cascodes", f"{CASCODE_WIDTH_RATIO}x the memory width, L = {CASCODE_LENGTH_UM:g} um", "T4"],
             ["NMOS cascode bias", f"{sizes['cascode_bias_n'][0]:g}/{sizes['cascode_bias_n'][1]:g} um", f"M0's drain at {DRAIN_TARGET_V} V at tt"],
             ["sampling switches", f"{sizes['switch_n'][0]:g}/{SWITCH_LENGTH_UM:g} um", f"NMOS gate step at least {LEAST_STEP_MV} mV at every corner and input level (S1), least {least_step:.2f} mV"],
-            ["PMOS sampler switch", sizes["pmos_switch"], "an NMOS switch on phi1 has the overdrive that a PMOS switch lacks on MpR's gate (R10)"],
+            ["PMOS sampler switch", f"{sizes['pmos_switch']} {sizes['sampler_switch_n'][0]:g}/{SWITCH_LENGTH_UM:g} um", "an NMOS switch on phi1 has the overdrive that a PMOS switch lacks on MpR's gate (R10), at half the memory switches' width, which sets only a constant offset (W1)"],
             ["NMOS memory switch", sizes["memory_switch"], MEMORY_SWITCH_RULE],
             ["PMOS inverter", f"{sizes['units_inverter_p']} half units a side", "off its knee at +10 uA, which holds Mn1's cascode up at ff, 125 C and 1.08 V"],
             ["input stage", input_text(sizes), "holds iin near the 0.6 V load, where a driving cell's output is flat (S2, T2)"],
