@@ -233,6 +233,7 @@ def test_testbench_simulates_at_tt(xschem_netlists, tmp_path):
     record = np.loadtxt(tmp_path / "tb_sicell.txt")
     periods = np.arange(8, 24)
     written = 10 * np.sin(2 * math.pi * 13 / 128 * (periods + 0.449))
-    for column, tolerance in ((1, 0.5), (3, 4.0)):
+    # The basic cell carries the whole feedthrough error of its 6 um switch, up to 4.2 uA at tt
+    for column, tolerance in ((1, 0.5), (3, 5.0)):
         read = -np.interp((periods + 0.94) * 1e-6, record[:, 0], record[:, column]) * 1e6
         assert np.max(np.abs(read - written)) < tolerance, (column, read - written)

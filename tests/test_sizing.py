@@ -20,9 +20,10 @@ def test_unit_sigma_scales_with_the_root_of_area():
 
 
 def test_predicted_sigma_by_hand():
-    # Five unit terms of 1 % and five of 0.5 % with four-half-unit inverters, one NMOS bias pair of
-    # 0.4 % and two PMOS bias pairs of 0.2 %, each pair twice a device's variance, on 20 uA
-    signal = 5 * 1e-4 + 5 * 0.25e-4
+    # Six NMOS unit terms of 1 % with the NMOS inverter in two half units, five PMOS terms of 0.5 %
+    # with the PMOS inverter in four, one NMOS bias pair of 0.4 % and two PMOS bias pairs of 0.2 %,
+    # each pair twice a device's variance, on 20 uA
+    signal = 6 * 1e-4 + 5 * 0.25e-4
     bias = 2 * 0.004 ** 2 + 4 * 0.002 ** 2
     assert sizing.predicted_sigma_ua(0.01, 0.005, 0.004, 0.002) == pytest.approx(20 * (signal + bias) ** 0.5)
 

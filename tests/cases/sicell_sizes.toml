@@ -22,6 +22,8 @@ cascode_bias_n = [1.205, 3.0]
 cascode_bias_p = [1.0, 3.0]
 switch_n = [2.8, 0.13]
 switch_p = [2.8, 0.13]
+sampler_switch_n = [2.8, 0.13]
+sampler_switch_p = [2.8, 0.13]
 pmos_switch = "nmos"
 memory_switch = "nmos"
 input_stage = "diode"
