@@ -11,7 +11,7 @@ XSCHEM := $(XSCHEM_BATCH) -n -s
 XSCHEM_TOP := HOME=$(abspath $(BUILD))/xschem/home xschem --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -q -x \
 	--tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/blocks; set top_is_subckt 1' -n -s
 
-.PHONY: all sweep netlists layouts pex views update-views mux models model-check datasheet pictures pytest check-rings check-cell-rings lvs-klayout signoff memory sweep-random sizing fft512 fft-mc mc500 crossings test lock clean
+.PHONY: all sweep netlists layouts pex views update-views mux models model-check datasheet pictures pytest check-rings check-cell-rings lvs-klayout signoff memory sweep-random sizing fft512 fft-mc mc500 crossings noise-check test lock clean
 
 all: sweep
 
@@ -99,7 +99,7 @@ signoff: sweep
 	signoff run signoff/primitives.toml
 
 # One thread per ngspice run, because the kit's compiled models otherwise take every core each
-memory mux fft512 fft-mc mc500 crossings: export OMP_NUM_THREADS = 1
+memory mux fft512 fft-mc mc500 crossings noise-check: export OMP_NUM_THREADS = 1
 
 # The offset samples' mean and worst sample with its seed, which signoff's values.csv leaves out
 summary = mkdir -p $(BUILD)/signoff/$(1)/samples && \
@@ -171,6 +171,11 @@ crossings: pex
 	echo "$$source" > $(BUILD)/signoff/crossing-ss-cold/source.txt; \
 	echo "$$source" > $(BUILD)/signoff/crossing-ff-hot/source.txt; \
 	exit $$status
+
+# Outside CI. The noise bench's sources on the tracking cell of our extraction, 495 samples against
+# the .noise integral of the same deck, which CI's short record scatters too much to show.
+noise-check: pex
+	$(PYTHON) benches/noise.py check --folder $(BUILD)/noise-check --header tests/cases/noise_header_tt.spice --netlist $(BUILD)/pex/sicell.spice
 
 # Copies the locked specification into the repository; never called from CI
 lock:

@@ -32,6 +32,19 @@ POINTS_PER_DECADE = 10
 # sources stay white, so the bound only catches a density of the wrong shape or scale.
 MISFIT = 0.5
 
+# CI's record is short and its figure scatters by a fifth from run to run, which the printed-only
+# row allows. 12 held samples take about 4 min on one core.
+HELD_SAMPLES = 12
+
+# The whole-cell comparison of make noise-check reads the tracking cell every 20 ns, far apart
+# against the 4 ns filter, from 100 ns on. BOUND, the fourth root of 2, lies halfway between
+# agreement and a factor of 2 in power on a log scale.
+CHECK_STOP_NS = 10000.0
+CHECK_FIRST_NS = 100.0
+CHECK_SPACING_NS = 20.0
+LEAST_CHECK_SAMPLES = 50
+BOUND = 2 ** 0.25
+
 # On the sources' step the noise-free cell's held outputs spread by 0.9 nA, because the steps fall
 # on the clock alike only every third period. A spread under 5 nA means that no source reached the output.
 LEAST_SPREAD_NA = 5.0
@@ -358,6 +371,53 @@ def run(arguments):
     return figures
 
 
+# Whole-cell comparison
+
+def noise_total(path):
+    """onoise_total of a .noise run's log, in the output's unit."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}") from None
+    found = re.findall(rf"^onoise_total = ({NUMBER})$", text, re.M | re.I)
+    if len(found) != 1:
+        raise RecordError(f"{path} prints onoise_total {len(found)} times, not once")
+    value = float(found[0])
+    if not (math.isfinite(value) and value > 0):
+        raise RecordError(f"{path} gives onoise_total = {found[0]}, which is no positive number")
+    return value
+
+
+def compare(sampled, integrated):
+    """The ratio of the sampled rms to the .noise integral, refused outside BOUND either way."""
+    ratio = sampled / integrated
+    if not 1 / BOUND < ratio < BOUND:
+        raise RecordError(f"the sampled rms of {sampled:.4g} nA is {ratio:.4f} times the .noise integral of {integrated:.4g} nA, "
+                          f"outside {1 / BOUND:.4f} to {BOUND:.4f}")
+    return ratio
+
+
+def check(arguments):
+    """The tracking cell's sampled rms against the .noise integral of the same deck."""
+    folder = Path(arguments.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    prepare(folder, arguments.header, arguments.netlist, clocked=False)
+    sources = size_sources(folder, arguments.header, arguments.netlist, arguments.step_ns * 1e-9, arguments.timeout)
+    stop = arguments.stop_ns * 1e-9
+    run_deck(folder, "check_tran", sources, f"tran 1n {stop:g} 0 1n\nwrdata check.txt v(read)", arguments.timeout)
+    record = read_record(folder / "check.txt")
+    instants = np.arange(CHECK_FIRST_NS, arguments.stop_ns, CHECK_SPACING_NS) * 1e-9
+    sampled = float(np.std(np.interp(instants, record[:, 0], record[:, 1]), ddof=1)) * 1e3
+
+    # The integral starts at the record's own lowest frequency, since its mean is removed.
+    low = 1 / (stop - CHECK_FIRST_NS * 1e-9)
+    run_deck(folder, "check_noise", "", f"noise v(read) Iin dec 20 {low:.6g} 10G\nprint onoise_total", arguments.timeout)
+    integrated = noise_total(folder / "check_noise.log") * 1e3
+    ratio = compare(sampled, integrated)
+    return {"sampled_rms_na": sampled, "noise_integral_na": integrated, "ratio": ratio, "samples": float(len(instants))}
+
+
 def parse(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -370,23 +430,36 @@ def parse(argv):
     read = commands.add_parser("held", help="print the figures of a record of v(read)")
     read.add_argument("record", help="wrdata file of v(read)")
     for command in (simulate, read):
-        held_options(command, samples=64, instant_ns=940.0, lead_periods=1, spectrum=False)
+        held_options(command, samples=HELD_SAMPLES, instant_ns=940.0, lead_periods=1, spectrum=False)
         command.add_argument("--column", type=int, default=2, help="1-based value column of v(read)")
+    compared = commands.add_parser("check", help="compare the tracking cell's sampled rms with its .noise integral")
+    compared.add_argument("--folder", required=True, help="run folder")
+    compared.add_argument("--header", required=True, help="models and corner")
+    compared.add_argument("--netlist", required=True, help="the cell")
+    compared.add_argument("--step-ns", type=float, default=LONGEST_STEP_NS, help="NT of the noise sources")
+    compared.add_argument("--stop-ns", type=float, default=CHECK_STOP_NS, help="length of the transient")
+    compared.add_argument("--timeout", type=float, default=3600, help="longest ngspice run, in s")
     arguments = parser.parse_args(argv)
 
-    check_held(parser, arguments)
+    if arguments.command == "check":
+        count = len(np.arange(CHECK_FIRST_NS, arguments.stop_ns, CHECK_SPACING_NS))
+        if count < LEAST_CHECK_SAMPLES:
+            parser.error(f"--stop-ns {arguments.stop_ns:g} gives {count} samples, fewer than {LEAST_CHECK_SAMPLES}")
+    else:
+        check_held(parser, arguments)
     if arguments.command == "run":
         for option in ("folder", "header", "netlist"):
             if not getattr(arguments, option):
                 parser.error(f"--{option} is not given and its signoff variable is not set")
-        if not 0 < arguments.step_ns <= LONGEST_STEP_NS:
-            parser.error(f"--step-ns must lie above 0 and at most {LONGEST_STEP_NS:g} ns")
+    if arguments.command != "held" and not 0 < arguments.step_ns <= LONGEST_STEP_NS:
+        parser.error(f"--step-ns must lie above 0 and at most {LONGEST_STEP_NS:g} ns")
     return arguments
 
 
 def main(argv=None):
     arguments = parse(argv)
-    return print_figures("noise", run if arguments.command == "run" else held_figures, arguments)
+    measure = {"run": run, "held": held_figures, "check": check}[arguments.command]
+    return print_figures("noise", measure, arguments)
 
 
 if __name__ == "__main__":

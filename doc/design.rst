@@ -406,7 +406,7 @@ the ``run_bench`` fixture on netlists written by ``blocks/sicell/netlist.py``.
      - the fft's figures from 512 samples of 13 cycles, outside CI
    * - noise
      - ``noise.sp``, ``noise.py``
-     - the rms of 64 held outputs at zero input with a noise source on
+     - the rms of 12 held outputs at zero input with a noise source on
        every device, at tt only (below)
 
 Results at the five corners
@@ -823,9 +823,12 @@ terminals held at that point. Each drain-current density is fitted as white
 plus 1/f, the kit's flicker exponent being 1, and becomes a trnoise current
 source from drain to source with a step of 0.3 ns. A switch's source is
 multiplied by its clock, since an open switch carries no noise current. A
-dummy with its drain and source on one net gets none. The transient runs 65
-periods, and the figure is the standard deviation of the 64 held outputs at
-940 ns after the first.
+dummy with its drain and source on one net gets none. The transient runs 13
+periods, and the figure is the standard deviation of the 12 held outputs at
+940 ns after the first. This short record keeps the bench near 4 min on one
+core in CI. The standard deviation of 12 samples scatters by 21 % (one
+sigma) on its own, so the figure only shows that the sources reach the
+output at about the right level, and the row stays printed only.
 
 An ideal ammeter on the output would see the output devices' noise up to the
 sources' own Nyquist frequency of 1.7 GHz, and the figure would follow the
@@ -837,7 +840,7 @@ H2). The filter is made of controlled sources, which carry no noise.
    :header-rows: 1
    :widths: 28 36 18 18
 
-   * - Netlist
+   * - Netlist (64 held outputs)
      - Figure of each run (nA)
      - Mean (nA)
      - Run time
@@ -850,8 +853,9 @@ H2). The filter is made of controlled sources, which carry no noise.
      - 74.7
      - 7.5 to 8.7 min
 
-The first three runs on our extraction are ``signoff sim`` runs of the bench
-at tt, the fourth is the sign-off inside the CI run of commit 91792d4, and
+These runs used the earlier record of 65 periods and 64 held outputs. The
+first three runs on our extraction are ``signoff sim`` runs of the bench at
+tt, the fourth is the sign-off inside the CI run of commit 91792d4, and
 the last four are ``signoff sim signoff/si_memory.toml noise --corner tt
 --samples 0`` again, four at once. trnoise takes no seed, neither from
 ``.option seed`` nor from ``setseed`` or ``rndseed``, so each run draws new
@@ -860,10 +864,30 @@ printed only (design review H3). The CI run's 94.7 nA holds one held output
 of -367 nA, 320 nA from its mean or 4.6 times the other runs' typical
 spread, and reads 86.2 nA without it (H6).
 
-The sources were checked against ``.noise`` at one point. With phi1 held
-high the cell tracks, and the filtered output sampled every 20 ns gives
-independent samples, whose rms must equal the ``.noise`` integral of the
-same deck from the record's lowest frequency to 10 GHz.
+The method is held to ``.noise`` in two ways, since a short record cannot
+tell a factor of 2 in power from its own scatter, and trnoise draws new
+noise in every run.
+
+``tests/test_noise.py`` checks one device. It takes the source that the bench
+writes for M0 of the schematic at tt and drives the white part of it into a
+noiseless load. The drawn density between 5 and 30 MHz must lie within the
+square root of 2 of M0's own ``.noise`` density in the same band, halfway
+between agreement and a factor of 2 on a log scale. The white part is drawn
+with trrandom at the same amplitude and step, because trrandom repeats under
+``.option seed`` where trnoise does not, so the case gives the same ratio in
+every run. The test also scales the source so that its density lands just
+past the bound and just inside it on each side, and only the two cases inside
+may pass. The trnoise amplitudes themselves are held to the densities that
+they stand for with a source into a noiseless load, whose periodogram must
+give the white density within 5 % and the 1/f density within 15 %.
+
+``make noise-check`` checks the whole cell outside CI. With phi1 held high
+the cell tracks, and the filtered output sampled every 20 ns gives
+independent samples. The rms of the 495 samples from 100 ns to 10 us must lie
+within the fourth root of 2 of the ``.noise`` integral of the same deck from
+the record's lowest frequency to 10 GHz, which is 5.4 sigma of the rms of
+495 samples from agreement and from a factor of 2 in power. The target runs
+on our extraction at tt (``benches/noise.py check``).
 
 .. list-table::
    :header-rows: 1
@@ -873,7 +897,7 @@ same deck from the record's lowest frequency to 10 GHz.
      - Sampled rms (nA)
      - ``.noise`` integral (nA)
      - Ratio
-   * - schematic, 495 samples (pytest)
+   * - schematic, 495 samples
      - 52.42
      - 51.37
      - 1.020
@@ -890,14 +914,10 @@ same deck from the record's lowest frequency to 10 GHz.
      - 50.80
      - 0.972
 
-``tests/test_noise.py`` holds the ratio within the fourth root of 2 either
-way, halfway between agreement and a factor of 2 in power, which is 5.4
-sigma of the rms of 495 samples from each. It also holds the trnoise
-amplitudes to the density that they stand for, with a source into a
-noiseless load whose periodogram must give the white density within 5 % and
-the 1/f density within 15 %. At a step of 0.15 ns the ratio was 0.950,
-within the 4.5 % spread of its 246 samples, so the filtered figure does not
-follow the step.
+These four runs are those of the earlier pytest case and its longer forms,
+made before the comparison moved to ``make noise-check``. At a step of
+0.15 ns the ratio was 0.950, within the 4.5 % spread of its 246 samples, so
+the filtered figure does not follow the step.
 
 Hand-over views
 ---------------

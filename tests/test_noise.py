@@ -25,17 +25,18 @@ FREQUENCY = np.logspace(2, 8, 61)
 
 PERIOD = 1e-6
 LEAD = 1
-SAMPLES = 64
+SAMPLES = noise.HELD_SAMPLES
 # Held outputs in nA about a mean of -80 nA, whose spread is exactly SPREAD_NA
 SPREAD_NA = 40.0
 MEAN_NA = -80.0
 
-# The one-point comparison reads the static cell every 20 ns, far apart against the 4 ns filter,
-# from 100 ns to 10 us. Its rms must lie within a factor of BOUND of the .noise integral (see the test).
-STATIC_STOP = 10e-6
-STATIC_FIRST = 100e-9
-STATIC_SPACING = 20e-9
-BOUND = 2 ** 0.25
+# One device's source against its .noise density, where the density is white. The bound lies
+# halfway between agreement and a factor of 2 in power on a log scale.
+DEVICE = "xmn0"
+DEVICE_BAND = (5e6, 30e6)
+DEVICE_BOUND = 2 ** 0.5
+DEVICE_RECORD = 20e-6
+SEED = 5
 
 
 def script(*arguments):
@@ -260,8 +261,8 @@ def test_spread_either_side_of_the_least(tmp_path, spread, passes):
 
 
 @pytest.mark.parametrize("samples, says", [
-    (SAMPLES - 1, "holds 63 samples after 1 lead-in periods, too short for 64"),
-    (SAMPLES + 1, "holds 65 samples after 1 lead-in periods, not 64"),
+    (SAMPLES - 1, f"holds {SAMPLES - 1} samples after 1 lead-in periods, too short for {SAMPLES}"),
+    (SAMPLES + 1, f"holds {SAMPLES + 1} samples after 1 lead-in periods, not {SAMPLES}"),
 ])
 def test_record_of_the_wrong_length_fails(tmp_path, samples, says):
     refused("held", write_record(tmp_path / "record.txt", held(samples=samples)), says=says)
@@ -317,27 +318,124 @@ def test_sources_gate_the_switches_and_leave_out_devices_on_one_net():
     assert not [line for line in lines if "xmnadl" in line]
 
 
-# One point: the static cell's sampled rms against the .noise of the same deck
+# One device: its source against its .noise density
 
-def test_static_rms_agrees_with_the_noise_integral(tmp_path):
-    """With phi1 held high, samples 20 ns apart are independent (the 4 ns filter and the cell's loop
-    decorrelate them), so the rms of N of them spreads by 1 / sqrt(2 N), 3.2 % for 495. BOUND, the
-    fourth root of 2, lies halfway between agreement and a factor of 2 in power on a log scale,
-    5.4 sigma from each. trnoise takes no seed, so this is the margin that keeps the case steady."""
+def agrees(ratio):
+    return 1 / DEVICE_BOUND < ratio < DEVICE_BOUND
+
+
+@pytest.fixture(scope="module")
+def device_source(tmp_path_factory):
+    """The product's source line for one device, and the device's own .noise density in the band."""
     assert SCHEMATIC.is_file(), f"{SCHEMATIC} is missing: make netlists"
-    noise.prepare(tmp_path, HEADER, SCHEMATIC, clocked=False)
-    sources = noise.size_sources(tmp_path, HEADER, SCHEMATIC, STEP, 600)
-    noise.run_deck(tmp_path, "static_tran", sources, f"tran 1n {STATIC_STOP:g} 0 1n\nwrdata static.txt v(read)", 600)
-    record = np.loadtxt(tmp_path / "static.txt")
-    instants = np.arange(STATIC_FIRST, STATIC_STOP, STATIC_SPACING)
-    sampled = np.std(np.interp(instants, record[:, 0], record[:, 1]), ddof=1) * 1e3
+    folder = tmp_path_factory.mktemp("device")
+    noise.prepare(folder, HEADER, SCHEMATIC)
+    cell = noise.subcircuit(SCHEMATIC.read_text())
+    name, connections = noise.instance(noise.DECK.read_text(), cell)
+    voltages = noise.operating_point(folder, 120)
+    frequency, spectra = noise.device_spectra(folder, cell, name, connections, voltages, HEADER, 120)
+    fit = noise.fit_density(frequency, spectra[DEVICE], DEVICE)
+    line = noise.source_lines(cell, name, connections, {DEVICE: fit}, STEP).strip()
+    found = re.fullmatch(rf"Inoise_{DEVICE} \S+ \S+ DC 0 TRNOISE\(({noise.NUMBER}) ({noise.NUMBER}) 1 ({noise.NUMBER})\)", line)
+    assert found, line
+    band = (frequency >= DEVICE_BAND[0]) & (frequency <= DEVICE_BAND[1])
+    return folder, float(found[1]), float(found[2]), float(np.mean(spectra[DEVICE][band]))
 
-    # The integral starts at the record's own lowest frequency, since its mean is removed.
-    low = 1 / (STATIC_STOP - STATIC_FIRST)
-    noise.run_deck(tmp_path, "static_noise", "", f"noise v(read) Iin dec 20 {low:.6g} 10G\nprint onoise_total", 120)
-    found = re.findall(rf"^onoise_total = ({noise.NUMBER})$", (tmp_path / "static_noise.log").read_text(), re.M)
-    assert len(found) == 1, "the .noise run printed no onoise_total"
-    integrated = float(found[0]) * 1e3
 
-    print(f"sampled rms {sampled:.2f} nA from {len(instants)} samples, .noise integral {integrated:.2f} nA")
-    assert 1 / BOUND < sampled / integrated < BOUND, (sampled, integrated)
+def source_density(folder, amplitude, step, name):
+    """Mean density in the band of a white source of that amplitude and step into a noiseless load.
+    trrandom repeats under .option seed where trnoise does not, so its white part is drawn with
+    trrandom, which holds each value for its step. The samples are read in the middle of each step."""
+    deck = "\n".join([
+        "One device's white source into a noiseless load",
+        f".option seed={SEED}",
+        f"Isource 0 out DC 0 TRRANDOM(2 {step:.6g} 0 {amplitude:.6g} 0)",
+        "Gload out 0 out 0 1",
+        ".control",
+        "option numdgt=15",
+        f"tran 1n {DEVICE_RECORD:g} 0 {step:.6g}",
+        f"wrdata {name}.txt v(out)",
+        ".endc",
+        ".end",
+    ])
+    (folder / f"{name}.sp").write_text(deck + "\n")
+    noise.run_ngspice(folder, f"{name}.sp", 120)
+    record = np.loadtxt(folder / f"{name}.txt")
+    instants = (np.arange(int(record[-1, 0] / step) - 1) + 0.5) * step
+    frequency, density = one_sided(np.interp(instants, record[:, 0], record[:, 1]))
+    band = (frequency >= DEVICE_BAND[0]) & (frequency <= DEVICE_BAND[1])
+    return float(np.mean(density[band]))
+
+
+def test_device_source_gives_its_noise_density(device_source):
+    folder, white, step, expected = device_source
+    assert step == pytest.approx(STEP, rel=1e-6)
+    ratio = source_density(folder, white, step, "nominal") / expected
+    print(f"{DEVICE}: source {ratio:.4f} times its .noise density of {expected:.4e} A^2/Hz")
+    assert agrees(ratio), ratio
+
+
+@pytest.mark.parametrize("target, passes", [
+    (DEVICE_BOUND * 1.01, False), (DEVICE_BOUND / 1.01, True),
+    (1 / DEVICE_BOUND / 1.01, False), (1 / DEVICE_BOUND * 1.01, True),
+], ids=["above", "inside-above", "below", "inside-below"])
+def test_device_source_either_side_of_the_bound(device_source, target, passes):
+    """The source is scaled so that its density lands just past or just inside the bound. The same
+    seed draws the same values, so the density scales exactly with the square of the amplitude."""
+    folder, white, step, expected = device_source
+    ratio = source_density(folder, white, step, "nominal") / expected
+    scale = math.sqrt(target / ratio)
+    scaled = source_density(folder, white * scale, step, f"scaled_{target:.4f}") / expected
+    assert scaled == pytest.approx(target, rel=1e-4)
+    assert agrees(scaled) is passes
+
+
+# Whole-cell comparison of make noise-check
+
+@pytest.mark.parametrize("ratio, passes", [
+    (noise.BOUND * 1.001, False), (noise.BOUND / 1.001, True),
+    (1 / noise.BOUND / 1.001, False), (1 / noise.BOUND * 1.001, True),
+], ids=["above", "inside-above", "below", "inside-below"])
+def test_cell_ratio_either_side_of_the_bound(ratio, passes):
+    if passes:
+        assert noise.compare(50.0 * ratio, 50.0) == pytest.approx(ratio)
+    else:
+        with pytest.raises(RecordError, match="times the .noise integral"):
+            noise.compare(50.0 * ratio, 50.0)
+
+
+@pytest.mark.parametrize("sampled, integrated", [(100.0, 50.0), (50.0, 100.0)], ids=["sampled-high", "sampled-low"])
+def test_factor_of_two_either_way_fails(sampled, integrated):
+    with pytest.raises(RecordError, match="outside"):
+        noise.compare(sampled, integrated)
+
+
+def test_noise_total_is_read_from_the_log(tmp_path):
+    path = tmp_path / "check_noise.log"
+    path.write_text("Circuit: case\nonoise_total = 5.137000e-08\nDone\n")
+    assert noise.noise_total(path) == pytest.approx(5.137e-8)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("Done\n", "prints onoise_total 0 times"),
+    ("onoise_total = 5e-08\nonoise_total = 6e-08\n", "prints onoise_total 2 times"),
+    ("onoise_total = five\n", "prints onoise_total 0 times"),
+    ("onoise_total = nan\n", "no positive number"),
+    ("onoise_total = 0\n", "no positive number"),
+], ids=["missing", "twice", "garbled", "nan", "zero"])
+def test_garbled_noise_log_fails(tmp_path, text, says):
+    path = tmp_path / "check_noise.log"
+    path.write_text(text)
+    with pytest.raises(RecordError, match=says):
+        noise.noise_total(path)
+
+
+def test_missing_noise_log_fails(tmp_path):
+    with pytest.raises(RecordError, match="cannot read"):
+        noise.noise_total(tmp_path / "none.log")
+
+
+def test_check_samples_either_side_of_the_least(tmp_path):
+    options = ["check", "--folder", tmp_path, "--header", HEADER, "--netlist", SCHEMATIC]
+    assert noise.parse([*map(str, options), "--stop-ns", "1100"]).stop_ns == 1100
+    refused(*options, "--stop-ns", "1080", says="gives 49 samples, fewer than 50")
