@@ -640,6 +640,85 @@ and the cascade bench at its default truncation tolerance, took 37 min 20 s
 for the memory sign-off on the same two cores while four other cores ran
 ``make crossings`` and ``make fft-mc`` (design review L5).
 
+Shorter pattern and cascade benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of commit c0bec9a on two cores, with the machine loaded, spent
+about 1660 core-seconds on the 45 pattern runs and 1020 on the five cascade
+runs. We tried shorter forms of both decks and kept a form only where a
+second simulation moved each figure by at most 0.5 dB and 20 nA from the
+present form, at tt, at the worst corners ff and fs, and at mismatch seed 34
+at tt, which has the least static HD2 improvement on our extraction. No form
+passed, and both decks keep their present forms.
+
+The present forms at tt, ff and fs are the ``signoff sim signoff/si_memory.toml
+pattern cascade --corner tt,ff,fs --samples 0`` run ``build/sim-old``, and
+the shorter forms at those corners are the same command on the changed decks
+(``build/sim-new``). Every other figure is a direct ngspice run of the deck
+that signoff wrote for that run, changed only in its stimulus and its
+``tran`` line, and for seed 34 in its ``.option seed`` and the kit's
+mismatch sections (``build/explore``).
+
+.. list-table:: Pattern bench, static HD2 improvement in dB (largest error of sicell in nA)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Form
+     - tt
+     - ff
+     - fs
+     - seed 34
+   * - 2 lead-in periods, 3 ns (present)
+     - 18.81 (60.0)
+     - 16.08 (47.6)
+     - 14.35 (83.5)
+     - 9.26 (82.5)
+   * - 1 lead-in period, 5 ns
+     - 18.61 (62.3)
+     - 15.64 (47.1)
+     - 15.79 (87.0)
+     - 9.73 (78.9)
+   * - 1 lead-in period, 3 ns
+     - 19.32 (60.7)
+     - 15.93 (46.9)
+     - 15.22 (83.3)
+     - 9.73 (82.2)
+
+.. list-table:: Cascade bench, THD in dB (offset in nA)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Form
+     - tt
+     - ff
+     - fs
+     - seed 34
+   * - 7 cycles in 64, 5 ns (present)
+     - -60.69 (59.7)
+     - -59.97 (97.6)
+     - -61.63 (40.6)
+     - -62.09 (8.8)
+   * - 4 cycles in 37, 5 ns
+     - -61.41 (60.0)
+     - -59.75 (98.3)
+     - -60.39 (40.0)
+     - -62.29 (9.9)
+
+At fs the pattern bench's improvement moved by 1.44 dB at a 5 ns step, and
+by 0.87 dB with the lead-in period alone taken away, where the cell holds
+zero in both forms. The figure therefore scatters by more than 0.5 dB
+between forms that should give the same answer, and the criterion cannot
+tell a shorter form from the present one at these settings. At seed 34 a
+4 ns step and one lead-in period gave 9.81 dB, and a 5 ns step with two
+lead-in periods 9.78 dB. In the cascade, 4 cycles in 37 samples puts
+harmonics 1 to 10 in bins of their own at 108.1 kHz, 1.2 % below the
+present 109.4 kHz. Its THD at tt read -60.51 dB in a direct run with the
+frequency written as 108108 Hz and -61.41 dB in ``build/sim-new`` with
+108108.1081 Hz, so the cascade's THD scatters by about 0.9 dB as well. 3
+cycles in 32 samples at 93.75 kHz read -61.30 dB at 5 ns and -59.52 dB at
+10 ns at tt. Tightening the benches until the criterion can resolve a
+change would lengthen them, so it is left open.
+
 Mismatch
 --------
 
