@@ -33,7 +33,7 @@ POINTS_PER_DECADE = 10
 MISFIT = 0.5
 
 # CI's record is short and its figure scatters by a fifth from run to run, which the printed-only
-# row allows. 12 held samples take about 4 min on one core.
+# row allows. 12 held samples should take 4 to 6 min on one core, scaled from 65-period runs.
 HELD_SAMPLES = 12
 
 # The whole-cell comparison of make noise-check reads the tracking cell every 20 ns, far apart

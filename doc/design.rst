@@ -904,10 +904,12 @@ source from drain to source with a step of 0.3 ns. A switch's source is
 multiplied by its clock, since an open switch carries no noise current. A
 dummy with its drain and source on one net gets none. The transient runs 13
 periods, and the figure is the standard deviation of the 12 held outputs at
-940 ns after the first. This short record keeps the bench near 4 min on one
-core in CI. The standard deviation of 12 samples scatters by 21 % (one
-sigma) on its own, so the figure only shows that the sources reach the
-output at about the right level, and the row stays printed only.
+940 ns after the first. The 65-period record of the runs below took 21 to
+28 min on our extraction, so the short record should take 4 to 6 min on one
+core in CI. That is scaled from those runs and not yet measured. The
+standard deviation of 12 samples scatters by 21 % (one sigma) on its own,
+so the figure only shows that the sources reach the output at about the
+right level, and the row stays printed only.
 
 An ideal ammeter on the output would see the output devices' noise up to the
 sources' own Nyquist frequency of 1.7 GHz, and the figure would follow the
