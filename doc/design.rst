@@ -1003,9 +1003,8 @@ The first four runs are those of the earlier pytest case and its longer
 forms, made before the comparison moved to ``make noise-check``. The last is
 ``make noise-check`` on commit 4a48937 (folder ``build/noise-check``), which
 took 11 min 18 s on one core shared with other runs, 4 min 12 s of it in
-CPU time. At a step of
-0.15 ns the ratio was 0.950, within the 4.5 % spread of its 246 samples, so
-the filtered figure does not follow the step.
+CPU time. At a step of 0.15 ns the ratio was 0.950, within the 4.5 % spread
+of its 246 samples, so the filtered figure does not follow the step.
 
 Hand-over views
 ---------------
