@@ -414,7 +414,7 @@ the ``run_bench`` fixture on netlists written by ``blocks/sicell/netlist.py``.
      - the fft's figures from 512 samples of 13 cycles, outside CI
    * - noise
      - ``noise.sp``, ``noise.py``
-     - the rms of 64 held outputs at zero input with a noise source on
+     - the rms of 12 held outputs at zero input with a noise source on
        every device, at tt only (below)
 
 Results at the five corners
@@ -647,6 +647,85 @@ The faults check runs each entry's rows alone on one core, and ratio_1p5
 and the cascade bench at its default truncation tolerance, took 37 min 20 s
 for the memory sign-off on the same two cores while four other cores ran
 ``make crossings`` and ``make fft-mc`` (design review L5).
+
+Shorter pattern and cascade benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of commit c0bec9a on two cores, with the machine loaded, spent
+about 1660 core-seconds on the 45 pattern runs and 1020 on the five cascade
+runs. We tried shorter forms of both decks and kept a form only where a
+second simulation moved each figure by at most 0.5 dB and 20 nA from the
+present form, at tt, at the worst corners ff and fs, and at mismatch seed 34
+at tt, which has the least static HD2 improvement on our extraction. No form
+passed, and both decks keep their present forms.
+
+The present forms at tt, ff and fs are the ``signoff sim signoff/si_memory.toml
+pattern cascade --corner tt,ff,fs --samples 0`` run ``build/sim-old``, and
+the shorter forms at those corners are the same command on the changed decks
+(``build/sim-new``). Every other figure is a direct ngspice run of the deck
+that signoff wrote for that run, changed only in its stimulus and its
+``tran`` line, and for seed 34 in its ``.option seed`` and the kit's
+mismatch sections (``build/explore``).
+
+.. list-table:: Pattern bench, static HD2 improvement in dB (largest error of sicell in nA)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Form
+     - tt
+     - ff
+     - fs
+     - seed 34
+   * - 2 lead-in periods, 3 ns (present)
+     - 18.81 (60.0)
+     - 16.08 (47.6)
+     - 14.35 (83.5)
+     - 9.26 (82.5)
+   * - 1 lead-in period, 5 ns
+     - 18.61 (62.3)
+     - 15.64 (47.1)
+     - 15.79 (87.0)
+     - 9.73 (78.9)
+   * - 1 lead-in period, 3 ns
+     - 19.32 (60.7)
+     - 15.93 (46.9)
+     - 15.22 (83.3)
+     - 9.73 (82.2)
+
+.. list-table:: Cascade bench, THD in dB (offset in nA)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Form
+     - tt
+     - ff
+     - fs
+     - seed 34
+   * - 7 cycles in 64, 5 ns (present)
+     - -60.69 (59.7)
+     - -59.97 (97.6)
+     - -61.63 (40.6)
+     - -62.09 (8.8)
+   * - 4 cycles in 37, 5 ns
+     - -61.41 (60.0)
+     - -59.75 (98.3)
+     - -60.39 (40.0)
+     - -62.29 (9.9)
+
+At fs the pattern bench's improvement moved by 1.44 dB at a 5 ns step, and
+by 0.87 dB with the lead-in period alone taken away, where the cell holds
+zero in both forms. The figure therefore scatters by more than 0.5 dB
+between forms that should give the same answer, and the criterion cannot
+tell a shorter form from the present one at these settings. At seed 34 a
+4 ns step and one lead-in period gave 9.81 dB, and a 5 ns step with two
+lead-in periods 9.78 dB. In the cascade, 4 cycles in 37 samples puts
+harmonics 1 to 10 in bins of their own at 108.1 kHz, 1.2 % below the
+present 109.4 kHz. Its THD at tt read -60.51 dB in a direct run with the
+frequency written as 108108 Hz and -61.41 dB in ``build/sim-new`` with
+108108.1081 Hz, so the cascade's THD scatters by about 0.9 dB as well. 3
+cycles in 32 samples at 93.75 kHz read -61.30 dB at 5 ns and -59.52 dB at
+10 ns at tt. Tightening the benches until the criterion can resolve a
+change would lengthen them, so it is left open.
 
 Mismatch
 --------
@@ -927,9 +1006,14 @@ terminals held at that point. Each drain-current density is fitted as white
 plus 1/f, the kit's flicker exponent being 1, and becomes a trnoise current
 source from drain to source with a step of 0.3 ns. A switch's source is
 multiplied by its clock, since an open switch carries no noise current. A
-dummy with its drain and source on one net gets none. The transient runs 65
-periods, and the figure is the standard deviation of the 64 held outputs at
-940 ns after the first.
+dummy with its drain and source on one net gets none. The transient runs 13
+periods, and the figure is the standard deviation of the 12 held outputs at
+940 ns after the first. The 65-period record of the runs below took 21 to
+28 min on our extraction, so the short record should take 4 to 6 min on one
+core in CI. That is scaled from those runs and not yet measured. The
+standard deviation of 12 samples scatters by 21 % (one sigma) on its own,
+so the figure only shows that the sources reach the output at about the
+right level, and the row stays printed only.
 
 An ideal ammeter on the output would see the output devices' noise up to the
 sources' own Nyquist frequency of 1.7 GHz, and the figure would follow the
@@ -941,7 +1025,7 @@ H2). The filter is made of controlled sources, which carry no noise.
    :header-rows: 1
    :widths: 28 36 18 18
 
-   * - Netlist
+   * - Netlist (64 held outputs)
      - Figure of each run (nA)
      - Mean (nA)
      - Run time
@@ -954,8 +1038,9 @@ H2). The filter is made of controlled sources, which carry no noise.
      - 74.7
      - 7.5 to 8.7 min
 
-The first three runs on our extraction are ``signoff sim`` runs of the bench
-at tt, the fourth is the sign-off inside the CI run of commit 91792d4, and
+These runs used the earlier record of 65 periods and 64 held outputs. The
+first three runs on our extraction are ``signoff sim`` runs of the bench at
+tt, the fourth is the sign-off inside the CI run of commit 91792d4, and
 the last four are ``signoff sim signoff/si_memory.toml noise --corner tt
 --samples 0`` again, four at once. trnoise takes no seed, neither from
 ``.option seed`` nor from ``setseed`` or ``rndseed``, so each run draws new
@@ -964,10 +1049,30 @@ printed only (design review H3). The CI run's 94.7 nA holds one held output
 of -367 nA, 320 nA from its mean or 4.6 times the other runs' typical
 spread, and reads 86.2 nA without it (H6).
 
-The sources were checked against ``.noise`` at one point. With phi1 held
-high the cell tracks, and the filtered output sampled every 20 ns gives
-independent samples, whose rms must equal the ``.noise`` integral of the
-same deck from the record's lowest frequency to 10 GHz.
+The method is held to ``.noise`` in two ways, since a short record cannot
+tell a factor of 2 in power from its own scatter, and trnoise draws new
+noise in every run.
+
+``tests/test_noise.py`` checks one device. It takes the source that the bench
+writes for M0 of the schematic at tt and drives the white part of it into a
+noiseless load. The drawn density between 5 and 30 MHz must lie within the
+square root of 2 of M0's own ``.noise`` density in the same band, halfway
+between agreement and a factor of 2 on a log scale. The white part is drawn
+with trrandom at the same amplitude and step, because trrandom repeats under
+``.option seed`` where trnoise does not, so the case gives the same ratio in
+every run. The test also scales the source so that its density lands just
+past the bound and just inside it on each side, and only the two cases inside
+may pass. The trnoise amplitudes themselves are held to the densities that
+they stand for with a source into a noiseless load, whose periodogram must
+give the white density within 5 % and the 1/f density within 15 %.
+
+``make noise-check`` checks the whole cell outside CI. With phi1 held high
+the cell tracks, and the filtered output sampled every 20 ns gives
+independent samples. The rms of the 495 samples from 100 ns to 10 us must lie
+within the fourth root of 2 of the ``.noise`` integral of the same deck from
+the record's lowest frequency to 10 GHz, which is 5.4 sigma of the rms of
+495 samples from agreement and from a factor of 2 in power. The target runs
+on our extraction at tt (``benches/noise.py check``).
 
 .. list-table::
    :header-rows: 1
@@ -977,7 +1082,7 @@ same deck from the record's lowest frequency to 10 GHz.
      - Sampled rms (nA)
      - ``.noise`` integral (nA)
      - Ratio
-   * - schematic, 495 samples (pytest)
+   * - schematic, 495 samples
      - 52.42
      - 51.37
      - 1.020
@@ -993,15 +1098,17 @@ same deck from the record's lowest frequency to 10 GHz.
      - 49.38
      - 50.80
      - 0.972
+   * - our extraction, 495 samples (``make noise-check``)
+     - 49.91
+     - 50.74
+     - 0.984
 
-``tests/test_noise.py`` holds the ratio within the fourth root of 2 either
-way, halfway between agreement and a factor of 2 in power, which is 5.4
-sigma of the rms of 495 samples from each. It also holds the trnoise
-amplitudes to the density that they stand for, with a source into a
-noiseless load whose periodogram must give the white density within 5 % and
-the 1/f density within 15 %. At a step of 0.15 ns the ratio was 0.950,
-within the 4.5 % spread of its 246 samples, so the filtered figure does not
-follow the step.
+The first four runs are those of the earlier pytest case and its longer
+forms, made before the comparison moved to ``make noise-check``. The last is
+``make noise-check`` on commit 4a48937 (folder ``build/noise-check``), which
+took 11 min 18 s on one core shared with other runs, 4 min 12 s of it in
+CPU time. At a step of 0.15 ns the ratio was 0.950, within the 4.5 % spread
+of its 246 samples, so the filtered figure does not follow the step.
 
 Hand-over views
 ---------------
