@@ -11,7 +11,7 @@ XSCHEM := $(XSCHEM_BATCH) -n -s
 XSCHEM_TOP := HOME=$(abspath $(BUILD))/xschem/home xschem --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -q -x \
 	--tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/blocks; set top_is_subckt 1' -n -s
 
-.PHONY: all sweep netlists layouts pex views update-views mux models model-check datasheet pictures pytest check-rings check-cell-rings lvs-klayout signoff memory sweep-random sizing fft512 fft-mc mc500 crossings pvt test lock clean
+.PHONY: all sweep netlists layouts pex views update-views mux models model-check datasheet pictures pytest check-rings check-cell-rings lvs-klayout signoff memory sweep-random sizing fft512 fft-mc mc500 crossings pvt pvt-doc test lock clean
 
 all: sweep
 
@@ -175,20 +175,27 @@ crossings: pex
 # Every row of the memory cell at 45 points of process, temperature and supply, without mismatch.
 # The short benches of all corners run first and the fft and the cascade, about 100 s a run each,
 # after them. Every corner runs even when one fails, and the target then fails.
-PVT_CORNERS := tt ss ff sf fs
+comma := ,
+PVT_CORNERS := tt,ss,ff,sf,fs
 PVT_GROUPS := short:offset,step,supply,pattern fft:fft cascade:cascade
 PVT_AT := --at temp=-40,27,125 --at vdd=1.08,1.2,1.32
+PVT_FOLDERS := $(foreach group,$(PVT_GROUPS),$(foreach corner,$(subst $(comma), ,$(PVT_CORNERS)),$(BUILD)/signoff/pvt/$(firstword $(subst :, ,$(group)))-$(corner)))
 
 pvt: pex
 	status=0; source="$(SOURCE)"; \
 	for group in $(PVT_GROUPS); do \
-	  for corner in $(PVT_CORNERS); do \
+	  for corner in $(subst $(comma), ,$(PVT_CORNERS)); do \
 	    folder=$(BUILD)/signoff/pvt/$${group%%:*}-$$corner; \
 	    signoff sim $(CORES) signoff/si_memory.toml $$(echo $${group#*:} | tr , ' ') --samples 0 --corner $$corner $(PVT_AT) --out $$folder || status=1; \
 	    mkdir -p $$folder && echo "$$source" > $$folder/source.txt; \
 	  done; \
 	done; \
 	exit $$status
+
+# Reads the runs of make pvt as they stand and starts none
+pvt-doc:
+	$(PYTHON) blocks/sicell/pvt.py $(PVT_FOLDERS) --corner $(PVT_CORNERS) $(PVT_AT) \
+	  --limits signoff/si_memory.limits.toml --config signoff/si_memory.toml -o doc/pvt.rst
 
 # Copies the locked specification into the repository; never called from CI
 lock:

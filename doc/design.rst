@@ -759,6 +759,16 @@ fourth, the static HD2 improvement, which falls 1.3 dB short of the 8 dB
 that the specification asks at its own corners. The attempts to mend the
 crossing are recorded in ``doc/design_review.rst``.
 
+Process, temperature and supply
+-------------------------------
+
+``make pvt`` runs the shortest bench of every row of the compensated cell at
+each of the five process corners, at -40, 27 and 125 C and at 1.08, 1.2 and
+1.32 V, without mismatch, on our extraction. ``make pvt-doc`` writes each
+row's worst figure over the 45 points and every missed point into
+"Process, temperature and supply of sicell" (``doc/pvt.rst``), which names
+the commit and the date of its runs. The grid is not part of CI.
+
 Planted faults
 --------------
 

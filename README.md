@@ -18,6 +18,7 @@ lizprim is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS p
 | `make models`, `make model-check` | compiles `models/sicell.va` with OpenVAF into `build/osdi/`, and compares the model with the transistor-level cell of the last sign-off run at tt in the fft and offset benches (`benches/model.py`; `--param NAME=VALUE` runs another parameter set, `--fit` prints the fitted one) |
 | `make datasheet` | writes `doc/datasheet.rst` with `blocks/sicell/datasheet.py` from the sign-off run and the runs of `make crossings`, `make fft512`, `make fft-mc` and `make mc500`, and fails on a missing or garbled run file |
 | `make fft512`, `make fft-mc`, `make mc500`, `make crossings` | outside CI: the 512-sample fft at five corners, the fft over the 40 mismatch samples, 500 offset samples (sigma and worst sample with its seed), and the benches at ss, -40 C, 1.08 V and at ff, 125 C, 1.08 V. `JOBS=n` limits the cores |
+| `make pvt`, `make pvt-doc` | outside CI: the shortest bench of every row of the compensated cell at tt, ss, ff, sf and fs, each at -40, 27 and 125 C and at 1.08, 1.2 and 1.32 V, without mismatch, into one run folder per bench group and corner under `build/signoff/pvt/` (`JOBS=n` limits the cores). `make pvt-doc` writes `doc/pvt.rst` from those runs with `blocks/sicell/pvt.py`, and fails on a missing run, file or figure |
 | `make check-rings`, `make check-cell-rings` | check every swept layout, or the memory cells, amux4 and si_top, for the closed-guard-ring rule, that each MOS gate lies inside a closed ring of its own type and every tap is a closed ring |
 | `make lvs-klayout` | compares every swept layout with its kit-form netlist (`build/cdl`, with M and C lines, which the kit's deck needs) using the kit's own KLayout LVS runner, and fails on any cell that neither passes nor has an `lvs-klayout:` row in `signoff/pending` |
 | `make sweep-random SEED=n` | draws a random set of legal points into `build/random/n`, checks them and prints a score for each check, outside CI and never as a gate |
