@@ -69,10 +69,15 @@ class Block:
 
     A quiet net keeps `clearance` on every layer from the routing of every other net but the rails,
     and noisy nets keep it from the keep-out boxes too. A quiet net's partner, the net on the other
-    side of its switch, may come closer inside the partner zones, the switches' outlines."""
+    side of its switch, may come closer inside the partner zones, the switches' outlines.
 
-    def __init__(self, name, rows, rails=(), quiet=(), noisy=(), keepout=(), clearance=tech.to_dbu(1.0), channels=None, sides=None, ports=(), partners=None, pads="upright"):
+    A net in `loads` has its trunk drawn longer, by up to the given lengths in um to the left and
+    to the right of its pins' planned stacks, with a strip of the first rail beside it, as a drawn
+    load on the net."""
+
+    def __init__(self, name, rows, rails=(), quiet=(), noisy=(), keepout=(), clearance=tech.to_dbu(1.0), channels=None, sides=None, ports=(), partners=None, pads="upright", loads=None):
         self.name = name
+        self.loads = {net: (tech.to_dbu(left), tech.to_dbu(right)) for net, (left, right) in (loads or {}).items()}
         self.pads = pads
         self.rows = rows
         self.rails = list(rails)
@@ -179,6 +184,8 @@ class Block:
                 left, right = 0, 2 * PAD
             else:
                 left, right = self.span(nets[net])
+            if net in self.loads:
+                left, right = self.loaded_span(net, left, right, preferences[net], occupied)
             for channel in preferences[net]:
                 if not self.allowed(net, channel, left, right, occupied[channel]):
                     continue
@@ -192,6 +199,17 @@ class Block:
             if net not in self.tracks or (net in self.spined and len(self.tracks[net]) < len(preferences[net])):
                 raise RouteError(f"{self.name}: no channel for net {net}")
         return [max([t for _, t, _, _ in occupied[c]], default=-1) + 1 for c in sorted(occupied)]
+
+    def loaded_span(self, net, left, right, channels, occupied):
+        """A loaded net's span, with its lengths cut back one pitch at a time until the span keeps
+        clear in one of its channels. Another sizing moves the pins, and a fixed length would then
+        run into the quiet net beside it and leave the cell unrouted."""
+        extra_left, extra_right = self.loads[net]
+        while True:
+            span = (left - extra_left, right + extra_right)
+            if any(self.allowed(net, c, *span, occupied[c]) for c in channels) or not (extra_left or extra_right):
+                return span
+            extra_left, extra_right = max(extra_left - PITCH, 0), max(extra_right - PITCH, 0)
 
     def allowed(self, net, channel, left, right, occupied):
         for other, _, l, r in occupied:
@@ -427,6 +445,8 @@ class Block:
             if not xs:
                 xs = [left + PAD // 2]
             low, high = min(xs) - ENDCAP, max(xs) + ENDCAP
+            if net in self.loads:
+                low, high = min(low, left + SLACK), max(high, right - SLACK)
             if high - low < PAD:
                 high = low + PAD
             wire = box(low, y - WIRE // 2, high, y + WIRE // 2)
@@ -434,11 +454,34 @@ class Block:
                 raise RouteError(f"{self.name}: the trunk of net {net} in channel {channel} runs into another net")
             self.add(net, "Metal4", wire)
             self.trunks_drawn.setdefault(net, []).append(wire)
+            if net in self.loads:
+                self.shield(net, channel, y, low, high)
         if spine is not None:
             wire = box(spine - WIRE // 2, min(ys) - ENDCAP, spine + WIRE // 2, max(ys) + ENDCAP)
             if not self.free(net, "Metal5", wire):
                 raise RouteError(f"{self.name}: the spine of net {net} runs into another net")
             self.add(net, "Metal5", wire)
+
+    def shield(self, net, channel, y, low, high):
+        """A strip of the first rail one pitch beside a loaded trunk, on the side away from the
+        rail's own trunk, joined to that trunk by a Metal5 strap at its left end. The rail then faces
+        the trunk from both sides, which doubles the load for each micrometre of trunk."""
+        rail = self.rails[0]
+        rail_y = next(t_y for c, t_y, _, _ in self.trunks[rail] if c == channel)
+        strip_y = y + PITCH if rail_y < y else y - PITCH
+        strip = box(low, strip_y - WIRE // 2, high, strip_y + WIRE // 2)
+        if not self.free(rail, "Metal4", strip):
+            raise RouteError(f"{self.name}: no room for the {rail} strip beside the load of net {net}")
+        shapes = [("Metal4", strip)]
+        half = VIA // 2
+        for x in (low + ENDCAP,):
+            strap = box(x - WIRE // 2, min(rail_y, strip_y) - ENDCAP, x + WIRE // 2, max(rail_y, strip_y) + ENDCAP)
+            if not self.free(rail, "Metal5", strap):
+                raise RouteError(f"{self.name}: no room for the {rail} strap beside the load of net {net}")
+            shapes.append(("Metal5", strap))
+            shapes += [("Via4", box(x - half, level - half, x + half, level + half)) for level in (rail_y, strip_y)]
+        for layer, shape in shapes:
+            self.add(rail, layer, shape)
 
     def label_ports(self):
         for name in self.port_names:

@@ -45,6 +45,9 @@ ROWS = {
 QUIET = {"sicell": ("gmn1", "gmn2", "gmp1", "gmp2"), "sicell_basic": ("gmn1",)}
 ARRAYS = {"sicell": ("MNA", "MPA"), "sicell_basic": ("MNA",)}
 GATE_SPACE = 0.82
+# Trunk lengths in um added left and right of the gmn2 and gmp2 trunks, beside the vss trunk of
+# their channel, so that each second memory gate carries twice the wiring load of the first
+LOADS = {"sicell": {"gmn2": (20.0, 0.0), "gmp2": (13.8, 0.0)}, "sicell_basic": {}}
 
 
 def dummy(device):
@@ -149,7 +152,7 @@ def build(name, sizes):
     for key, (primitive, nets, _, _) in made.items():
         if isinstance(primitive, Switch) and nets["out"] in QUIET[name]:
             partners[nets["out"]] = (nets["in"], [key])
-    block = Block(name, rows, rails=RAILS, quiet=QUIET[name], noisy=NOISY, keepout=ARRAYS[name], channels=channels, ports=PORTS, partners=partners)
+    block = Block(name, rows, rails=RAILS, quiet=QUIET[name], noisy=NOISY, keepout=ARRAYS[name], channels=channels, ports=PORTS, partners=partners, loads=LOADS[name])
     cell = block.draw()
     for key, (primitive, nets, names, _) in made.items():
         for device in placed[key].cell.devices:
