@@ -125,6 +125,10 @@ def variants(capacitors):
         made[f"without_{name}"] = [0.0 if k == name else 1.0 for k in classes]
         made[f"only_{name}"] = [1.0 if k == name else 0.0 for k in classes]
 
+    # signoff refuses a netlist with under half of Magic's wiring, which takes out most of class e,
+    # so its part on the memory gates is a variant of its own
+    made["without_e_gates"] = [0.0 if k == "e" and set(c.nets) & set(GATES) else 1.0 for c, k in zip(capacitors, classes)]
+
     # gmn2's and gmp2's rail loads scaled to exactly twice gmn1's and gmp1's
     rails = rail_loads(capacitors)
     factors = {}

@@ -204,11 +204,9 @@ The compensation cancels an error only where it is equal in both memories
 of a pair, so the wiring on each memory gate matters in two ways. A coupling
 from a moving net cancels when it is the same on both gates, as the
 switches' own overlap does. A load to a rail cancels when Mn2's is twice
-Mn1's. In Magic's extraction of the committed layout gmn1 has 17.5 fF to
-vss and gmn2 26.6 fF, and gmp1 10.5 fF to the rails and gmp2 15.3 fF (ours
-gives 16.6, 23.0, 11.1 and 15.1 fF), so the loads are not yet in that
-ratio. Drawing gmn2's and gmp2's extra load on purpose is left for a
-later step.
+Mn1's. The trunks of gmn2 and gmp2 are therefore drawn longer, beside a vss
+strip, so that each second memory gate carries twice the wiring load of the
+first in our extraction (see Balancing the memory gate loads).
 
 .. list-table:: Size of the drawn cells (signoff's figures)
    :header-rows: 1
@@ -701,6 +699,201 @@ the schematic before the layout step (seed 38 at 12.02 dB). The memory
 gates' loads, which are not yet in the 2:1 ratio of their devices (see
 Layout), take the margin, and balancing them is the first thing to try when
 the row needs room.
+
+Balancing the memory gate loads
+-------------------------------
+
+The compensation cancels an error only where it is equal in both memories of
+a pair (see Layout). A load to a rail cancels when Mn2's is twice Mn1's and
+Mp2's twice Mp1's, and a coupling from a moving net only when it is the same
+on both gates. On the layouts of commit c0bec9a our extraction gave gmn1
+16.6 fF to vss and gmn2 23.0 fF, gmp1 11.1 fF to the rails and gmp2
+15.1 fF, and M0's gate g0 coupled 2.0 and 1.8 fF to gmn1 and gmn2.
+
+The study
+~~~~~~~~~
+
+``python3 analysis/parasitics.py variants`` sorts every capacitor of
+``build/pex/sicell.spice`` into the first of five classes that it fits, and
+writes a variant of the netlist without each class, with each class alone,
+without the part of e on the memory gates, and one with gmn2's and gmp2's
+loads to the rails scaled to exactly twice gmn1's and gmp1's.
+
+.. list-table:: Classes of capacitance in ``sicell`` (commit c0bec9a)
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - Class
+     - Capacitors
+     - Sum (fF)
+   * - a
+     - gmn1, gmn2, gmp1 and gmp2 to vss and vdd
+     - 65.8
+   * - b
+     - g0 and vpr to a memory gate
+     - 6.9
+   * - c
+     - a memory gate to another
+     - 2.0
+   * - d
+     - any other capacitor on a drain of the memories, the cascode drains
+       inv_p and inv_n, or iout
+     - 238.2
+   * - e
+     - all the rest, the memory gates' couplings to other nets included
+     - 462.9
+
+Each variant was run on the pattern bench over the 40 mismatch samples at
+tt with ``taskset -c 6,7 signoff sim CONFIG pattern --corner tt --samples 40
+--out build/study/NAME -j 2`` on 2026-12-23, where CONFIG is a copy of
+``signoff/si_memory.toml`` whose ``extracted`` points at the variant, and the
+basic cell keeps its own extracted netlist. The least and the mean come from
+``benches/samples.py``. signoff refuses a netlist that holds under half of
+the wiring that Magic finds (825.8 fF), so the variant without e (313 fF),
+the one without any capacitor and those with one class alone but e could not
+be run. In place of the first, ``without_e_gates`` takes out only e's part
+on the memory gates, 3.2 fF of couplings to n0, ni, nio, pr and other nets.
+The variant with e alone was not run in the time we had.
+
+.. list-table:: Least static HD2 improvement over 40 samples at tt
+   :header-rows: 1
+   :widths: 46 30 24
+
+   * - Netlist of ``sicell``
+     - Least (seed)
+     - Mean
+   * - as extracted, commit c0bec9a (``full``)
+     - 9.26 dB (34)
+     - 24.3 dB
+   * - without a (``without_a``)
+     - 9.97 dB (30)
+     - 23.9 dB
+   * - without b (``without_b``)
+     - 9.42 dB (34)
+     - 24.3 dB
+   * - without c (``without_c``)
+     - 9.72 dB (30)
+     - 24.1 dB
+   * - without d (``without_d``)
+     - 9.09 dB (30)
+     - 22.1 dB
+   * - mended layout, this commit (``mended``)
+     - 10.09 dB (30)
+     - 23.3 dB
+
+Taking out any one class moves the least by 0.7 dB or less. Seeds 30 and
+34 bind in every variant, between 9.09 and 10.26 dB. The class that costs
+the most is a, the unbalanced loads to the rails, which gives back 0.70 dB
+at the least and 1.00 dB in seed 34 when it is taken out. The drain wiring d
+helps, since the least falls by 0.17 dB and the mean by 2.2 dB without it.
+The rest of the gap to the schematic's least (see Mismatch) is not in any
+one class of capacitor. A seed does not draw the same sample on two
+netlists (see Mismatch), so part of that gap may lie in the samples and not
+in the layout.
+
+The mend
+~~~~~~~~
+
+``blocks/sicell/layout.py`` gives the router a load for gmn2 and gmp2
+(``LOADS``). Each of the two trunks is drawn up to 20.0 um (gmn2) and
+13.8 um (gmp2) further left in its channel, beside the channel's vss trunk,
+and a vss strip runs one pitch above the whole trunk, joined to the vss
+trunk by a Metal5 strap at its left end. The rail then faces the trunk on
+both sides. A rail may come close to a memory gate, so every other net keeps
+its 1 um from the memory gates' wiring, and the router cuts a load back one
+pitch at a time where a sizing moves the pins so that the longer trunk would
+come within 1 um of the first memory gate's (``tests/test_layout.py`` draws
+Mn2 in three half units). The cell's outline does not change.
+
+``python3 analysis/parasitics.py loads build/pex/sicell.spice`` sums every
+capacitor of our extraction on each memory gate, which is the gate's wiring
+without the device gates, and ``--check`` fails unless gmn2/gmn1 and
+gmp2/gmp1 lie at 2 within 5 %. ``tests/test_parasitics.py`` holds the drawn
+cell to it, with netlists just past the bound at 1.89 and 2.11 in both pairs
+and just inside it, and a missing or garbled netlist or gate net fails.
+
+.. list-table:: Wiring load of each memory gate in our extraction (fF)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Net or ratio
+     - Commit c0bec9a, total
+     - Mended, total
+     - Commit c0bec9a, to the rails
+     - Mended, to the rails
+   * - gmn1
+     - 20.5
+     - 20.6
+     - 16.6
+     - 16.6
+   * - gmn2
+     - 28.1
+     - 41.2
+     - 23.0
+     - 35.8
+   * - gmp1
+     - 13.9
+     - 13.9
+     - 11.1
+     - 11.1
+   * - gmp2
+     - 18.1
+     - 27.1
+     - 15.1
+     - 24.1
+   * - gmn2/gmn1
+     - 1.37
+     - 2.00
+     - 1.38
+     - 2.15
+   * - gmp2/gmp1
+     - 1.30
+     - 1.95
+     - 1.36
+     - 2.18
+
+The totals hold the couplings to g0 and vpr, which are equal on both gates,
+so the loads to the rails alone lie a little above 2 once the totals are in
+ratio. The added load to vss on gmn2 is 12.85 fF in our extraction. By hand,
+the 19.855 um of new trunk faces vss on both sides at the 0.21 um Metal4
+spacing (49.526 aF/um over 0.214 um, 231.4 aF/um a side) and has 8.9 aF/um2
+of area and 29.1 aF/um of fringe on each edge to the substrate, 522.8 aF/um
+in all, and the 10.18 um of the old trunk gains one side, 12.74 fF together,
+0.9 % under the extraction.
+
+The pattern bench over the 40 samples on the mended netlists (``--out
+build/study/mended``, the layouts of this commit) gives a least of
+10.09 dB in seed 30 and a mean of 23.3 dB, against 9.26 dB (seed 34) and
+24.3 dB before. The goal of 11 dB is not met. The nominal runs ``taskset -c
+6,7 signoff sim signoff/si_memory.toml offset fft --corner tt --samples 0``
+before and after the mend give the table below. The THD and the HD2
+improvement gain 1.3 dB, but the offset grows from 0.065 to 0.154 uA and the
+pattern bench's nominal error from 0.06 to 0.20 uA. Both stay inside their
+rows, but the signal-independent part of the error moved the wrong way, and
+its cause was not looked for.
+
+.. list-table:: Nominal figures at tt on our extraction
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Commit c0bec9a
+     - Mended
+   * - THD (dB)
+     - -60.93
+     - -62.19
+   * - HD2 improvement (dB)
+     - 17.43
+     - 18.75
+   * - offset (uA)
+     - -0.065
+     - 0.154
+   * - gain error (%)
+     - 0.18
+     - 0.26
+   * - pattern error, nominal (uA)
+     - 0.06
+     - 0.20
 
 Corner crossings
 ----------------

@@ -797,4 +797,17 @@ planted fault was checked as planned.
      - The top is netlisted with both settings in one option, and
        ``make netlists`` fails on a netlist that lacks a subcircuit.
      - Covered by ``make netlists``.
+   * - M5
+     - On our extraction gmn2 carried 1.37 times gmn1's wiring load and gmp2
+       1.30 times gmp1's, where the compensation cancels a load only at 2.
+       The least static HD2 improvement over 40 samples was 9.26 dB, with
+       1.26 dB over its row.
+     - Lowers margins (static_hd2_below_basic).
+     - The trunks of gmn2 and gmp2 are drawn longer beside a vss strip,
+       which brings the ratios to 2.00 and 1.95. The least rose to
+       10.09 dB, short of the 11 dB aimed at, and the nominal offset grew
+       from 0.065 to 0.154 uA. Taking out any one class of parasitic moved
+       the least by 1 dB or less, so the rest of the margin is still open.
+     - Covered by ``tests/test_parasitics.py`` (both ratios at 2 within
+       5 %) and the runs in Memory cells (Balancing the memory gate loads).
 

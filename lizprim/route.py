@@ -472,14 +472,13 @@ class Block:
         strip = box(low, strip_y - WIRE // 2, high, strip_y + WIRE // 2)
         if not self.free(rail, "Metal4", strip):
             raise RouteError(f"{self.name}: no room for the {rail} strip beside the load of net {net}")
-        shapes = [("Metal4", strip)]
+        x = low + ENDCAP
+        strap = box(x - WIRE // 2, min(rail_y, strip_y) - ENDCAP, x + WIRE // 2, max(rail_y, strip_y) + ENDCAP)
+        if not self.free(rail, "Metal5", strap):
+            raise RouteError(f"{self.name}: no room for the {rail} strap beside the load of net {net}")
         half = VIA // 2
-        for x in (low + ENDCAP,):
-            strap = box(x - WIRE // 2, min(rail_y, strip_y) - ENDCAP, x + WIRE // 2, max(rail_y, strip_y) + ENDCAP)
-            if not self.free(rail, "Metal5", strap):
-                raise RouteError(f"{self.name}: no room for the {rail} strap beside the load of net {net}")
-            shapes.append(("Metal5", strap))
-            shapes += [("Via4", box(x - half, level - half, x + half, level + half)) for level in (rail_y, strip_y)]
+        shapes = [("Metal4", strip), ("Metal5", strap)]
+        shapes += [("Via4", box(x - half, level - half, x + half, level + half)) for level in (rail_y, strip_y)]
         for layer, shape in shapes:
             self.add(rail, layer, shape)
 

@@ -108,3 +108,12 @@ def test_ratio_variant_scales_the_second_gates_to_twice_the_first(cases, tmp_pat
     assert rails["gmp2"] == pytest.approx(2 * rails["gmp1"], rel=1e-5)
     _, without = parasitics.read(tmp_path / "without_b" / "sicell.spice")
     assert [parasitics.kind(c) for c in without] == ["a", "a", "a", "a"]
+
+
+def test_without_e_gates_takes_out_only_the_memory_gates_part_of_e(cases, tmp_path):
+    text = (cases / "memory_gates_inside.spice").read_text()
+    netlist = tmp_path / "sicell.spice"
+    netlist.write_text(text.replace(".ends", "C6 gmn1 n0 1e-15\nC7 n0 vcn 1e-15\n.ends"))
+    assert run("variants", netlist, "-o", tmp_path / "out").returncode == 0
+    _, kept = parasitics.read(tmp_path / "out" / "without_e_gates" / "sicell.spice")
+    assert [c.name for c in kept] == ["C0", "C1", "C2", "C3", "C4", "C5", "C7"]

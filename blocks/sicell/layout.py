@@ -45,8 +45,9 @@ ROWS = {
 QUIET = {"sicell": ("gmn1", "gmn2", "gmp1", "gmp2"), "sicell_basic": ("gmn1",)}
 ARRAYS = {"sicell": ("MNA", "MPA"), "sicell_basic": ("MNA",)}
 GATE_SPACE = 0.82
-# Trunk lengths in um added left and right of the gmn2 and gmp2 trunks, beside the vss trunk of
-# their channel, so that each second memory gate carries twice the wiring load of the first
+# The gmn2 and gmp2 trunks run up to these lengths in um further left and right, beside a vss
+# strip, so that each second memory gate carries twice the wiring load of the first (Memory
+# cells, Balancing the memory gate loads)
 LOADS = {"sicell": {"gmn2": (20.0, 0.0), "gmp2": (13.8, 0.0)}, "sicell_basic": {}}
 
 
