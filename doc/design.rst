@@ -777,19 +777,30 @@ The variant with e alone was not run in the time we had.
    * - without d (``without_d``)
      - 9.09 dB (30)
      - 22.1 dB
+   * - without e on the memory gates (``without_e_gates``)
+     - 9.39 dB (30)
+     - 23.7 dB
+   * - a of gmn2 and gmp2 scaled to twice gmn1's and gmp1's (``ratio``)
+     - 10.08 dB (34)
+     - 23.1 dB
    * - mended layout, this commit (``mended``)
      - 10.09 dB (30)
      - 23.3 dB
 
-Taking out any one class moves the least by 0.7 dB or less. Seeds 30 and
-34 bind in every variant, between 9.09 and 10.26 dB. The class that costs
-the most is a, the unbalanced loads to the rails, which gives back 0.70 dB
-at the least and 1.00 dB in seed 34 when it is taken out. The drain wiring d
-helps, since the least falls by 0.17 dB and the mean by 2.2 dB without it.
-The rest of the gap to the schematic's least (see Mismatch) is not in any
-one class of capacitor. A seed does not draw the same sample on two
-netlists (see Mismatch), so part of that gap may lie in the samples and not
-in the layout.
+Taking out any one class moves the least by 0.7 dB or less, and seeds 30
+and 34 bind in every run of the table, between 9.09 and 10.45 dB. The class
+that costs the most is a, the unbalanced loads to the rails, which gives
+back 0.70 dB at the least and 1.00 dB in seed 34 when it is taken out. The
+couplings b and c and e's part on the memory gates give back 0.16, 0.46 and
+0.13 dB. The drain wiring d helps, since the least falls by 0.17 dB and the
+mean by 2.2 dB without it. With a of gmn2 and gmp2 scaled to twice gmn1's
+and gmp1's the least is 10.08 dB, 0.81 dB over the netlist as extracted, and
+the mended layout below gives the same.
+
+The rest of the gap to the schematic's least (see Mismatch) lies in no one
+class of capacitor. A seed does not draw the same sample on two netlists
+(see Mismatch), so part of that gap may lie in the samples and not in the
+layout.
 
 The mend
 ~~~~~~~~
