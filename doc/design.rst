@@ -753,7 +753,6 @@ the wiring that Magic finds (825.8 fF), so the variant without e (313 fF),
 the one without any capacitor and those with one class alone but e could not
 be run. In place of the first, ``without_e_gates`` takes out only e's part
 on the memory gates, 3.2 fF of couplings to n0, ni, nio, pr and other nets.
-The variant with e alone was not run in the time we had.
 
 .. list-table:: Least static HD2 improvement over 40 samples at tt
    :header-rows: 1
@@ -780,6 +779,9 @@ The variant with e alone was not run in the time we had.
    * - without e on the memory gates (``without_e_gates``)
      - 9.39 dB (30)
      - 23.7 dB
+   * - with e alone (``only_e``)
+     - 10.18 dB (34)
+     - 23.9 dB
    * - a of gmn2 and gmp2 scaled to twice gmn1's and gmp1's (``ratio``)
      - 10.08 dB (34)
      - 23.1 dB
@@ -797,8 +799,9 @@ mean by 2.2 dB without it. With a of gmn2 and gmp2 scaled to twice gmn1's
 and gmp1's the least is 10.08 dB, 0.81 dB over the netlist as extracted, and
 the mended layout below gives the same.
 
-The rest of the gap to the schematic's least (see Mismatch) lies in no one
-class of capacitor. A seed does not draw the same sample on two netlists
+With e alone, which leaves the memory gates with 3.2 fF of wiring, the least
+is 10.18 dB, so the rest of the gap to the schematic's least (see Mismatch)
+lies in no capacitor on the memory gates. A seed does not draw the same sample on two netlists
 (see Mismatch), so part of that gap may lie in the samples and not in the
 layout.
 
