@@ -756,7 +756,8 @@ router's own runs and from a test of the top's wiring, M2 from reading the
 first netlist of si_top, and M4 from a netlist that had lost its
 subcircuits. The review of the plan did not look at the mux, and its
 planted fault was checked as planned. M5, the hand analysis's offset of the
-compensated cell, came up after them and is kept in this table.
+compensated cell, and M6, the memory gates' loads, came up after them and
+are kept in this table.
 
 .. list-table::
    :header-rows: 1
@@ -810,7 +811,6 @@ compensated cell, came up after them and is kept in this table.
      - The top is netlisted with both settings in one option, and
        ``make netlists`` fails on a netlist that lacks a subcircuit.
      - Covered by ``make netlists``.
-
    * - M5
      - The hand analysis gave the compensated cell's offset the opposite
        sign to the simulation's (0.234 against -0.109 uA at tt in the
@@ -842,6 +842,19 @@ compensated cell, came up after them and is kept in this table.
        with Mp2 at exactly half of Mp1's step. ``tests/test_cft.py``
        checks the comparison on a flipped sign in both orders, on zero and
        on a missing value, and both new terms by hand.
+   * - M6
+     - On our extraction gmn2 carried 1.37 times gmn1's wiring load and gmp2
+       1.30 times gmp1's, where the compensation cancels a load only at 2.
+       The least static HD2 improvement over 40 samples was 9.26 dB, with
+       1.26 dB over its row.
+     - Lowers margins (static_hd2_below_basic).
+     - The trunks of gmn2 and gmp2 are drawn longer beside a vss strip,
+       which brings the ratios to 2.00 and 1.95. The least rose to
+       10.09 dB, short of the 11 dB aimed at, and the nominal offset grew
+       from 0.065 to 0.154 uA. Taking out any one class of parasitic moved
+       the least by 1 dB or less, so the rest of the margin is still open.
+     - Covered by ``tests/test_parasitics.py`` (both ratios at 2 within
+       5 %) and the runs in Memory cells (Balancing the memory gate loads).
 
 Found at 125 C
 --------------
@@ -877,8 +890,8 @@ not committed, on 2026-12-23.
        static HD2 improvement by 0.1 dB, which rules out their settling.
      - The NMOS inverter is drawn in two half units a side, M0's drain
        target at tt is 0.24 V instead of 0.26 V (cascode bias 1.255/3 um),
-       and the memory switches are 6/0.13 um, with the PMOS samplers'
-       switches at half that width (W2).
+       and the memory switches are 6/0.13 um, with the memory gates' loads
+       balanced (M6) and the PMOS samplers' switches of their own size (W2).
      - Covered by the 125 C points of ``make pvt`` (``doc/pvt.rst``) and
        the comparisons below.
    * - W2
@@ -887,8 +900,13 @@ not committed, on 2026-12-23.
        step only adds a constant offset. With all four switches at 6 um
        the offset reached -0.47 to -0.55 uA at 1.32 V at every corner but
        ss and sf at 27 C.
-     - The PMOS samplers' switches get their own size, half the memory
-       switches' width (``sampler_switch_n`` in ``sizing.toml``).
+     - The PMOS samplers' switches get their own size
+       (``sampler_switch_n`` in ``sizing.toml``). At half the width the
+       offset came back at 1.32 V, but the balanced loads of M6 moved it
+       0.15 uA up, to 0.48 uA at ss, 125 C and 1.08 V. At the full width
+       with balanced loads it stays within 0.38 uA at every point checked,
+       so the samplers' switches are drawn at the memory switches' width
+       again, through their own size.
      - Covered by the 1.32 V points of ``make pvt``.
 
 The copy errors of W1 were checked against the output conductance of the
@@ -942,16 +960,26 @@ netlists of ``blocks/sicell/netlist.py`` only.
        NMOS units
      - 8.25, 6.74, 7.59
      - offset -0.499 uA at ff, -40 C, 1.32 V
-   * - chosen: NMOS inverter in two, cascode bias 1.255/3 um, memory
-       switches 6/0.13 um, samplers' switches 3/0.13 um
+   * - NMOS inverter in two, cascode bias 1.255/3 um, memory switches
+       6/0.13 um, samplers' switches 3/0.13 um
      - 8.13, 8.13, 7.66
+     - none
+   * - and the memory gates' loads balanced (M6)
+     - 8.40, 8.62, 8.24
+     - offset 0.481 uA and pattern 0.571 uA at 125 C and 1.08 V
+   * - and samplers' switches 4.5/0.13 um
+     - 8.46, 8.41, 8.29
+     - offset 0.438 uA at ss, 125 C, 1.08 V
+   * - chosen: balanced loads and samplers' switches 6/0.13 um
+     - 8.47, 8.23, 7.91
      - none
 
 The chosen sizes meet every row at the 13 points but one, the static HD2
-improvement at fs, 125 C and 1.08 V (7.66 dB against 8 dB). A wider
-memory switch raises it (8.32 dB at 6 um with the samplers' switches at
-the same width, W2), but the offset at 1.32 V then leaves the row, because
-the switch charge grows with the clock swing. The static HD2 of the
+improvement at fs, 125 C and 1.08 V (7.91 dB against 8 dB). They also meet
+every row at the ten points at 1.32 V, ff at 125 C and 1.32 V, fs and ff at
+-40 C and 1.08 V, and sf and tt at 125 C and 1.08 V. A wider
+memory switch raises it, but the offset at 1.32 V then leaves the row,
+because the switch charge grows with the clock swing (W2). The static HD2 of the
 compensated cell itself hardly moves with the switch (-47.4 to -47.9 dBc
 at that point), so the improvement there is bought only by making the
 basic cell's feedthrough larger. The copy errors of W1 that remain set the
@@ -961,7 +989,8 @@ size of the cell and is left for the next sizing study, together with the
 device data on the drawn fingers (``plan:sizing:fingers``).
 
 The NMOS inverter in two half units adds variance to the offset (U3). The
-40 samples of the offset bench on our extraction gave a sigma of 0.430 uA
-with the inverter in two half units and switches of 6 um, against 0.421 uA
-before, and the least static HD2 improvement over the same 40 samples was
-9.92 dB (seed 38) against 9.26 dB (seed 34).
+40 samples of the offset bench on our extraction of the chosen sizes gave
+a sigma of 0.430 uA, against 0.421 uA before, and the least static HD2
+improvement over the same 40 samples was 9.86 dB (seed 38) against 9.26 dB
+(seed 34), from ``signoff sim signoff/si_memory.toml pattern offset
+--corner tt --samples 40`` on 2026-12-23.

@@ -44,6 +44,10 @@ ROWS = {
 QUIET = {"sicell": ("gmn1", "gmn2", "gmp1", "gmp2"), "sicell_basic": ("gmn1",)}
 ARRAYS = {"sicell": ("MNA", "MPA"), "sicell_basic": ("MNA",)}
 GATE_SPACE = 0.82
+# The gmn2 and gmp2 trunks run up to these lengths in um further left and right, beside a vss
+# strip, so that each second memory gate carries twice the wiring load of the first (Memory
+# cells, Balancing the memory gate loads)
+LOADS = {"sicell": {"gmn2": (20.0, 0.0), "gmp2": (13.8, 0.0)}, "sicell_basic": {}}
 
 
 def dummy(device):
@@ -148,7 +152,7 @@ def build(name, sizes):
     for key, (primitive, nets, _, _) in made.items():
         if isinstance(primitive, Switch) and nets["out"] in QUIET[name]:
             partners[nets["out"]] = (nets["in"], [key])
-    block = Block(name, rows, rails=RAILS, quiet=QUIET[name], noisy=NOISY, keepout=ARRAYS[name], channels=channels, ports=plan.ports(name, sizes), partners=partners)
+    block = Block(name, rows, rails=RAILS, quiet=QUIET[name], noisy=NOISY, keepout=ARRAYS[name], channels=channels, ports=plan.ports(name, sizes), partners=partners, loads=LOADS[name])
     cell = block.draw()
     for key, (primitive, nets, names, _) in made.items():
         for device in placed[key].cell.devices:

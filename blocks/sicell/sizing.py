@@ -59,9 +59,11 @@ LEAST_STEP_MV = 12.5
 # compensated cell's copy errors grow (design review W1)
 SWITCH_WIDTHS_UM = [6.0, 7.0, 9.0]
 SWITCH_LENGTH_UM = 0.13
-# The PMOS samplers hold a constant current, so their switches set only a constant offset. At the
-# memory switches' width the offset reached -0.55 uA at 1.32 V and -40 C, so they are half as wide.
-SAMPLER_SWITCH_RATIO = 0.5
+# The PMOS samplers hold a constant current, so their switches set only a constant offset. Before
+# the memory gates' loads were balanced, switches of the memory switches' width gave -0.55 uA at
+# 1.32 V and -40 C and half the width was drawn. With balanced loads the full width keeps the
+# offset within 0.38 uA over the points of design review W2, and half the width left 0.48 uA.
+SAMPLER_SWITCH_RATIO = 1.0
 MEMORY_SWITCH = "nmos"
 MEMORY_SWITCH_RULE = "a transmission gate's PMOS half stays off at M0's gate voltage and only lowers the step"
 # The common-gate input device holds iin near the load, its gate on vss and its bulk on vdd (S2, T2)
@@ -820,7 +822,7 @@ def write_report(results, limits, path, jobs):
             ["cascodes", f"{CASCODE_WIDTH_RATIO}x the memory width, L = {CASCODE_LENGTH_UM:g} um", "T4"],
             ["NMOS cascode bias", f"{sizes['cascode_bias_n'][0]:g}/{sizes['cascode_bias_n'][1]:g} um", f"M0's drain at {DRAIN_TARGET_V} V at tt"],
             ["sampling switches", f"{sizes['switch_n'][0]:g}/{SWITCH_LENGTH_UM:g} um", f"NMOS gate step at least {LEAST_STEP_MV} mV at every corner and input level (S1), least {least_step:.2f} mV"],
-            ["PMOS sampler switch", f"{sizes['pmos_switch']} {sizes['sampler_switch_n'][0]:g}/{SWITCH_LENGTH_UM:g} um", "an NMOS switch on phi1 has the overdrive that a PMOS switch lacks on MpR's gate (R10), at half the memory switches' width, which sets only a constant offset (W2)"],
+            ["PMOS sampler switch", f"{sizes['pmos_switch']} {sizes['sampler_switch_n'][0]:g}/{SWITCH_LENGTH_UM:g} um", "an NMOS switch on phi1 has the overdrive that a PMOS switch lacks on MpR's gate (R10), at the memory switches' width, which sets a constant offset only (W2)"],
             ["NMOS memory switch", sizes["memory_switch"], MEMORY_SWITCH_RULE],
             ["PMOS inverter", f"{sizes['units_inverter_p']} half units a side", "off its knee at +10 uA, which holds Mn1's cascode up at ff, 125 C and 1.08 V"],
             ["NMOS inverter", f"{sizes['units_inverter_n']} half units a side", "at 20 uA a unit, which keeps its input cascode in saturation at 125 C (W1)"],
