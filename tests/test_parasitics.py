@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "analysis"))
 
 import parasitics  # noqa: E402
 
-PORTS = ("iin", "iout", "ibias", "phi1", "phi1b", "vdd", "vss")
+PORTS = ("iin", "iout", "ibias", "phi1", "vdd", "vss")
 
 
 def run(*arguments):

@@ -1,5 +1,5 @@
 * Wiring of the memory gates, gmn2 at 2.11 and gmp2 at 1.89 times their first gates
-.subckt sicell iin iout ibias phi1 phi1b vdd vss
+.subckt sicell iin iout ibias phi1 vdd vss
 X0 dmn1 gmn1 vss vss sg13_lv_nmos w=2.625u l=3u pre_layout=0
 C0 gmn1 vss 8e-15
 C1 g0 gmn1 2e-15
