@@ -29,6 +29,7 @@ lizprim is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS p
 | `python3 blocks/sicell/netlist.py SIZES.toml -o DIR` | writes plain ngspice netlists of the compensated cell and the basic cell from a file of sizes, or with `--params FILE` the schematics' parameter include |
 | `python3 blocks/sicell/schematic.py` | redraws `blocks/sicell/sicell.sch` and `blocks/sicell_basic/sicell_basic.sch` from the device plan in `blocks/sicell/plan.py`; `--check` compares instead |
 | `python3 blocks/amux4/schematic.py`, `python3 blocks/si_top/schematic.py` | redraw `blocks/amux4/amux4.sch` from `blocks/amux4/mux.py` and `blocks/si_top/si_top.sch` from `blocks/si_top/connections.py`; `--check` compares instead |
+| `python3 analysis/parasitics.py loads NETLIST --check`, `python3 analysis/parasitics.py variants NETLIST -o DIR` | the wiring capacitance of the four memory gates of an extracted sicell and the ratios gmn2/gmn1 and gmp2/gmp1, which `--check` holds to 2 within 5 %, and the study's variants of the netlist without or with one class of parasitic each |
 | `python3 analysis/ron.py NETLIST --corner tt --input 0.6 --channel 0` | the hand calculation of one channel's on-resistance from the conductance of each of its two devices |
 | `python3 benches/samples.py SPEC BENCH FIGURE --worst least` | the mean, sigma and worst sample with its seed of one figure over the mismatch samples of a `signoff sim` run |
 | `python3 benches/fft.py RECORD --samples 128` | the fft bench's post script: THD, HD2 and HD3 of both cells and the HD2 improvement from a wrdata record |
