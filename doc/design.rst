@@ -955,8 +955,8 @@ and just inside it, and a missing or garbled netlist or gate net fails.
 
 The totals hold the couplings to g0 and vpr, which are equal on both gates,
 so the loads to the rails alone lie a little above 2 once the totals are in
-ratio. The added load to vss on gmn2 is 12.85 fF in our extraction. By hand,
-the 19.855 um of new trunk faces vss on both sides at the 0.21 um Metal4
+ratio. The added load to vss on gmn2 is 12.85 fF in our extraction. From
+the kit's values, the 19.855 um of new trunk faces vss on both sides at the 0.21 um Metal4
 spacing (49.526 aF/um over 0.214 um, 231.4 aF/um a side) and has 8.9 aF/um2
 of area and 29.1 aF/um of fringe on each edge to the substrate, 522.8 aF/um
 in all, and the 10.18 um of the old trunk gains one side, 12.74 fF together,

@@ -841,7 +841,8 @@ are kept in this table.
        bench's within 40 % on the starting sizes, and fails the derivation
        with Mp2 at exactly half of Mp1's step. ``tests/test_cft.py``
        checks the comparison on a flipped sign in both orders, on zero and
-       on a missing value, and both new terms by hand.
+       on a missing value, and both new terms against a calculation of
+       their own.
    * - M6
      - On our extraction gmn2 carried 1.37 times gmn1's wiring load and gmp2
        1.30 times gmp1's, where the compensation cancels a load only at 2.
