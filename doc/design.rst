@@ -1389,8 +1389,9 @@ and fails where a difference passes its bound. fft.py reads the gain from
 the fundamental of the held output against the input's at the hold instant.
 It gives the gain a sign, so a model whose output is inverted reads a gain
 error near -200 %. The parameters were fitted with ``benches/model.py
---fit`` to the records of the sign-off in the CI run of commit aa4b66f,
-which gave the same tt figures.
+--fit`` to the records of ``signoff sim signoff/si_memory.toml fft offset
+--corner tt --samples 0`` on the repaired cell (see Operation at 125 C), on
+2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -1402,30 +1403,30 @@ which gave the same tt figures.
      - Difference
      - Bound
    * - offset (uA)
-     - -0.0653
-     - -0.0653
+     - -0.0155
+     - -0.0155
      - 0.0000
      - 0.05
    * - gain error (%)
-     - 0.1804
-     - 0.1784
+     - 0.4422
+     - 0.4402
      - 0.0020
      - 0.2
    * - HD2 (dBc)
-     - -61.0968
-     - -61.0770
-     - -0.0198
+     - -58.7319
+     - -58.7190
+     - -0.0129
      - 2
 
-The figures come from ``make model-check`` inside the CI run of commit
-91792d4, on that run's sign-off. pytest (``tests/test_model.py``) runs the model from a copy of the
+The figures come from ``benches/model.py`` on the records of that run.
+pytest (``tests/test_model.py``) runs the model from a copy of the
 records. Each bound is passed just inside and failed just past, on both
 sides, and an inverted output fails. A missing or garbled record or OSDI
 file fails too. The model's HD2 and offset agree with the hand formula
 HD2 = a2 A / (2 a1) and its offset parameter within 0.2 dB at 0.3 uA, 1 %
-and -50 dBc. The gain error of the transistor cell from a straight-line fit
-of its held samples against the input is 0.1776 %, against 0.1784 % from
-the fft.
+and -50 dBc. Before the repair, the gain error of the transistor cell from
+a straight-line fit of its held samples against the input was 0.1776 %,
+against 0.1784 % from the fft.
 
 Checks of the benches
 ---------------------

@@ -6,9 +6,9 @@ electrical iin, iout, ibias, phi1, vdd, vss;
 electrical memory;
 
 // fitted at tt by benches/model.py --fit
-parameter real offset = -6.53077e-8;
-parameter real gain_error = 1.78448e-3;
-parameter real hd2 = -61.077;
+parameter real offset = -1.54652e-8;
+parameter real gain_error = 4.4025e-3;
+parameter real hd2 = -58.719;
 parameter real full_scale = 10e-6 from (0:inf);
 
 // input and bias pin at tt

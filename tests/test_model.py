@@ -81,9 +81,9 @@ def test_fitted_model_passes(fitted):
     result, figures = fitted
     assert passed(result), result.stdout + result.stderr
     assert list(figures) == FIGURES
-    assert figures["transistor_offset_ua"] == pytest.approx(-0.0653, abs=1e-4)
-    assert figures["transistor_gain_error_pct"] == pytest.approx(0.1784, abs=1e-4)
-    assert figures["transistor_hd2_dbc"] == pytest.approx(-61.077, abs=1e-3)
+    assert figures["transistor_offset_ua"] == pytest.approx(-0.0155, abs=1e-4)
+    assert figures["transistor_gain_error_pct"] == pytest.approx(0.4402, abs=1e-4)
+    assert figures["transistor_hd2_dbc"] == pytest.approx(-58.719, abs=1e-3)
     for figure, difference in (("offset_ua", "offset_difference_ua"), ("gain_error_pct", "gain_error_difference_pct"), ("hd2_dbc", "hd2_difference_db")):
         assert figures[difference] == pytest.approx(figures[f"model_{figure}"] - figures[f"transistor_{figure}"], abs=2e-4)
 
