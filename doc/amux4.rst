@@ -107,6 +107,13 @@ which the cells' layouts pass up as keep-out boxes, so no clock, select or
 output runs over a memory gate. si_top is 242.70 by 81.90 um,
 19877 um2.
 
+The selects should change before phi1 rises. A cell whose channel is not
+selected has its output open, and while it samples, its output sits far
+below the 0.6 V that a read holds it at. When the selects change during
+phi2, the first held output of the newly selected cell that is read at the
+test pin is wrong by several microamps, and the read one period later is
+right.
+
 .. list-table:: si_top ports
    :header-rows: 1
 
@@ -121,7 +128,8 @@ output runs over a memory gate. si_top is 242.70 by 81.90 um,
      - bias currents of sicell and sicell_basic
    * - phi1
      - input
-     - the sampling clock, shared by both cells
+     - the sampling clock, shared by both cells, with edges of about 100 ps
+       at the cells (Memory cells, Ports)
    * - sel0 to sel3
      - input
      - the mux's selects
@@ -224,6 +232,9 @@ What is not checked
 -------------------
 
 The rows are simulated at 27 C and 1.2 V, as the specification asks, and
-without mismatch. No bench switches the selects, so the charge that a
-channel injects into the output when it opens or closes is not measured,
-and no bench simulates si_top as a whole.
+without mismatch. No bench of the sign-off switches the selects or
+simulates si_top as a whole, so the charge that a channel injects into the
+output when it opens or closes is not measured. A select change during
+phi2 has been simulated outside the sign-off on our extraction, and it
+gives the wrong first read described under The test top, which no check
+holds.

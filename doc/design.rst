@@ -61,7 +61,10 @@ Ports
      - 20 uA drawn out of the pin by an external sink
    * - phi1
      - input
-     - sampling phase, high while the memories track the input
+     - sampling phase, high while the memories track the input. The cells
+       are sized for edges of about 100 ps at the pin, and with 1 ns edges
+       the compensated cell's offset at tt is outside the specification's
+       0.4 uA
    * - vdd, vss
      - supply
      - 1.2 V and ground

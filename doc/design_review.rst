@@ -856,6 +856,13 @@ are kept in this table.
        the least by 1 dB or less, so the rest of the margin is still open.
      - Covered by ``tests/test_parasitics.py`` (both ratios at 2 within
        5 %) and the runs in Memory cells (Balancing the memory gate loads).
+   * - M7
+     - A select change during phi2 spoils the first held read at the test
+       pin.
+     - Degrades a result.
+     - The selects change before phi1 rises, as Analog mux and test top
+       says.
+     - Not covered by a bench.
 
 Found at 125 C
 --------------

@@ -411,6 +411,18 @@ def test_ports_follow_the_netlist(tree):
     assert cells(text, "Ports", "iout")[1] == "output"
 
 
+def test_bench_conditions_follow_the_binding_rows(tree):
+    rows = section(written(tree), "Binding rows")
+    assert "supply current is measured at zero input" in rows
+    assert "step from -10 to +10 uA" in rows
+
+
+def test_phi1_names_its_edges_and_no_complement_clock(tree):
+    text = section(written(tree), "Ports")
+    assert "edges of about 100 ps" in text
+    assert "phi1b" not in text
+
+
 @pytest.mark.parametrize("old, new, words", [
     (" vdd vss\n*.PININFO", " vdd vss trim\n*.PININFO", "sicell.spice:3: the .subckt ports"),
     ("vss:B", "vss:B trim:I", "sicell.spice:3: the .subckt ports"),

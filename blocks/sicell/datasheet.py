@@ -33,7 +33,10 @@ MEANINGS = {
     "iin": "signal current input, held near 0.6 V by the common-gate input device",
     "iout": "held output current, read at the end of phi2 into a load near 0.6 V",
     "ibias": "20 uA bias, drawn out of the pin by an external sink",
-    "phi1": "sampling phase, high while the memories track the input",
+    "phi1": (
+        "sampling phase, high while the memories track the input. The cell is sized for edges of about 100 ps "
+        "at its pin, and with 1 ns edges the offset at tt is outside the specification's 0.4 uA"
+    ),
     "vdd": "1.2 V supply",
     "vss": "ground",
 }
@@ -49,6 +52,15 @@ DESIGN = (
     "Both are drawn for IHP SG13G2 at 1.2 V from the lizprim primitives. "
     "Every figure below is copied from the values that signoff wrote in the runs listed at the end, "
     "on the netlists extracted from the layouts unless it is marked otherwise."
+)
+
+
+# Bench conditions of the supply and settling rows
+CONDITIONS = (
+    "The supply current is measured at zero input. It rises with a positive held input, because the PMOS inverter's "
+    "diode MPI and its copy MPIO each draw Mn1's current from vdd, and with +10 uA held for a whole period it is above "
+    "the specification's 200 uA. The settling figure is that of the input step from -10 to +10 uA. The opposite step, "
+    "from +10 to -10 uA, settles more slowly, with a small overshoot and a slow tail."
 )
 
 
@@ -548,6 +560,7 @@ def rows_section(run, configuration):
         + "\nEach row is judged on the sign-off run. A corner's column gives the worst figure at that corner, "
         + "and a row is met when every figure is within its limit. A row without a limit is printed only.\n\n"
         + section("Binding rows", "~") + "\n" + corner_table(binding, run, configuration) + "\n\n"
+        + CONDITIONS + "\n\n"
         + section("Stretch rows", "~")
         + "\nA stretch row gates nothing. One with no figure in the sign-off run is marked as not measured.\n\n"
         + corner_table(stretch, run, configuration) + "\n"
